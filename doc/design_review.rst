@@ -1,0 +1,136 @@
+.. ===========================================================================
+.. design_review.rst : review of the plan and what covers each fault
+.. ===========================================================================
+
+======================
+mikip2 design review
+======================
+
+1 Scope
+=======
+
+The plan of mikip2 (its architecture, port list and budgets) was read against
+the specification before any block was designed, by reviewers who had no part
+in it. They worked concrete cases through it at the worst corners, with real
+loads, and reported only faults they could show with a failing case. The plan
+was then fixed. A second reading of the plan added R13. Later changes to the
+architecture are read the same way.
+
+2 Findings
+==========
+
+The table below gives each finding, its severity, the fix taken into the plan
+and the bench or run that covers it, with its status at the last recorded run.
+A status names the run that produced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - Gain falls below 25 dB when the input resistance drifts to 80 ohm at
+       ss_hot or the common-gate current gain is 0.85 rather than 1.
+     - breaks gain
+     - Rin held to 40 to 60 ohm, Ai budgeted at 0.85, RF 3.3 kohm with
+       CF 8 pF, LNTA current from the constant-gm reference whose res_high_po
+       resistor matches RF.
+     - gain row at every corner; passives-against-transistors crossing.
+       STATUS_R1
+   * - R2
+     - At ss_cold a pfet_01v8 source at 3VDD/4 cannot reach the overdrive it
+       needs, so the replica loop rails.
+     - breaks the LNTA at ss_cold
+     - PMOS common-gate devices and replica as pfet_01v8_lvt with source-tied
+       n-wells; every LNTA device 50 mV into saturation.
+     - s11, gain and nf rows at ss_cold; saturation margins printed by the
+       s11 bench. STATUS_R2
+   * - R3
+     - Switch gates driven from VDD keep about 80 mV of overdrive at ss_cold,
+       so Ron doubles and the window halves.
+     - breaks the mixer at ss_cold
+     - Gates AC-coupled through MIM capacitors and biased at VG near 0.75 V,
+       so the pulse peaks near 2.0 V with every terminal voltage under 1.8 V.
+     - Ron and conduction window printed by the chain bench at every corner.
+       STATUS_R3
+   * - R4
+     - Gate charge of large switches needs 1.2 to 1.5 mA a chain, and the first
+       budget did not add up.
+     - costs the power reserve
+     - Smaller AC-coupled switches, 3.5 mA for four chains, budget re-added to
+       8.1 mA.
+     - power row at typical. STATUS_R4
+   * - R5
+     - The -10 dBm calibration blocker modulates each common-gate device by
+       about 94%, so the IM2 trimmed at -10 dBm is not that of the IIP2 test.
+     - breaks iip2
+     - 1.0 mA a side and under 1 dB of compression under the blocker. The model
+       carries the LNTA's large-signal transfer and IIP2 is taken at -30 dBm a
+       tone after trimming at -10 dBm.
+     - trim_step bench at typical; model and trim rows. STATUS_R5
+   * - R6
+     - One 300 kHz pole leaves 0.3 to 0.9 mV of 100 MHz residue at the preamp,
+       the size of the step to be resolved, and clean bench steps hide it.
+     - breaks search and iip2
+     - Two low-pass sections near 300 kHz. The detector bench adds a 100 MHz
+       tone of 0.21 V pk differential under its steps.
+     - detector row at every corner over 20 seeds. STATUS_R6
+   * - R7
+     - A single resistively loaded stage passes a 4 mV comparator offset as
+       0.2 mV, so iip2 and the one-code search cannot both hold.
+     - breaks iip2, search and detector
+     - Two auto-zeroed gain stages and a StrongARM pair of at least 25 um2 for
+       at most 50 uV of offset. The trim rows need offset + S <= 0.15 mV and
+       S >= 2 offset, with S printed first by the model.
+     - detector row with offset_uv; trim and search rows. STATUS_R7
+   * - R8
+     - Small first inverters give 0.57 ps of LO pulse-width mismatch, about
+       11 mV of equivalent threshold error, so a model fed DC thresholds trims
+       another circuit.
+     - breaks the model for iip2 and search
+     - Chains sized for at most 0.2 ps of pulse-width mismatch, and each seed's
+       effective offsets taken from a short transient of the mixer with its
+       chains.
+     - trim bench per-seed extraction; trim_step bench. STATUS_R8
+   * - R9
+     - An .ac analysis sees the LO pins static, so common-mode loops are
+       measured with the switches off and a floating TIA input.
+     - loop rows measure a circuit that does not exist
+     - Common-mode loops measured with the switches conducting, backed by a
+       short step with the LO running.
+     - lnta_stability and tia_stability rows. STATUS_R9
+   * - R10
+     - A 1 us supply ramp pushes enough displacement current to start a
+       constant-gm loop that has no start-up device.
+     - startup row passes on a broken block
+     - 1 ms supply ramp, iref and the LNTA replica levels read, the start-up
+       fault planted against it.
+     - startup row; planted start-up fault. STATUS_R10
+   * - R11
+     - The CI estimate left out the faults and underpriced the whole-chain
+       decks, which may take 7 minutes each.
+     - CI can pass its time limit
+     - One timed whole-chain run at typical before the bench list was fixed,
+       gain and flipped gain read in one run, circuit faults on short rows.
+     - bench times recorded in the README. STATUS_R11
+   * - R12
+     - Under the blocker the chain's compression scales its static offset and
+       the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
+     - costs iip2
+     - TIA input swing at 100 MHz at most 20 mV pk, LNTA compression under
+       1 dB, and a blocker-induced DC term in the model from block runs.
+     - trim_step bench; model and trim rows. STATUS_R12
+   * - R13
+     - The model's IM2 coefficient would come from conduction windows with no
+       blocker, which give no DC, and only gain is compared with the
+       transistors. A model whose code step is four times too small passes
+       iip2 and search while the transistors ship below 60 dBm.
+     - breaks iip2
+     - trim_step reports the blocker's DC change at codes 0, 32 and 63. The
+       model's IM2 term is to be derived from that figure at each corner and
+       compared with the transistors at one mismatch seed.
+     - trim_step bench; model rows. STATUS_R13

@@ -1,0 +1,116 @@
+* ==========================================================================
+* lnta.spice : complementary common-gate LNTA with gm boost
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Core with its three loops open
+* --------------------------------------------------------------------------
+* The lnta cell closes each loop with a wire: GNO to GN (NMOS replica),
+* GPO to GP (PMOS replica) and CMS to CMI (common mode). The stability
+* testbench places its probes in those wires instead.
+.subckt lnta_core RFP RFN OUTP OUTN VCM IB VDD VSS GNO GN GPO GP CMS CMI
+
+* bias mirrors
+XMib   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ takes IB, 10 uA
+XMic   nb   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA into the n-side diode
+XMnb   nb   nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA unit of every n-side sink
+
+* references VDD/4 and 3VDD/4 for the replicas
+XRr1   VDD  refp VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+XRr2   refp rmid VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+XRr3   rmid refn VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+XRr4   refn VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+
+* ==========================================================================
+* Signal path, one half per RF pin
+* ==========================================================================
+* input coupling
+XCnp   RFP  nsp  sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCpp   RFP  psp  sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCnn   RFN  nsn  sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+XCpn   RFN  psn  sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+* gm boost: each gate is driven from the opposite pin
+XCgnp  RFN  ngp  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCgpp  RFN  pgp  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCgnn  RFP  ngn  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCgpn  RFP  pgn  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* gate bias from the replicas
+XRgnp  GN   ngp  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+XRgnn  GN   ngn  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+XRgpp  GP   pgp  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+XRgpn  GP   pgn  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+
+* common-gate devices
+XMnp   OUTP ngp  nsp  VSS  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ lvt for gate headroom, gm 5.6 mS at 1 mA
+XMnn   OUTN ngn  nsn  VSS  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matched to XMnp
+XMpp   OUTP pgp  psp  psp  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, well at its source for 3VDD/4 headroom
+XMpn   OUTN pgn  psn  psn  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matched to XMpp
+
+* current sources
+XMsp   nsp  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=29 as=29 pd=200.58 ps=200.58  $ 1 mA, 50 times XMnb
+XMsn   nsn  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=29 as=29 pd=200.58 ps=200.58  $ matched to XMsp
+XMtp   psp  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ 1 mA from the common-mode loop
+XMtn   psn  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ matched to XMtp
+
+* ==========================================================================
+* Replica bias
+* ==========================================================================
+* NMOS replica, one fourteenth of a half
+XMrs   rns  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 70 uA, one finger of XMnp at its density
+XMrn   rnd  GN   rns  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of XMnp
+XMrl   rnd  rnd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the replica drain near VDD/2
+
+* NMOS replica amplifier: lvt followers lift VDD/4 to where an nfet pair works
+XMfa   VSS  refn fna  fna  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, reference side
+XMfb   VSS  rns  fnb  fnb  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, replica side
+XMfc   fna  IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA follower bias
+XMfd   fnb  IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to XMfc
+XMat   atn  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA tail
+XMa1   amn  fna  atn  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference input, mirror side
+XMa2   GNO  fnb  atn  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica input, output side
+XMa3   amn  amn  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+XMa4   GNO  amn  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMa3
+XCgn   GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* PMOS replica, one twentieth of a half
+XMrt   rps  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ two and a half units of XMtp
+XMrp   rpd  GP   rps  rps  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ XMpp over 20
+XMrm   rpd  rpd  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the replica drain near VDD/2
+
+* PMOS replica amplifier: nfet followers drop 3VDD/4 to where a pfet pair works
+XMga   VDD  refp fpa  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, reference side
+XMgb   VDD  rps  fpb  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, replica side
+XMgc   fpa  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA follower bias
+XMgd   fpb  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMgc
+XMbt   btp  IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA tail
+XMb1   bmp  fpa  btp  btp  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference input, mirror side
+XMb2   GPO  fpb  btp  btp  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica input, output side
+XMb3   bmp  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+XMb4   GPO  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMb3
+XCgp   GP   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ==========================================================================
+* Common-mode loop
+* ==========================================================================
+* sense
+XRcp   OUTP CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+XRcn   OUTN CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=800
+XCcm   CMS  VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* amplifier
+XMct   cmt  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA tail
+XMc1   cmd  CMI  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense input
+XMc2   pcm  VCM  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to XMc1
+XMc3   cmd  cmd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ balances XMc4
+XMc4   pcm  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 30 uA diode, one and a half units of XMtp
+
+.ends lnta_core
+
+* --------------------------------------------------------------------------
+* LNTA with its loops closed
+* --------------------------------------------------------------------------
+.subckt lnta RFP RFN OUTP OUTN VCM IB VDD VSS
+Xcore  RFP RFN OUTP OUTN VCM IB VDD VSS gn gn gp gp cms cms lnta_core
+.ends lnta

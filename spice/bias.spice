@@ -38,24 +38,31 @@ XMo3   IB_TIAQ nref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16
 XMo4   IB_DET  nref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XMn1
 
 * --------------------------------------------------------------------------
-* VCM and VG divider
+* VCM divider
 * --------------------------------------------------------------------------
-* Twelve equal segments: six above VCM, one between VCM and VG, five below VG
-XRd1   VDD  d1   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd2   d1   d2   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd3   d2   d3   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd4   d3   d4   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd5   d4   d5   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd6   d5   VCM  VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd7   VCM  VG   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd8   VG   d8   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd9   d8   d9   VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd10  d9   d10  VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd11  d10  d11  VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-XRd12  d11  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=40
-
-* decoupling
+* VCM drives only gates, so its divider can be weak
+XRc1   VDD  VCM  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+XRc2   VCM  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
 XCvcm  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* --------------------------------------------------------------------------
+* VG divider, 5/12 of VDD
+* --------------------------------------------------------------------------
+* The LO coupling capacitors of both mixers pump charge into VG at LO
+* start-up, so VG has its own divider with about 9 kohm of output
+* resistance (about 50 uA) and settles within 30 ns.
+XRg1   VDD  g1   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg2   g1   g2   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg3   g2   g3   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg4   g3   g4   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg5   g4   g5   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg6   g5   g6   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg7   g6   VG   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg8   VG   g8   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg9   g8   g9   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg10  g9   g10  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg11  g10  g11  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+XRg12  g11  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
 XCvg   VG   VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends bias

@@ -1,0 +1,103 @@
+nf: noise of the LNTA at the RF and of the TIA at the IF
+* ============================================================================
+* nf.sp : noise of the LNTA at the RF and of the TIA at the IF
+* ============================================================================
+* ngspice has no periodic noise analysis. The LNTA is taken at 2.44 GHz into
+* its mixer and TIA load, with the I mixer's VG held at von so its switches
+* conduct. The TIA is taken at 4 MHz from the switch resistance of one
+* conducting pair and the LNTA's output resistance, which is noiseless here
+* because the LNTA's own noise is counted in the first run.
+.include spice/rx_top.spice
+.include bench/rx_controls.spice
+
+.param von  = {vdd + 0.2}
+.param rout = 2k
+
+* ----------------------------------------------------------------------------
+* Supply and controls at reset
+* ----------------------------------------------------------------------------
+Vdd     vdd 0 {vdd}
+Xctl    code5 code4 code3 code2 code1 code0 det_az det_clk rx_controls code=32 az=1
+Vgon    vgon 0 {von}
+Vlo     lo 0 0
+Rlo0    lo lo0 50
+Rlo90   lo lo90 50
+Rlo180  lo lo180 50
+Rlo270  lo lo270 50
+
+* ----------------------------------------------------------------------------
+* RF port through an ideal balun
+* ----------------------------------------------------------------------------
+Vemf    emf 0 DC 0 AC 1
+Ep      sp 0 emf 0 0.5
+En      sn 0 emf 0 -0.5
+Rsp     sp rfp 50
+Rsn     sn rfn 50
+
+* ----------------------------------------------------------------------------
+* LNTA into its loads, output current read by Vpo and Vpn
+* ----------------------------------------------------------------------------
+Xbias   vdd 0 vcm vg ib_lnta ib_tiai ib_tiaq ib_det bias
+Xdac    code5 code4 code3 code2 code1 code0 vb1 vb2 vmid vdd 0 trim_dac
+Xlnta   rfp rfn lop lon vcm ib_lnta vdd 0 lnta
+Vpo     lop rfop 0
+Vpn     lon rfon 0
+Izo     lon lop DC 0 AC 0
+Xmixi   rfop rfon bbi_p bbi_n lo0 lo180 vgon vb1 vb2 vmid vdd 0 mixer
+Xmixq   rfop rfon bbq_p bbq_n lo90 lo270 vg vmid vmid vmid vdd 0 mixer
+Xtiai   bbi_p bbi_n bbip bbin vcm ib_tiai vdd 0 tia
+Xtiaq   bbq_p bbq_n bbqp bbqn vcm ib_tiaq vdd 0 tia
+Xdet    bbip bbin det_az det_clk det_out ib_det vdd 0 im2_det
+Cw_rfop rfop 0 25f
+Cw_rfon rfon 0 25f
+Cdet    det_out 0 10f
+
+* ----------------------------------------------------------------------------
+* TIA from one conducting switch pair
+* ----------------------------------------------------------------------------
+* Each switch is the mixer's, two 14/0.15 halves, held on at von.
+Xbias2  vdd 0 vcm2 vg2 ib_spare ib_tia2 ib_spare2 ib_det2 bias
+Iin     tsn tsp DC 0 AC 1
+Rout    tsp tsn {rout} noisy=0
+Xsa1    tsp vgon tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsa2    tsp vgon tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsc1    tsn vgon tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsc2    tsn vgon tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xtia2   tip tin top ton vcm2 ib_tia2 vdd 0 tia
+Xdet2   top ton det_az det_clk det_out2 ib_det2 vdd 0 im2_det
+Cdet2   det_out2 0 10f
+XLsp    ib_spare ib_spare vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLsp2   ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+.control
+* LNTA transconductance and output resistance at 2.44 GHz
+ac lin 1 2.44e9 2.44e9
+let lnta_gm_s = abs((i(vpo) - i(vpn))/2)
+echo "lnta_gm_s = $&lnta_gm_s"
+alter vemf acmag = 0
+alter izo acmag = 1
+ac lin 1 2.44e9 2.44e9
+let zout = (v(lop) - v(lon))/(1 - (i(vpo) - i(vpn))/2)
+let rout_ohm = abs(zout)
+echo "lnta_rout_ohm = $&rout_ohm"
+alter vemf acmag = 1
+alter izo acmag = 0
+alter rout resistance = $&rout_ohm
+
+* LNTA noise referred to the source EMF
+noise v(lop, lon) vemf lin 1 2.44e9 2.44e9 1
+let lnta_inoise_v = inoise_spectrum
+echo "lnta_inoise_v = $&lnta_inoise_v"
+print all > noise_lnta.txt
+
+* TIA noise referred to its input current
+noise v(top, ton) iin lin 1 4e6 4e6 1
+let tia_inoise_a = inoise_spectrum
+echo "tia_inoise_a = $&tia_inoise_a"
+print all > noise_tia.txt
+echo "source_ohm = 100"
+.endc
+.end

@@ -55,14 +55,16 @@ Cdet    det_out 0 10f
 * ----------------------------------------------------------------------------
 * TIA from one conducting switch pair
 * ----------------------------------------------------------------------------
-* Each switch is the mixer's, two 14/0.15 halves, held on at von.
+* Each switch is the mixer's, two 14/0.15 halves, held on at von. Their gates
+* ride on this copy's VG, as the mixer's do, so its divider's noise is counted.
 Xbias2  vdd 0 vcm2 vg2 ib_spare ib_tia2 ib_spare2 ib_det2 bias
+Vgon2   vgon2 vg2 {von - 5*vdd/12}
 Iin     tsn tsp DC 0 AC 1
 Rout    tsp tsn {rout} noisy=0
-Xsa1    tsp vgon tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsa2    tsp vgon tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsc1    tsn vgon tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsc2    tsn vgon tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsa1    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsa2    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsc1    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsc2    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
 Xtia2   tip tin top ton vcm2 ib_tia2 vdd 0 tia
 Xdet2   top ton det_az det_clk det_out2 ib_det2 vdd 0 im2_det
 Cdet2   det_out2 0 10f

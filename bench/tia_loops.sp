@@ -61,6 +61,9 @@ IBp     0     dbp   dc 0 ac 0
 IBn     0     dbn   dc 0 ac 0
 XdetB   obp obn 0 0 detb ibb_det vdd 0 im2_det
 
+* Detector latches start defined
+.nodeset v(xdeta.q)=0 v(xdeta.qb)={vdd} v(xdetb.q)=0 v(xdetb.qb)={vdd}
+
 .control
 * Both circuits are excited together and read from their own probes.
 * differential, voltage then current injection

@@ -40,7 +40,7 @@ A status names the run that produced it.
        CF 8 pF, LNTA current from the constant-gm reference whose res_high_po
        resistor matches RF.
      - gain row at every corner; passives-against-transistors crossing.
-       STATUS_R1
+       Status: Met at all four corners on the schematic (gain 27.5 dB worst at ss_hot, input resistance 34 to 39 ohm a side from the s11 bench, just under the plan's 40 ohm). The passives crossing is not run yet.
    * - R2
      - At ss_cold a pfet_01v8 source at 3VDD/4 cannot reach the overdrive it
        needs, so the replica loop rails.
@@ -48,7 +48,7 @@ A status names the run that produced it.
      - PMOS common-gate devices and replica as pfet_01v8_lvt with source-tied
        n-wells; every LNTA device 50 mV into saturation.
      - s11, gain and nf rows at ss_cold; saturation margins printed by the
-       s11 bench. STATUS_R2
+       s11 bench. Status: Met on the schematic. The s11 bench prints a least saturation margin of 53 mV at ss_hot and 113 mV at tt.
    * - R3
      - Switch gates driven from VDD keep about 80 mV of overdrive at ss_cold,
        so Ron doubles and the window halves.
@@ -56,14 +56,14 @@ A status names the run that produced it.
      - Gates AC-coupled through MIM capacitors and biased at VG near 0.75 V,
        so the pulse peaks near 2.0 V with every terminal voltage under 1.8 V.
      - Ron and conduction window printed by the chain bench at every corner.
-       STATUS_R3
+       Status: Printed at every corner. Ron 45 ohm at tt and 67 ohm at ss_hot, within the plan. The window is 25.0% at tt and ff_cold but 22.6 to 22.7% at the slow corners, outside 25% +- 2%, and open.
    * - R4
      - Gate charge of large switches needs 1.2 to 1.5 mA a chain, and the first
        budget did not add up.
      - costs the power reserve
      - Smaller AC-coupled switches, 3.5 mA for four chains, budget re-added to
        8.1 mA.
-     - power row at typical. STATUS_R4
+     - power row at typical. Status: Power 16.5 mW at tt, met. The LO chains draw about 4.6 mA against the 3.5 mA budget, so the reserve is 1.5 mW.
    * - R5
      - The -10 dBm calibration blocker modulates each common-gate device by
        about 94%, so the IM2 trimmed at -10 dBm is not that of the IIP2 test.
@@ -71,14 +71,14 @@ A status names the run that produced it.
      - 1.0 mA a side and under 1 dB of compression under the blocker. The model
        carries the LNTA's large-signal transfer and IIP2 is taken at -30 dBm a
        tone after trimming at -10 dBm.
-     - trim_step bench at typical; model and trim rows. STATUS_R5
+     - trim_step bench at typical; model and trim rows. Status: trim_step runs at typical and shows the sign change between codes 0 and 63. LNTA compression under the blocker and the model are not built yet.
    * - R6
      - One 300 kHz pole leaves 0.3 to 0.9 mV of 100 MHz residue at the preamp,
        the size of the step to be resolved, and clean bench steps hide it.
      - breaks search and iip2
      - Two low-pass sections near 300 kHz. The detector bench adds a 100 MHz
        tone of 0.21 V pk differential under its steps.
-     - detector row at every corner over 20 seeds. STATUS_R6
+     - detector row at every corner over 20 seeds. Status: Detector row met at every corner over 20 seeds (0 wrong signs in 80 runs) with the 100 MHz tone beneath.
    * - R7
      - A single resistively loaded stage passes a 4 mV comparator offset as
        0.2 mV, so iip2 and the one-code search cannot both hold.
@@ -86,7 +86,7 @@ A status names the run that produced it.
      - Two auto-zeroed gain stages and a StrongARM pair of at least 25 um2 for
        at most 50 uV of offset. The trim rows need offset + S <= 0.15 mV and
        S >= 2 offset, with S printed first by the model.
-     - detector row with offset_uv; trim and search rows. STATUS_R7
+     - detector row with offset_uv; trim and search rows. Status: offset_uv within 3.5 uV of zero over all 80 runs. It leaves out the comparator's own offset divided by the preamp gain of about 186 (about 10 uV estimated). The trim and search rows are not built yet.
    * - R8
      - Small first inverters give 0.57 ps of LO pulse-width mismatch, about
        11 mV of equivalent threshold error, so a model fed DC thresholds trims
@@ -95,35 +95,35 @@ A status names the run that produced it.
      - Chains sized for at most 0.2 ps of pulse-width mismatch, and each seed's
        effective offsets taken from a short transient of the mixer with its
        chains.
-     - trim bench per-seed extraction; trim_step bench. STATUS_R8
+     - trim bench per-seed extraction; trim_step bench. Status: Not covered yet. The chains were sized for about 0.18 ps (hand estimate, not simulated); the per-seed extraction belongs to the trim bench.
    * - R9
      - An .ac analysis sees the LO pins static, so common-mode loops are
        measured with the switches off and a floating TIA input.
      - loop rows measure a circuit that does not exist
      - Common-mode loops measured with the switches conducting, backed by a
        short step with the LO running.
-     - lnta_stability and tia_stability rows. STATUS_R9
+     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67 deg LNTA, 49.5 deg TIA, worst at ff_cold). The short steps with the LO running are not built yet and are open.
    * - R10
      - A 1 us supply ramp pushes enough displacement current to start a
        constant-gm loop that has no start-up device.
      - startup row passes on a broken block
      - 1 ms supply ramp, iref and the LNTA replica levels read, the start-up
        fault planted against it.
-     - startup row; planted start-up fault. STATUS_R10
+     - startup row; planted start-up fault. Status: Startup row met with a 1 ms ramp (6.2 uA at ss_cold). Removing the start-up device left 1.5 pA in a scratch run; the planted fault is not written yet.
    * - R11
      - The CI estimate left out the faults and underpriced the whole-chain
        decks, which may take 7 minutes each.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. STATUS_R11
+     - bench times recorded in the README. Status: One tt run of each whole-chain bench took 7 min on one core, under the 8 minute target, after the trim DAC was cut from 333 to 96 devices. Bench times are in the README.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
      - costs iip2
      - TIA input swing at 100 MHz at most 20 mV pk, LNTA compression under
        1 dB, and a blocker-induced DC term in the model from block runs.
-     - trim_step bench; model and trim rows. STATUS_R12
+     - trim_step bench; model and trim rows. Status: trim_step shows the whole DC change at typical. The split into IM2 and other blocker-induced DC, and the model's term, are not built yet.
    * - R13
      - The model's IM2 coefficient would come from conduction windows with no
        blocker, which give no DC, and only gain is compared with the
@@ -133,4 +133,4 @@ A status names the run that produced it.
      - trim_step reports the blocker's DC change at codes 0, 32 and 63. The
        model's IM2 term is to be derived from that figure at each corner and
        compared with the transistors at one mismatch seed.
-     - trim_step bench; model rows. STATUS_R13
+     - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 (-3984, -1024 and +1845 uV at typical). The model that must take its IM2 term from it is not built yet.

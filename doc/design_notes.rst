@@ -81,3 +81,36 @@ its fix, in the order in which it was met.
      - These benches hold the I mixer's VG at the pulse peak (VDD + 0.2 V), so
        its four switches conduct. That is a heavier load than one conducting
        pair and is stated in each bench.
+
+2 Kit and simulator observations
+================================
+
+The observations below were met while building the blocks. They concern files
+that the project does not edit, so each is recorded with the way it was
+handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Observation
+     - Handling
+   * - pfet_01v8_lvt has no model bin below L = 0.35 um.
+     - Every lvt pfet is drawn at L >= 0.35 um.
+   * - nfet_01v8 at W = 6 um, L = 0.5 um, nf = 3 stops ngspice with "Pclm
+       not positive".
+     - Other finger counts are used.
+   * - The reference current of the bias cell differed between the kit's
+       ngspice library and the combined library that signoff loads (7.6 uA
+       against 10.6 uA with one resistor).
+     - The resistor was sized under signoff, whose libraries every row uses.
+   * - The pw2dn and ps2dn cards scale their series resistance by the area in
+       um2 (note N6).
+     - pw2dn on the body nets uses the perimeter form of note N6. ps2dn sits
+       between the supplies, where the trap does no harm.
+   * - The mixer and DAC DC sweeps need many gmin steps under the
+       ngbehavior=hsa mode that signoff sets.
+     - The vth_span sweep uses 5 mV steps and interpolates on ln(I).
+   * - Latches in im2_det have no defined operating point.
+     - Every deck that contains the detector sets its latch nodes with
+       .nodeset.

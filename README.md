@@ -66,13 +66,12 @@ ss_cold, ss_hot, ff_cold) is given, with the typical value beside it.
 
 The runs named in the table are these:
 
-- A: `signoff run signoff/mikip2.toml -j 6` on the circuits of this commit, before
-  the detector latches in `bench/tia_loops.sp` got their start values (the ff_cold
-  margin came through ngspice's transient operating point then, and 49.5 deg again
-  after) and before the nf bench biased its switch stand-ins from VG.
-- B: `signoff sim signoff/mikip2.toml nf --corner CORNER` for each corner (9.17 dB
-  at ss_cold, 7.87 dB at ff_cold).
-- C: `signoff run signoff/mixer.toml`, vth_span on the schematic at four corners.
+- A: `signoff run signoff/mikip2.toml`, the first half of `make test`, on a clean
+  clone through `.ci/run` on 2026-12-21 (13 minutes on 8 cores).
+- B: the same run's nf bench, whose post script prints the noise figure (9.17 dB
+  at ss_cold and 7.87 dB at ff_cold).
+- C: `signoff run signoff/mixer.toml` in the same `make test`, vth_span on the
+  schematic at four corners.
 
 The chain bench also prints each I switch's least Ron and its conduction window at its
 own threshold. Run A gave 45.2 ohm and 25.0% at tt, 49.5 ohm and 22.7% at ss_cold,

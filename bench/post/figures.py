@@ -28,13 +28,25 @@ def run_folder():
     return Path(folder)
 
 
-def printed_values(path, names):
-    """The last value printed as 'name = number' for each of names."""
+def lines(path):
+    """The lines of a bench output, which must exist."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing")
+    return path.read_text(errors="replace").splitlines()
+
+
+def number(text, path, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{path}: '{line.strip()}' holds no number") from None
+
+
+def printed_values(path, names):
+    """The last value printed as 'name = number' for each of names."""
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in lines(path):
         match = VALUE.match(line)
         if match and match[1].lower() in names:
             found[match[1].lower()] = float(match[2])
@@ -49,22 +61,19 @@ def printed_values(path, names):
 
 def columns(path, count):
     """Rows of a wrdata file with count (time, value) pairs, as lists of floats."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for row, line in enumerate(lines(path), 1):
         words = line.split()
         if not words:
             continue
         if len(words) != 2 * count:
-            raise BenchError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
+            raise BenchError(f"{path}:{row}: {len(words)} columns, expected {2 * count}")
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+            raise BenchError(f"{path}:{row}: not a number in '{line.strip()}'") from None
         if not all(map(math.isfinite, values)):
-            raise BenchError(f"{path}:{number}: a value is not finite")
+            raise BenchError(f"{path}:{row}: a value is not finite")
         rows.append(values)
     if not rows:
         raise BenchError(f"{path} holds no data")

@@ -25,10 +25,9 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from figures import BenchError, main, printed_values, run_folder  # noqa: E402
+from figures import BenchError, lines, main, number, printed_values, run_folder  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SOURCE_KELVIN = 290.0
@@ -45,20 +44,10 @@ PART = re.compile(r"(^|[._])(id|igs|igd|igb|rbdb|rbsb|rbps|rbpd|rbpb|1overf|ther
 POLY_PART = re.compile(r"^\s*onoise_(r\.\S+)\.(rbody|rhead)_thermal\s*=\s*(\S+)\s*$")
 
 
-def number(text, path, line):
-    try:
-        return float(text)
-    except ValueError:
-        raise BenchError(f"{path}: '{line.strip()}' holds no number") from None
-
-
 def contributions(path):
     """{device: output noise density} of each device's whole contribution in a summary."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in lines(path):
         match = CONTRIBUTION.match(line)
         if not match or match[1] == "spectrum":
             continue
@@ -100,10 +89,8 @@ def noise_figure(factor, values):
 def poly_resistors(paths):
     """Number of poly resistors seen; fails if any makes no thermal noise in every summary."""
     loudest = {}
-    for path in map(Path, paths):
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-        for line in path.read_text(errors="replace").splitlines():
+    for path in paths:
+        for line in lines(path):
             match = POLY_PART.match(line)
             if match:
                 name = f"{match[1]}.{match[2]}"

@@ -5,6 +5,7 @@ lnta_loops: phase margin of the LNTA replica and common-mode loops
 .include spice/bias.spice
 .include spice/lnta.spice
 .include spice/mixer.spice
+.include spice/mixer_wells.spice
 .include spice/tia.spice
 
 * --------------------------------------------------------------------------
@@ -44,6 +45,8 @@ Rlo90  lo90 0    50
 Rlo270 lo270 0   50
 Xmixi  outp outn bbip bbin lo0 lo180 vgon vbody vbody vbody vdd 0 mixer
 Xmixq  outp outn bbqp bbqn lo90 lo270 vg vbody vbody vbody vdd 0 mixer
+Xwelli vbody vbody vbody vdd 0 mixer_wells
+Xwellq vbody vbody vbody vdd 0 mixer_wells
 Xtiai  bbip bbin oip oin vcm ib_tiai vdd 0 tia
 Xtiaq  bbqp bbqn oqp oqn vcm ib_tiaq vdd 0 tia
 

@@ -39,6 +39,8 @@ Vpn     lon rfon 0
 Izo     lon lop DC 0 AC 0
 Xmixi   rfop rfon bbi_p bbi_n lo0 lo180 vgon vb1 vb2 vmid vdd 0 mixer
 Xmixq   rfop rfon bbq_p bbq_n lo90 lo270 vg vmid vmid vmid vdd 0 mixer
+Xwelli  vb1 vb2 vmid vdd 0 mixer_wells
+Xwellq  vmid vmid vmid vdd 0 mixer_wells
 Xtiai   bbi_p bbi_n bbip bbin vcm ib_tiai vdd 0 tia
 Xtiaq   bbq_p bbq_n bbqp bbqn vcm ib_tiaq vdd 0 tia
 Xdet    bbip bbin det_az det_clk det_out ib_det vdd 0 im2_det

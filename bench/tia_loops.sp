@@ -5,6 +5,7 @@ tia_loops : phase margin of the TIA's differential RC loop and common-mode loop
 .include spice/bias.spice
 .include spice/lnta.spice
 .include spice/mixer.spice
+.include spice/mixer_wells.spice
 .include spice/tia.spice
 .include spice/im2_det.spice
 
@@ -52,6 +53,8 @@ Rlo90   lo90  0     50
 Rlo270  lo270 0     50
 Xmixi   rop ron bip bin lo0 lo180 vgon vbody vbody vbody vdd 0 mixer
 Xmixq   rop ron bqp bqn lo90 lo270 vgb vbody vbody vbody vdd 0 mixer
+Xwelli  vbody vbody vbody vdd 0 mixer_wells
+Xwellq  vbody vbody vbody vdd 0 mixer_wells
 XtiaQ   bqp bqn oqp oqn vcmb ibb_tiaq vdd 0 tia
 
 XtiaB   bip bin obp obn dbp dbn vcmb ibb_tia vdd 0 tia_core

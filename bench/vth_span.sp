@@ -4,6 +4,7 @@ vth_span: tuned pair threshold difference over the trim code
 * ==========================================================================
 
 .include spice/mixer.spice
+.include spice/mixer_wells.spice
 .include spice/trim_dac.spice
 
 * --------------------------------------------------------------------------
@@ -55,6 +56,7 @@ rcode0 code0_source code0 1k
 * --------------------------------------------------------------------------
 xdac code5 code4 code3 code2 code1 code0 vb1 vb2 vmid vdd 0 trim_dac
 xmixer rfp rfn bbp bbn lop lon vg vb1 vb2 vmid vdd 0 mixer
+xwells vb1 vb2 vmid vdd 0 mixer_wells
 
 .control
 save i(vrfp) v(vdd)

@@ -57,27 +57,4 @@ xc2 RFN gate_p BBN VBR sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 
 xd1 RFN gate_n BBP VBR sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3      ; equal to A
 xd2 RFN gate_n BBP VBR sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3      ; second half of D
 
-* --------------------------------------------------------------------------
-* Well junctions
-* --------------------------------------------------------------------------
-* Each half sits in a 6.5 x 6.1 um p-well (A = 39.65 um2, P = 25.2 um) over
-* one deep n-well tied to VDD. The kit's pw2dn card scales a 900e-12 ohm
-* series resistance by the area given in um2, which makes a 4e10 S branch
-* that swamps the body nets' 25 kohm source in double precision and moves
-* them by tens of mV. The area is therefore given as 0.0005 um2 and its
-* capacitance moved into the perimeter, perim = P + 0.922 A, the kit's ratio
-* of area to sidewall capacitance near 1.2 V of reverse bias.
-xwa1 VB1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwa2 VB1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwb1 VB2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwb2 VB2 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwc1 VBR VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwc2 VBR VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwd1 VBR VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-xwd2 VBR VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.0005 perim=61.76
-
-* deep n-well to substrate, 36 x 18 um under the quad; it joins two supplies,
-* so the series-resistance trap does not matter here
-xdeep_nwell VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=648 perim=108
-
 .ends mixer

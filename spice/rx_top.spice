@@ -4,6 +4,7 @@
 .include spice/bias.spice
 .include spice/lnta.spice
 .include spice/mixer.spice
+.include spice/mixer_wells.spice
 .include spice/tia.spice
 .include spice/trim_dac.spice
 .include spice/im2_det.spice
@@ -25,6 +26,8 @@ Xlnta    RFP RFN rfop rfon vcm ib_lnta VDD VSS lnta
 * I mixer carries the tuned pair, Q mixer sits at mid code
 Xmixi    rfop rfon bbi_p bbi_n LO0 LO180 vg vb1 vb2 vmid VDD VSS mixer
 Xmixq    rfop rfon bbq_p bbq_n LO90 LO270 vg vmid vmid vmid VDD VSS mixer
+Xwelli   vb1 vb2 vmid VDD VSS mixer_wells
+Xwellq   vmid vmid vmid VDD VSS mixer_wells
 
 * ----------------------------------------------------------------------------
 * Baseband

@@ -9,7 +9,7 @@ SIGNOFF := signoff
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools trim_step $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -37,9 +37,28 @@ $(MAIN_BENCHES): tools
 $(MIXER_BENCHES): tools
 	$(SIGNOFF) sim signoff/mixer.toml $@ --corner $(CORNER) --out build/bench/$@-$(CORNER)
 
-# Outside CI: blocker off and on at codes 0, 32 and 63, typical corner
+# ----------------------------------------------------------------------------
+# Outside CI
+# ----------------------------------------------------------------------------
+# Blocker off and on at codes 0, 32 and 63, at -10 and -16 dBm, typical
 trim_step: tools
-	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --out build/bench/trim_step-tt
+	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 0 --at code=0,32,63 -j 3 --out build/bench/trim_step-tt
+
+# The same at two fixed-seed mismatch samples
+trim_step_seed: tools
+	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 --at code=0,32,63 -j 6 --out build/bench/trim_step_seed-tt
+
+# Supply step with the LO running, common-mode loops
+loop_steps: tools
+	$(SIGNOFF) sim bench/outside_ci.toml loop_steps --corner $(CORNER) --out build/bench/loop_steps-$(CORNER)
+
+# Whole chain at the two crossings that bound the gain
+chain_crossings: tools
+	$(SIGNOFF) sim bench/outside_ci.toml chain --corner ff_hot_low,ss_cold_rlow -j 2 --out build/bench/chain_crossings
+
+# Every short bench at every crossing, as CI runs it
+crossings: tools
+	$(SIGNOFF) run signoff/crossings.toml
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -54,6 +73,7 @@ test: setup
 	$(VENV)/bin/pytest -q tests || status=1; \
 	$(SIGNOFF) run signoff/mikip2.toml || status=1; \
 	$(SIGNOFF) run signoff/mixer.toml || status=1; \
+	$(SIGNOFF) run signoff/crossings.toml || status=1; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending || status=1; \
 	exit $$status

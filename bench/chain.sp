@@ -43,13 +43,6 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(vdd) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
-.save v(xrx.rfop) v(xrx.rfon) v(xrx.xmixi.gate_p) v(xrx.xmixi.gate_n)
-.save @m.xrx.xmixi.xa1.msky130_fd_pr__nfet_01v8[gds] @m.xrx.xmixi.xa2.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xrx.xmixi.xb1.msky130_fd_pr__nfet_01v8[gds] @m.xrx.xmixi.xb2.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xrx.xmixi.xc1.msky130_fd_pr__nfet_01v8[gds] @m.xrx.xmixi.xc2.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xrx.xmixi.xd1.msky130_fd_pr__nfet_01v8[gds] @m.xrx.xmixi.xd2.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xrx.xmixi.xa1.msky130_fd_pr__nfet_01v8[vth] @m.xrx.xmixi.xb1.msky130_fd_pr__nfet_01v8[vth]
-.save @m.xrx.xmixi.xc1.msky130_fd_pr__nfet_01v8[vth] @m.xrx.xmixi.xd1.msky130_fd_pr__nfet_01v8[vth]
 .tran 0.5n 600n 0 10p
 
 * ----------------------------------------------------------------------------
@@ -78,33 +71,7 @@ let rf_mv        = 1e3 * rf_amplitude
 let bb_mv        = 1e3 * bb_amplitude
 print rf_mv bb_mv gain_db power_mw
 
-* I mixer switches: least Ron of each (two halves) and its conduction window
-* at its own threshold, in percent of the LO period
-let on_a = (v(xrx.xmixi.gate_p) - v(xrx.rfop) - @m.xrx.xmixi.xa1.msky130_fd_pr__nfet_01v8[vth]) gt 0
-let on_b = (v(xrx.xmixi.gate_n) - v(xrx.rfop) - @m.xrx.xmixi.xb1.msky130_fd_pr__nfet_01v8[vth]) gt 0
-let on_c = (v(xrx.xmixi.gate_p) - v(xrx.rfon) - @m.xrx.xmixi.xc1.msky130_fd_pr__nfet_01v8[vth]) gt 0
-let on_d = (v(xrx.xmixi.gate_n) - v(xrx.rfon) - @m.xrx.xmixi.xd1.msky130_fd_pr__nfet_01v8[vth]) gt 0
-let ga = @m.xrx.xmixi.xa1.msky130_fd_pr__nfet_01v8[gds] + @m.xrx.xmixi.xa2.msky130_fd_pr__nfet_01v8[gds]
-let gb = @m.xrx.xmixi.xb1.msky130_fd_pr__nfet_01v8[gds] + @m.xrx.xmixi.xb2.msky130_fd_pr__nfet_01v8[gds]
-let gc = @m.xrx.xmixi.xc1.msky130_fd_pr__nfet_01v8[gds] + @m.xrx.xmixi.xc2.msky130_fd_pr__nfet_01v8[gds]
-let gd = @m.xrx.xmixi.xd1.msky130_fd_pr__nfet_01v8[gds] + @m.xrx.xmixi.xd2.msky130_fd_pr__nfet_01v8[gds]
-meas tran window_a avg on_a from=300n to=400n
-meas tran window_b avg on_b from=300n to=400n
-meas tran window_c avg on_c from=300n to=400n
-meas tran window_d avg on_d from=300n to=400n
-meas tran gmax_a max ga from=300n to=400n
-meas tran gmax_b max gb from=300n to=400n
-meas tran gmax_c max gc from=300n to=400n
-meas tran gmax_d max gd from=300n to=400n
-let window_a_pct = 100*window_a
-let window_b_pct = 100*window_b
-let window_c_pct = 100*window_c
-let window_d_pct = 100*window_d
-let ron_a_ohm = 1/gmax_a
-let ron_b_ohm = 1/gmax_b
-let ron_c_ohm = 1/gmax_c
-let ron_d_ohm = 1/gmax_d
-print ron_a_ohm ron_b_ohm ron_c_ohm ron_d_ohm
-print window_a_pct window_b_pct window_c_pct window_d_pct
+* Phase flip as a step of the TIA loops, for step_response.py
+wrdata step.txt bbi bbq
 .endc
 .end

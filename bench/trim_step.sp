@@ -10,8 +10,8 @@ trim_step: blocker-induced DC at the I output against the trim code
 .param fblk  = 2.544e9
 .param pblk  = -10
 .param ablk  = {sqrt(200*1e-3*10**(pblk/10))}
-.param ton   = 300n
-.param code  = 0
+.param ton   = 400n
+.param code  = 32
 
 * ----------------------------------------------------------------------------
 * Supply, LO and controls
@@ -21,9 +21,8 @@ Xlo     lo0 lo90 lo180 lo270 lo_source flo={flo}
 Xctl    code5 code4 code3 code2 code1 code0 det_az det_clk rx_controls code={code} az=1
 
 * ----------------------------------------------------------------------------
-* Blocker 100 MHz above the channel, switched on at ton
+* Blocker 104 MHz above the LO, switched on at ton
 * ----------------------------------------------------------------------------
-* The blocker starts at ton from a zero crossing
 Vblkp   sp 0 SIN(0 {ablk} {fblk} {ton})
 Vblkn   sn 0 SIN(0 {-ablk} {fblk} {ton})
 Rsp     sp rfp 50
@@ -42,23 +41,39 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(bbip) v(bbin)
-.tran 0.5n 600n 0 10p
+.tran 0.5n 725n 0 10p
 
 * ----------------------------------------------------------------------------
-* DC change at codes 0, 32 and 63
+* DC change at -10 and -16 dBm
 * ----------------------------------------------------------------------------
-* Each window is a whole number of blocker-to-LO beat periods (10 ns).
+* Every window is 125 ns: 13 periods of the 104 MHz blocker-to-LO beat and
+* whole LO and blocker periods, so the beat residue averages out. The
+* blocker-off window follows 275 ns of settling; the drift between it and
+* the window before it, and the change between the two blocker-on windows,
+* show how far the chain had settled.
 .control
-foreach step 0 32 63
-  alterparam code = $step
+foreach level 10 16
+  alterparam pblk = -$level
   reset
   run
   let bbi = v(bbip) - v(bbin)
-  meas tran off_v avg bbi from=250n to=300n
-  meas tran on_v  avg bbi from=550n to=600n
-  let change_uv = 1e6*(on_v - off_v)
-  echo dc_change_uv_code$step = $&change_uv
+  meas tran early_off avg bbi from=150n to=275n
+  meas tran off_v     avg bbi from=275n to=400n
+  meas tran early_on  avg bbi from=475n to=600n
+  meas tran on_v      avg bbi from=600n to=725n
+  let change    = 1e6*(on_v - off_v)
+  let drift     = 1e6*(off_v - early_off)
+  let unsettled = 1e6*(on_v - early_on)
+  set change_$level = "$&change"
+  echo "dc_change_uv_$level = $&change"
+  echo "off_drift_uv_$level = $&drift"
+  echo "on_drift_uv_$level = $&unsettled"
   destroy all
 end
+
+* Figures end in the blocker level in -dBm. Square-law IM2 gives a ratio
+* of 4, residue linear in the blocker gives 2.
+let ratio = $change_10/$change_16
+echo "level_ratio = $&ratio"
 .endc
 .end

@@ -5,11 +5,12 @@ CORNER  ?= tt
 PYTHON  ?= python3
 VENV    := build/venv
 SIGNOFF := signoff
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -29,46 +30,57 @@ $(VENV)/bin/pytest:
 setup: tools $(VENV)/bin/pytest
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The GDS is removed first, so a script that stops early leaves none behind.
+layout: tools
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/mixer.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_layout.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/mixer.gds || { echo "error: no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------------
-$(MAIN_BENCHES): tools
+$(MAIN_BENCHES): tools layout
 	$(SIGNOFF) sim signoff/mikip2.toml $@ --corner $(CORNER) --out build/bench/$@-$(CORNER)
 
-$(MIXER_BENCHES): tools
+$(MIXER_BENCHES): tools layout
 	$(SIGNOFF) sim signoff/mixer.toml $@ --corner $(CORNER) --out build/bench/$@-$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Outside CI
 # ----------------------------------------------------------------------------
 # Blocker off and on at codes 0, 32 and 63, at -10 and -16 dBm, typical
-trim_step: tools
+trim_step: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 0 --at code=0,32,63 -j 3 --out build/bench/trim_step-tt
 
 # The same at two fixed-seed mismatch samples
-trim_step_seed: tools
+trim_step_seed: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 --at code=0,32,63 -j 6 --out build/bench/trim_step_seed-tt
 
 # Supply step with the LO running, common-mode loops
-loop_steps: tools
+loop_steps: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml loop_steps --corner $(CORNER) --out build/bench/loop_steps-$(CORNER)
 
 # Whole chain at the two crossings that bound the gain
-chain_crossings: tools
+chain_crossings: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml chain --corner ff_hot_low,ss_cold_rlow -j 2 --out build/bench/chain_crossings
 
 # Every short bench at every crossing, as CI runs it
-crossings: tools
+crossings: tools layout
 	$(SIGNOFF) run signoff/crossings.toml
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-# Both sign-off runs go ahead even when one fails, and the open items are
+# Every sign-off run goes ahead even when one fails, and the open items are
 # printed last, so a log shows every verdict.
 unit: setup
 	$(VENV)/bin/pytest -q tests
 
-test: setup
+test: setup layout
 	@status=0; \
 	$(VENV)/bin/pytest -q tests || status=1; \
 	$(SIGNOFF) run signoff/mikip2.toml || status=1; \

@@ -10,7 +10,7 @@ trim_step: blocker-induced DC at the I output against the trim code
 .param fblk  = 2.544e9
 .param pblk  = -10
 .param ablk  = {sqrt(200*1e-3*10**(pblk/10))}
-.param ton   = 400n
+.param ton   = 900n
 .param code  = 32
 
 * ----------------------------------------------------------------------------
@@ -41,26 +41,27 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(bbip) v(bbin)
-.tran 0.5n 725n 0 10p
+.tran 0.5n 1225n 0 10p
 
 * ----------------------------------------------------------------------------
 * DC change at -10 and -16 dBm
 * ----------------------------------------------------------------------------
 * Every window is 125 ns: 13 periods of the 104 MHz blocker-to-LO beat and
-* whole LO and blocker periods, so the beat residue averages out. The
-* blocker-off window follows 275 ns of settling; the drift between it and
-* the window before it, and the change between the two blocker-on windows,
-* show how far the chain had settled.
+* whole LO and blocker periods, so every mixing product averages out. The
+* LNTA's common-mode loop takes about a microsecond to settle after the LO
+* starts, so the blocker waits until 900 ns. The drift between the
+* blocker-off window and the one before it, and between the two blocker-on
+* windows, shows how far the chain had settled.
 .control
 foreach level 10 16
   alterparam pblk = -$level
   reset
   run
   let bbi = v(bbip) - v(bbin)
-  meas tran early_off avg bbi from=150n to=275n
-  meas tran off_v     avg bbi from=275n to=400n
-  meas tran early_on  avg bbi from=475n to=600n
-  meas tran on_v      avg bbi from=600n to=725n
+  meas tran early_off avg bbi from=650n to=775n
+  meas tran off_v     avg bbi from=775n to=900n
+  meas tran early_on  avg bbi from=975n to=1100n
+  meas tran on_v      avg bbi from=1100n to=1225n
   let change    = 1e6*(on_v - off_v)
   let drift     = 1e6*(off_v - early_off)
   let unsettled = 1e6*(on_v - early_on)

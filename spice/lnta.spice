@@ -15,9 +15,11 @@ XMib   IB   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 XMic   nb   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA into the n-side diode
 XMnb   nb   nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA unit of every n-side sink
 
-* references VDD/4 and 3VDD/4 for the replicas
-XRr1   VDD  refp VSS  sky130_fd_pr__res_high_po w=0.35 l=100
-XRr2   refp rmid VSS  sky130_fd_pr__res_high_po w=0.35 l=100
+* references VDD/4 and 0.805 VDD for the replicas
+* The PMOS reference sits above 3VDD/4. Hot, the PMOS common-gate devices
+* need more drain headroom than their current sources.
+XRr1   VDD  refp VSS  sky130_fd_pr__res_high_po w=0.35 l=78
+XRr2   refp rmid VSS  sky130_fd_pr__res_high_po w=0.35 l=122
 XRr3   rmid refn VSS  sky130_fd_pr__res_high_po w=0.35 l=100
 XRr4   refn VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
 
@@ -43,22 +45,22 @@ XRgpp  GP   pgp  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
 XRgpn  GP   pgn  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
 
 * common-gate devices
-XMnp   OUTP ngp  nsp  VSS  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ lvt for gate headroom, gm 5.6 mS at 1 mA
+XMnp   OUTP ngp  nsp  VSS  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ lvt for gate headroom, gm 5 mS at 0.85 mA
 XMnn   OUTN ngn  nsn  VSS  sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matched to XMnp
-XMpp   OUTP pgp  psp  psp  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ lvt, well at its source for 3VDD/4 headroom
-XMpn   OUTN pgn  psn  psn  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ matched to XMpp
+XMpp   OUTP pgp  psp  psp  sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58  $ lvt, well at its source, wide for headroom hot
+XMpn   OUTN pgn  psn  psn  sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=22 ad=31.9 as=31.9 pd=220.58 ps=220.58  $ matched to XMpp
 
 * current sources
-XMsp   nsp  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=29 as=29 pd=200.58 ps=200.58  $ 1 mA, 50 times XMnb
-XMsn   nsn  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=29 as=29 pd=200.58 ps=200.58  $ matched to XMsp
-XMtp   psp  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ 1 mA from the common-mode loop
-XMtn   psn  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ matched to XMtp
+XMsp   nsp  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=43 ad=24.94 as=24.94 pd=172.58 ps=172.58  $ 0.85 mA, 43 times XMnb
+XMsn   nsn  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=43 ad=24.94 as=24.94 pd=172.58 ps=172.58  $ matched to XMsp
+XMtp   psp  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ 0.85 mA from the common-mode loop, wide for headroom hot
+XMtn   psn  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=250 l=0.35 nf=50 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ matched to XMtp
 
 * ==========================================================================
 * Replica bias
 * ==========================================================================
 * NMOS replica, one fourteenth of a half
-XMrs   rns  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 70 uA, one finger of XMnp at its density
+XMrs   rns  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA, one finger of XMnp at its density
 XMrn   rnd  GN   rns  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of XMnp
 XMrl   rnd  rnd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the replica drain near VDD/2
 
@@ -75,20 +77,20 @@ XMa4   GNO  amn  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0
 XCgn   GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * PMOS replica, one twentieth of a half
-XMrt   rps  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 nf=2 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ two and a half units of XMtp
-XMrp   rpd  GP   rps  rps  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ XMpp over 20
+XMrt   rps  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.35 nf=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ two and a half units of XMtp
+XMrp   rpd  GP   rps  rps  sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ XMpp over 20
 XMrm   rpd  rpd  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the replica drain near VDD/2
 
-* PMOS replica amplifier: nfet followers drop 3VDD/4 to where a pfet pair works
-XMga   VDD  refp fpa  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, reference side
-XMgb   VDD  rps  fpb  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ follower, replica side
+* PMOS replica amplifier: nfet followers drop the reference to where a pfet pair works
+XMga   VDD  refp fpa  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ follower, reference side, wide so XMb1 stays saturated at fs_hot
+XMgb   VDD  rps  fpb  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ follower, replica side
 XMgc   fpa  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA follower bias
 XMgd   fpb  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMgc
 XMbt   btp  IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA tail
 XMb1   bmp  fpa  btp  btp  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference input, mirror side
 XMb2   GPO  fpb  btp  btp  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica input, output side
-XMb3   bmp  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
-XMb4   GPO  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMb3
+XMb3   bmp  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load, wide for a low drain level
+XMb4   GPO  bmp  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to XMb3
 XCgp   GP   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ==========================================================================
@@ -103,8 +105,8 @@ XCcm   CMS  VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XMct   cmt  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA tail
 XMc1   cmd  CMI  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense input
 XMc2   pcm  VCM  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to XMc1
-XMc3   cmd  cmd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ balances XMc4
-XMc4   pcm  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 30 uA diode, one and a half units of XMtp
+XMc3   cmd  cmd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08  $ balances XMc4
+XMc4   pcm  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08  $ 30 uA diode, XMtp is 28.6 times it
 
 .ends lnta_core
 

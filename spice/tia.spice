@@ -15,32 +15,32 @@ XMbp   IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4 l=1 nf=1 ad=1
 XMbc   nb     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies IB into the n-side diode
 XMbn   nb     nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA reference of every n-side sink
 XMbs   pb     nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA into the p-side diode
-XMpb   pb     pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 10 uA diode, XM3 copies it 3 times
+XMpb   pb     pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 10 uA diode, copied by XM3
 
 * first stage
-XMt1   tail   nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 200 uA tail, Vdsat under 0.2 V at ss_cold
-XM1    d1n    INP    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=20 ad=29 as=29 pd=200.58 ps=200.58  $ lvt for 0.855 V input common mode, gm 1.6 mS
-XM2    d1p    INN    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=100 l=2 nf=20 ad=29 as=29 pd=200.58 ps=200.58  $ matched to XM1
-XM3    d1n    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ fixed 30 uA, less than the keep-alive sink
-XM4    d1p    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ matched to XM3
-XM3c   d1n    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 110 uA under common-mode control, twice XM11
-XM4c   d1p    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XM3c
+XMt1   tail   nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 300 uA tail, Vdsat under 0.2 V at ss_cold
+XM1    d1n    INP    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60 ad=87 as=87 pd=600.58 ps=600.58  $ lvt for 0.855 V input common mode, gm 3 mS near weak inversion
+XM2    d1p    INN    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60 ad=87 as=87 pd=600.58 ps=600.58  $ matched to XM1
+XM3    d1n    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ fixed 10 uA, a third of the keep-alive sink
+XM4    d1p    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matched to XM3
+XM3c   d1n    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 160 uA under common-mode control, three times XM11
+XM4c   d1p    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matched to XM3c
 
 * The output common mode reaches the input pair through RF, so a low output
 * can cut the pair off. XMkp and XMkn then pull the first stage down, because
 * they sink more than the fixed part of the load, and the output recovers.
-XMkp   d1n    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 40 uA keep-alive
-XMkn   d1p    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to XMkp
+XMkp   d1n    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 30 uA keep-alive, long for low gm and flicker noise
+XMkn   d1p    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=16 l=4 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XMkp
 
 * second stage
-XM5    DRIVEP d1n    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.8 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 300 uA common source, gm 2.6 mS
-XM6    DRIVEN d1p    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.8 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ matched to XM5
+XM5    DRIVEP d1n    VDD    VDD    sky130_fd_pr__pfet_01v8     w=200 l=0.8 nf=40 ad=58 as=58 pd=400.58 ps=400.58  $ 300 uA common source, gm 3 mS, standard Vt so the loads keep headroom hot
+XM6    DRIVEN d1p    VDD    VDD    sky130_fd_pr__pfet_01v8     w=200 l=0.8 nf=40 ad=58 as=58 pd=400.58 ps=400.58  $ matched to XM5
 XM7    DRIVEP nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 300 uA sink, 30 times XMbn
 XM8    DRIVEN nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=60 l=1 nf=12 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ matched to XM7
 
 * Miller compensation with nulling resistors
-XCcp   d1n    czp                  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
-XCcn   d1p    czn                  sky130_fd_pr__cap_mim_m3_1  w=40 l=40
+XCcp   d1n    czp                  sky130_fd_pr__cap_mim_m3_1  w=48 l=48
+XCcn   d1p    czn                  sky130_fd_pr__cap_mim_m3_1  w=48 l=48
 XRzp   czp    DRIVEP VSS           sky130_fd_pr__res_high_po   w=1.41 l=2
 XRzn   czn    DRIVEN VSS           sky130_fd_pr__res_high_po   w=1.41 l=2
 
@@ -54,8 +54,8 @@ XCsn   OUTN   vcms                 sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 XMt2   tcm    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=22 l=1 nf=4 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ 110 uA tail
 XM9    pcm    vcms   tcm    VSS    sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ senses the output common mode
 XM10   pref   VCM    tcm    VSS    sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XM9
-XM11   pcm    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 55 uA diode, pole above 100 MHz
-XM12   pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ balances XM11
+XM11   pcm    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 55 uA diode, pole above 100 MHz
+XM12   pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ balances XM11
 
 * feedback, inverting on each side
 XRfp   OUTN   INP    VSS           sky130_fd_pr__res_high_po   w=1.41 l=13.4
@@ -63,9 +63,10 @@ XRfn   OUTP   INN    VSS           sky130_fd_pr__res_high_po   w=1.41 l=13.4
 XCfp   OUTN   INP                  sky130_fd_pr__cap_mim_m3_1  w=63 l=63
 XCfn   OUTP   INN                  sky130_fd_pr__cap_mim_m3_1  w=63 l=63
 
-* input shunt against LO and blocker residue
-XCip   INP    VSS                  sky130_fd_pr__cap_mim_m3_1  w=134 l=134
-XCin   INN    VSS                  sky130_fd_pr__cap_mim_m3_1  w=134 l=134
+* input shunt against LO and blocker residue, 20 mV pk a side at 100 MHz
+* under the -10 dBm blocker at tt
+XCip   INP    VSS                  sky130_fd_pr__cap_mim_m3_1  w=142 l=142
+XCin   INN    VSS                  sky130_fd_pr__cap_mim_m3_1  w=142 l=142
 .ends tia_core
 
 * --------------------------------------------------------------------------

@@ -21,7 +21,7 @@ nf: noise of the LNTA at the RF and of the TIA at the IF
 * Each switch is the mixer's, two 14/0.15 halves, held on at von. Their gates
 * ride on this copy's VG, as the mixer's do, so its divider's noise is counted.
 Xbias2  vdd 0 vcm2 vg2 ib_spare ib_tia2 ib_spare2 ib_det2 bias
-Vgon2   vgon2 vg2 {von - 5*vdd/12}
+Egon2   vgon2 vgon vg2 vg 1
 Iin     tsn tsp DC 0 AC 1
 Rout    tsp tsn {rout} noisy=0
 Xsa1    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3

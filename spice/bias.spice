@@ -46,23 +46,14 @@ XRc2   VCM  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=100
 XCvcm  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * --------------------------------------------------------------------------
-* VG divider, 5/12 of VDD
+* VG from a switch replica
 * --------------------------------------------------------------------------
-* The LO coupling capacitors of both mixers pump charge into VG at LO
-* start-up, so VG has its own divider with about 9 kohm of output
-* resistance (about 50 uA) and settles within 30 ns.
-XRg1   VDD  g1   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg2   g1   g2   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg3   g2   g3   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg4   g3   g4   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg5   g4   g5   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg6   g5   g6   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg7   g6   VG   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg8   VG   g8   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg9   g8   g9   VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg10  g9   g10  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg11  g10  g11  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
-XRg12  g11  VSS  VSS  sky130_fd_pr__res_high_po w=0.35 l=2
+* XMvg is one switch half run at 0.43 uA per square, 43 times the density
+* that defines the switch threshold, so VG follows that threshold over
+* process and temperature. Its low resistance also takes the charge that
+* the LO coupling capacitors of both mixers pump into VG at LO start.
+XMg    VG   pref VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ four times XMp2, 40 uA
+XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3  $ one switch half
 XCvg   VG   VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends bias

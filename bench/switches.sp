@@ -9,8 +9,7 @@ switches: conduction window and on-resistance of each mixer switch
 .include bench/lo_source.spice
 .include bench/rx_controls.spice
 
-.param flo    = 2.44e9
-.param offset = 20m
+.param flo = 2.44e9
 
 * --------------------------------------------------------------------------
 * Supply, LO and mid code

@@ -7,7 +7,7 @@ VENV    := build/venv
 SIGNOFF := signoff
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup
+MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches
 MIXER_BENCHES := vth_span
 
 .PHONY: all test unit setup tools layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)

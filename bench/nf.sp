@@ -18,16 +18,17 @@ nf: noise of the LNTA at the RF and of the TIA at the IF
 * ----------------------------------------------------------------------------
 * TIA from one conducting switch pair
 * ----------------------------------------------------------------------------
-* Each switch is the mixer's, two 14/0.15 halves, held on at von. Their gates
-* ride on this copy's VG, as the mixer's do, so its divider's noise is counted.
+* Each switch is the mixer's, two 14/0.15 halves as drawn, held on at von.
+* Their gates follow this copy's VG, as the mixer's do, so the noise of its
+* replica is counted.
 Xbias2  vdd 0 vcm2 vg2 ib_spare ib_tia2 ib_spare2 ib_det2 bias
 Egon2   vgon2 vgon vg2 vg 1
 Iin     tsn tsp DC 0 AC 1
 Rout    tsp tsn {rout} noisy=0
-Xsa1    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsa2    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsc1    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
-Xsc2    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3
+Xsa1    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9
+Xsa2    tsp vgon2 tip vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9
+Xsc1    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9
+Xsc2    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9
 Xtia2   tip tin top ton vcm2 ib_tia2 vdd 0 tia
 Xdet2   top ton det_az det_clk det_out2 ib_det2 vdd 0 im2_det
 Cdet2   det_out2 0 10f

@@ -45,7 +45,7 @@ xres_n gate_n VG VSS sky130_fd_pr__res_high_po w=0.35 l=9.8
 * sits in its own p-well, reached only through its body pin.
 
 * switch A, RFP to BBP, tuned body VB1
-xa1 RFP gate_p BBP VB1 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9        ; 2 x 14 um, Ron 48 ohm at 2.13 V gate
+xa1 RFP gate_p BBP VB1 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9        ; 2 x 14 um, Ron 56 ohm at tt
 xa2 RFP gate_p BBP VB1 sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3.325 pd=15.32 ps=22.9        ; second half of A
 
 * switch B, RFP to BBN, tuned body VB2

@@ -81,6 +81,86 @@ its fix, in the order in which it was met.
      - These benches hold the I mixer's VG at the pulse peak (VDD + 0.2 V), so
        its four switches conduct. That is a heavier load than one conducting
        pair and is stated in each bench.
+   * - N10
+     - trim_step bench
+     - The blocker's DC change was read over 50 ns windows, which hold 5.2
+       periods of the 104 MHz blocker-to-LO beat (9.615 ns, not 10 ns). The
+       beat residue, at least 18 mV at the I output, leaked into the figure,
+       so at code 32 a 6 dB lower blocker halved the change instead of
+       quartering it.
+     - Windows of 125 ns, which hold 13 beats and whole LO and blocker
+       periods, the change printed at -10 and -16 dBm with their ratio, and
+       the drift of each window beside it.
+   * - N11
+     - trim_step bench, lnta
+     - With the new windows the blocker-off level still moved by 221 uV per
+       125 ns at codes 0 and 63 before 400 ns. A 1.65 us run at code 32
+       showed the LNTA's output common mode falling by 12 mV over the first
+       microsecond after the LO starts, which is the LNTA's common-mode loop
+       (unity gain near 0.5 MHz) settling from an operating point computed
+       with the switches off. The tuned pair turns that drift into a
+       differential DC at codes away from 32.
+     - The blocker waits until 900 ns and the blocker-off window is 775 to
+       900 ns. The calibration holds the chain for 5 us before each blocker
+       step, so the loop's speed does not limit the search itself.
+   * - N12
+     - tia
+     - nf reached 12.3 dB at ss_hot and 11.5 to 12.1 dB at every hot
+       crossing. The op-amp's input pair (1.4 mS at 200 uA) gave 53% of the
+       TIA's input noise current and the 40 uA keep-alive sinks 33%, half of
+       it flicker noise.
+     - A 300/1 input pair at a 300 uA tail (3 mS near weak inversion), 16/4
+       keep-alive sinks at 30 uA and fixed loads of 10 uA. The sinks still
+       outpull the fixed loads, so the recovery of note N3 holds (a scratch
+       run forcing the outputs low for 2 us recovered at every corner and
+       crossing). nf is 9.3 dB at ss_hot and at most 9.1 dB at the crossings.
+   * - N13
+     - tia
+     - The common-mode loop margin fell to 41.5 to 43 degrees once the
+       common-mode loads carried more current, because the pcm node at
+       L = 1.5 um was slow. The TIA's DC gain was 47 to 51 dB at fs_hot and
+       ff_hot_low, because the lvt second stage left the first-stage loads
+       in triode.
+     - Common-mode loads at L = 1 um, three times XM11, and a standard-Vt
+       second stage (200/0.8). Margins are 61 degrees or more and DC gain
+       64 dB or more at every corner and crossing.
+   * - N14
+     - lnta
+     - The PMOS common-gate devices left saturation at ff, 1.71 V, 85 C
+       (-40 mV) and the PMOS current sources at fs_hot (-11 mV). XMtp and XMpp
+       share the supply less the output common mode, and hot at low supply
+       their two saturation voltages add up to more than that. Widening XMpp
+       alone cost 2 dB of s11, and once the PMOS replica loop had real gain
+       it held psp lower at fs_hot.
+     - 0.85 mA a side, XMpp 110 um and XMtp 250 um wide, the PMOS replica
+       reference at 0.805 VDD instead of 3VDD/4, and wider replica followers
+       and mirror. The least margin is 66 mV, at fs_hot.
+   * - N15
+     - bias
+     - VG was 5/12 of VDD from a divider, so the switch windows followed the
+       supply and not the switch threshold (22.6 to 22.8% at the slow corners
+       by the model's threshold). A scratch run also showed the divider took
+       about 60 ns, not the 30 ns of note N7, to recover from the charge that
+       the coupling capacitors pump in at LO start.
+     - VG comes from a diode-connected switch half fed 40 uA from the
+       reference (0.43 uA per square), so it tracks the threshold. VG is
+       0.62 to 0.77 V over corners and settles within 2 mV by 80 ns.
+   * - N16
+     - switches bench
+     - Ron read from the port currents in the transient swung between 37 and
+       2300 ohm within one pulse, because the gate edges' displacement
+       currents swamp the channel current at 2.44 GHz. Read from a DC sweep
+       behind the 100 ohm port resistors, the four conducting switches formed
+       a bridge and gave 77 instead of 56 ohm.
+     - Ron is read from a DC gate sweep at the gate's transient peak, with
+       the port resistors at 1 mohm during the sweep.
+   * - N17
+     - mixer layout
+     - The first DRC run failed on contact spacing at the guard-ring corners,
+       on wide-metal2 spacing (met2.3b, 0.27 um from the drain straps to the
+       gate via pads) and on small metal1 notches at a via pad.
+     - Side contacts only on each ring with metal1 tabs to the rails, the
+       strap area shortened for 0.37 um, and the bridge drawn over the pad.
 
 2 Kit and simulator observations
 ================================

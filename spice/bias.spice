@@ -48,12 +48,14 @@ XCvcm  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * --------------------------------------------------------------------------
 * VG from a switch replica
 * --------------------------------------------------------------------------
-* XMvg is one switch half run at 0.43 uA per square, 43 times the density
-* that defines the switch threshold, so VG follows that threshold over
-* process and temperature. Its low resistance also takes the charge that
-* the LO coupling capacitors of both mixers pump into VG at LO start.
+* XMvg is one finger of a switch half run at 1.7 uA per square, so VG
+* follows the switch threshold over process and temperature. The density
+* sits above the threshold's 10 nA per square by enough to centre the
+* drawn mixer's windows near 25%, since its gate wiring takes about 1.5
+* points off those of the schematic. Its low resistance also takes the
+* charge that the LO coupling capacitors pump into VG at LO start.
 XMg    VG   pref VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ four times XMp2, 40 uA
-XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=4.06 as=4.06 pd=30.3 ps=30.3  $ one switch half
+XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ one switch finger, VG 0.77 V at tt
 XCvg   VG   VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends bias

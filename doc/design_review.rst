@@ -134,3 +134,80 @@ A status names the run that produced it.
        model's IM2 term is to be derived from that figure at each corner and
        compared with the transistors at one mismatch seed.
      - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 (-3984, -1024 and +1845 uV at typical). The model that must take its IM2 term from it is not built yet.
+
+3 Review of the built chain
+===========================
+
+The landed chain was read as netlists and benches and run at typical, at the
+crossing corners and at fixed seeds. The cases below were found that way and
+are fixed at their cause. No limit was eased. R19 and R21 to R23 concern the
+model and the trim search, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R14
+     - trim_step read the blocker's DC change over 50 ns windows, which hold
+       5.2 periods of the 104 MHz blocker-to-LO beat. At code 32 a blocker
+       6 dB lower gave -532 against -1024 uV, half and not the quarter of
+       IM2, so the figure was mostly beat residue.
+     - the model's IM2 term would follow a false figure
+     - Windows of 125 ns (13 beats, whole LO and blocker periods), the
+       blocker held off until the LNTA's common-mode loop has settled
+       (900 ns, note N11), the change printed at -10 and -16 dBm with their
+       ratio and with the drift of each window.
+     - trim_step at tt and at two fixed seeds (README, runs T and U).
+       Status: ‹R14›
+   * - R15
+     - nf was 12.31 dB at ss_hot and 11.5 to 12.1 dB at every hot crossing.
+       The TIA's input noise current rose from 7.5 to 11.5 pA/rtHz hot.
+     - breaks nf
+     - Wider, lower-density TIA input pair, long low-current keep-alive
+       sinks, 10 uA fixed loads, standard-Vt second stage (note N12 and N13).
+     - nf row at the four corners (run A) and the crossings (run X).
+       Status: ‹R15›
+   * - R16
+     - The LNTA's PMOS half left saturation at fast and hot with low supply
+       (-40 mV at ff_hot_low, -11 mV at fs_hot).
+     - costs gain and linearity where no locked corner looks
+     - 0.85 mA a side, wider PMOS devices, PMOS replica reference at
+       0.805 VDD (note N14). lnta_saturation is now a row of 50 mV in both
+       configurations.
+     - lnta_saturation row (runs A and X). Status: ‹R16›
+   * - R17
+     - The I switches conducted for 22.6 to 22.8% of the LO period at the
+       slow corners and at ff, 1.71 V, 85 C, so the LNTA saw gaps with no
+       switch on.
+     - gain, noise folding and IM2
+     - VG from a diode-connected switch finger fed from the reference, so it
+       tracks the switch threshold, at a density that centres the drawn
+       mixer's windows (note N15). A switches bench reads every window and
+       Ron at the ports of the drawn mixer, with rows of 23 to 27% and
+       110 ohm.
+     - switch_window_min, switch_window_max and switch_ron rows (runs A and
+       X). Status: ‹R17›
+   * - R18
+     - The loop margins were .ac results with the I switches held on, and no
+       step with the LO running backed them.
+     - a loop that rings with the LO running would pass
+     - The chain bench reads the phase flip as a step of the TIA loops
+       (overshoot and settling to 2%). The loop_steps bench steps the supply
+       by 50 mV with the LO running and reads the LNTA and TIA common modes.
+     - chain bench (run A), loop_steps at tt (run L). Status: ‹R18›
+   * - R20
+     - Extraction renumbers devices, so the chain bench's @m probes would
+       void gain and power, and Magic's kit rules extract no p-well to deep
+       n-well diode, so explicit well diodes in the mixer fail LVS.
+     - breaks gain, power and lvs once the mixer is drawn
+     - The chain bench reads ports only. Per-switch figures come from the
+       switches bench, which reads the mixer's ports and its labelled gate
+       nets. The well junctions are in mixer_wells, beside each mixer in
+       rx_top and in every bench, sized from the drawn wells.
+     - lvs of the drawn mixer (run M); gain and power on the extracted mixer
+       (run A). Status: ‹R20›

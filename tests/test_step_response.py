@@ -57,6 +57,13 @@ def test_negative_step_keeps_its_sign():
     assert figures["i_overshoot_pct"] == pytest.approx(16.3, abs=1.0)
 
 
+def test_end_time_a_rounding_error_short_is_read():
+    # the simulator's last point is 600 ns, while 600 * 1e-9 is a hair above it
+    times, values = second_order(0.2, 0.7, 20e6, stop=599.9999999999e-9)
+    step, _, _ = step_response.response(times, values, STEP_S, 600 * 1e-9)
+    assert step == pytest.approx(0.2, rel=1e-3)
+
+
 def test_lo_ripple_is_averaged_out():
     clean = step_response.response(*second_order(0.2, 0.7, 20e6), STEP_S, END_S)
     rippled = step_response.response(*second_order(0.2, 0.7, 20e6, ripple=0.01), STEP_S, END_S)

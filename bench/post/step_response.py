@@ -27,11 +27,12 @@ WINDOW_S = 5e-9
 LEVEL_S = 10e-9
 BAND = 0.02
 LEAST_STEP_V = 1e-4
+EDGE_S = 1e-12
 
 
 def average(times, values, start, stop):
     """Time average of a piecewise-linear waveform over [start, stop]."""
-    if times[0] > start or times[-1] < stop:
+    if times[0] > start + EDGE_S or times[-1] < stop - EDGE_S:
         raise BenchError(f"the waveform covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, "
                          f"not {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
     area = 0.0
@@ -44,7 +45,8 @@ def average(times, values, start, stop):
         value_low = values[index - 1] + slope * (low - left)
         value_high = values[index - 1] + slope * (high - left)
         area += 0.5 * (value_low + value_high) * (high - low)
-    return area / (stop - start)
+    covered = min(stop, times[-1]) - max(start, times[0])
+    return area / covered
 
 
 def response(times, values, step_s, end_s):

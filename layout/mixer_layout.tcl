@@ -172,10 +172,10 @@ mos switch_half sky130_fd_pr__nfet_01v8 3.5 4 switch
 mos switch_dummy sky130_fd_pr__nfet_01v8 3.5 4 dummy
 
 # LO drivers, first and second stage
-mos driver_n1 sky130_fd_pr__nfet_01v8 4 4 inverter
-mos driver_p1 sky130_fd_pr__pfet_01v8 10 4 inverter
-mos driver_n2 sky130_fd_pr__nfet_01v8 2 8 inverter
-mos driver_p2 sky130_fd_pr__pfet_01v8 8 8 inverter
+mos driver_n1 sky130_fd_pr__nfet_01v8 3 4 inverter
+mos driver_p1 sky130_fd_pr__pfet_01v8 7.5 4 inverter
+mos driver_n2 sky130_fd_pr__nfet_01v8 2 6 inverter
+mos driver_p2 sky130_fd_pr__pfet_01v8 8 6 inverter
 
 # 27 x 27 um MIM and 9.8 um res_high_po
 kit_cell coupling_cap sky130_fd_pr__cap_mim_m3_1 {w 27 l 27}
@@ -282,7 +282,7 @@ foreach {side input gate} {-1 LOP gate_p 1 LON gate_n} {
     set orientation [expr {$side < 0 ? "h" : "0"}]
 
     # inverters: n-device on the rail below, p-device on the rail above
-    foreach {stage x nf wn wp} {1 71.75 4 4 10 2 65.7 8 2 8} {
+    foreach {stage x nf wn wp} {1 71.75 4 3 7.5 2 65.7 6 2 8} {
         set xs [expr {$side * $x}]
         set yn [expr {$driver_low + $wn / 2.0 + 1.05}]
         set yp [expr {$driver_high - $wp / 2.0 - 1.095}]

@@ -15,16 +15,16 @@
 * mismatch and the LOP-to-LON pulse-width error small.
 
 * LOP chain
-xlop1n lop1 LOP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9         ; 16 um, sharp n1 fall, sigma Vt 1.2 mV
-xlop1p lop1 LOP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9          ; 40 um, n1 rise 60 ps into 80 um
-xlop2n lop2 lop1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.64 as=3.22 pd=18.64 ps=23.22      ; 16 um, gate fall 31 ps
-xlop2p lop2 lop1 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=10.56 as=12.88 pd=66.64 ps=83.22    ; 64 um, gate rise 35 ps
+xlop1n lop1 LOP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.98 as=2.85 pd=13.32 ps=19.9    ; 12 um, sigma Vt 1.4 mV
+xlop1p lop1 LOP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.95 as=7.125 pd=31.32 ps=46.9    ; 30 um, balances xlop1n
+xlop2n lop2 lop1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.98 as=2.56 pd=13.98 ps=18.56   ; 12 um, sized with xlop2p for the 25% window
+xlop2p lop2 lop1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=7.92 as=10.24 pd=49.98 ps=66.56   ; 48 um, three quarters of the first size, saves 1.8 mW at tt
 
 * LON chain
-xlon1n lon1 LON VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9         ; mirror of xlop1n
-xlon1p lon1 LON VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9          ; mirror of xlop1p
-xlon2n lon2 lon1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.64 as=3.22 pd=18.64 ps=23.22      ; mirror of xlop2n
-xlon2p lon2 lon1 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=10.56 as=12.88 pd=66.64 ps=83.22    ; mirror of xlop2p
+xlon1n lon1 LON VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.98 as=2.85 pd=13.32 ps=19.9    ; mirror of xlop1n
+xlon1p lon1 LON VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.95 as=7.125 pd=31.32 ps=46.9    ; mirror of xlop1p
+xlon2n lon2 lon1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.98 as=2.56 pd=13.98 ps=18.56    ; mirror of xlop2n
+xlon2p lon2 lon1 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=7.92 as=10.24 pd=49.98 ps=66.56    ; mirror of xlop2p
 
 * --------------------------------------------------------------------------
 * Gate coupling and bias

@@ -161,6 +161,18 @@ its fix, in the order in which it was met.
        gate via pads) and on small metal1 notches at a via pad.
      - Side contacts only on each ring with metal1 tabs to the rails, the
        strap area shortened for 0.37 um, and the bridge drawn over the pad.
+   * - N18
+     - mixer
+     - With the drawn mixer the chain drew 18.58 mW at tt, over the 18 mW
+       limit, against 15.59 mW with the schematic mixer. Every driver is
+       split into its fingers with their own wiring and junctions, and the
+       four LO chains switch that capacitance at 2.44 GHz.
+     - Every LO driver at three quarters of its first width (12/30 um and
+       12/48 um). A first try with 1.5 um fingers in the last stage left their
+       drains unconnected in the script and failed LVS, so the last stage has
+       six 2 um and 8 um fingers. The chain then drew 16.79 mW. The slower
+       gate edges took the windows from about 24.8% to 23.5 to 24.8% over
+       corners and crossings.
 
 2 Kit and simulator observations
 ================================

@@ -40,7 +40,7 @@ A status names the run that produced it.
        CF 8 pF, LNTA current from the constant-gm reference whose res_high_po
        resistor matches RF.
      - gain row at every corner; passives-against-transistors crossing.
-       Status: Met at all four corners on the schematic (gain 27.5 dB worst at ss_hot, input resistance 34 to 39 ohm a side from the s11 bench, just under the plan's 40 ohm). The passives crossing is not run yet.
+       Status: Gain met at all four corners with the extracted mixer (27.0 dB worst at ss_hot, run A). The input resistance is 31 to 36 ohm a side, under the plan's 40 ohm, and is listed open (lnta_input_resistance). The whole chain was not run at the passives crossings; their short benches are met (run X).
    * - R2
      - At ss_cold a pfet_01v8 source at 3VDD/4 cannot reach the overdrive it
        needs, so the replica loop rails.
@@ -48,7 +48,7 @@ A status names the run that produced it.
      - PMOS common-gate devices and replica as pfet_01v8_lvt with source-tied
        n-wells; every LNTA device 50 mV into saturation.
      - s11, gain and nf rows at ss_cold; saturation margins printed by the
-       s11 bench. Status: Met on the schematic. The s11 bench prints a least saturation margin of 53 mV at ss_hot and 113 mV at tt.
+       s11 bench. Status: Met. The lnta_saturation row gives a least margin of 118.8 mV at ss_hot and 158.1 mV at tt (run A), and 65.8 mV at fs_hot among the crossings (run X).
    * - R3
      - Switch gates driven from VDD keep about 80 mV of overdrive at ss_cold,
        so Ron doubles and the window halves.
@@ -56,14 +56,14 @@ A status names the run that produced it.
      - Gates AC-coupled through MIM capacitors and biased at VG near 0.75 V,
        so the pulse peaks near 2.0 V with every terminal voltage under 1.8 V.
      - Ron and conduction window printed by the chain bench at every corner.
-       Status: Printed at every corner. Ron 45 ohm at tt and 67 ohm at ss_hot, within the plan. The window is 25.0% at tt and ff_cold but 22.6 to 22.7% at the slow corners, outside 25% +- 2%, and open.
+       Status: The switches bench prints every switch's Ron and window on the drawn mixer (R17). Ron is 53.8 ohm at tt and 71.7 ohm at ss_hot, windows 23.5 to 24.8% over corners and crossings.
    * - R4
      - Gate charge of large switches needs 1.2 to 1.5 mA a chain, and the first
        budget did not add up.
      - costs the power reserve
      - Smaller AC-coupled switches, 3.5 mA for four chains, budget re-added to
        8.1 mA.
-     - power row at typical. Status: Power 16.5 mW at tt, met. The LO chains draw about 4.6 mA against the 3.5 mA budget, so the reserve is 1.5 mW.
+     - power row at typical. Status: Power 16.79 mW at tt on the extracted mixer, met (run A). The drawn wiring first raised it to 18.58 mW, so the LO drivers' last stages were cut to three quarters (design note N18).
    * - R5
      - The -10 dBm calibration blocker modulates each common-gate device by
        about 94%, so the IM2 trimmed at -10 dBm is not that of the IIP2 test.
@@ -86,7 +86,7 @@ A status names the run that produced it.
      - Two auto-zeroed gain stages and a StrongARM pair of at least 25 um2 for
        at most 50 uV of offset. The trim rows need offset + S <= 0.15 mV and
        S >= 2 offset, with S printed first by the model.
-     - detector row with offset_uv; trim and search rows. Status: offset_uv within 3.5 uV of zero over all 80 runs. It leaves out the comparator's own offset divided by the preamp gain of about 186 (about 10 uV estimated). The trim and search rows are not built yet.
+     - detector row with offset_uv; trim and search rows. Status: offset_uv within 2.3 uV of zero over all 80 runs (run A). It leaves out the comparator's own offset divided by the preamp gain of about 186 (about 10 uV estimated). The trim and search rows are not built yet.
    * - R8
      - Small first inverters give 0.57 ps of LO pulse-width mismatch, about
        11 mV of equivalent threshold error, so a model fed DC thresholds trims
@@ -102,21 +102,21 @@ A status names the run that produced it.
      - loop rows measure a circuit that does not exist
      - Common-mode loops measured with the switches conducting, backed by a
        short step with the LO running.
-     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67 deg LNTA, 49.5 deg TIA, worst at ff_cold). The short steps with the LO running are not built yet and are open.
+     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67.7 deg LNTA, 62.3 deg TIA, worst at ff_cold, run A). The steps with the LO running are R18. tia_loops reached its operating point only through ngspice's transient fallback at tt, ss_cold and ff_cold (run A), which is open.
    * - R10
      - A 1 us supply ramp pushes enough displacement current to start a
        constant-gm loop that has no start-up device.
      - startup row passes on a broken block
      - 1 ms supply ramp, iref and the LNTA replica levels read, the start-up
        fault planted against it.
-     - startup row; planted start-up fault. Status: Startup row met with a 1 ms ramp (6.2 uA at ss_cold). Removing the start-up device left 1.5 pA in a scratch run; the planted fault is not written yet.
+     - startup row; planted start-up fault. Status: Startup row met with a 1 ms ramp (6.2 uA at ss_cold). The planted fault fault_startup removes the start-up device and is caught by the startup row (run A).
    * - R11
      - The CI estimate left out the faults and underpriced the whole-chain
        decks, which may take 7 minutes each.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: One tt run of each whole-chain bench took 7 min on one core, under the 8 minute target, after the trim DAC was cut from 333 to 96 devices. Bench times are in the README.
+     - bench times recorded in the README. Status: The whole .ci/run took 34.7 minutes on 8 cores (run A and its siblings), over the 30 minute aim, because each whole-chain run takes about 17 minutes on the extracted mixer. It is listed open (ci_time).
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
@@ -162,8 +162,8 @@ model and the trim search, which are not built yet.
        blocker held off until the LNTA's common-mode loop has settled
        (900 ns, note N11), the change printed at -10 and -16 dBm with their
        ratio and with the drift of each window.
-     - trim_step at tt and at two fixed seeds (README, runs T and U).
-       Status: ‹R14›
+     - trim_step at tt (runs T0 and T1 in the README) and at two fixed seeds.
+       Status: Done at tt on the extracted mixer for -10 dBm: -5564, -1915 and +1567 uV at codes 0, 32 and 63, 113 uV a code (run T1). The blocker-on windows still move by about 1.4 mV, by the same amount at every code. The level ratio comes from run T0 (schematic, before this stage's block changes): 4.24 and 4.71 at codes 0 and 63, 1.88 at code 32, and 4.45 at both ends once the code-32 residue is taken off, so no shortfall from 4 is seen at -10 dBm. The fixed-seed run did not finish and is open (trim_step_seed).
    * - R15
      - nf was 12.31 dB at ss_hot and 11.5 to 12.1 dB at every hot crossing.
        The TIA's input noise current rose from 7.5 to 11.5 pA/rtHz hot.
@@ -171,7 +171,7 @@ model and the trim search, which are not built yet.
      - Wider, lower-density TIA input pair, long low-current keep-alive
        sinks, 10 uA fixed loads, standard-Vt second stage (note N12 and N13).
      - nf row at the four corners (run A) and the crossings (run X).
-       Status: ‹R15›
+       Status: Met. nf at most 9.32 dB at the locked corners (ss_hot, run A) and 9.10 dB at the crossings (ff_hot_rhigh, run X).
    * - R16
      - The LNTA's PMOS half left saturation at fast and hot with low supply
        (-40 mV at ff_hot_low, -11 mV at fs_hot).
@@ -179,7 +179,7 @@ model and the trim search, which are not built yet.
      - 0.85 mA a side, wider PMOS devices, PMOS replica reference at
        0.805 VDD (note N14). lnta_saturation is now a row of 50 mV in both
        configurations.
-     - lnta_saturation row (runs A and X). Status: ‹R16›
+     - lnta_saturation row (runs A and X). Status: Met. Least margin 118.8 mV at the locked corners (ss_hot, run A) and 65.8 mV at the crossings (fs_hot, run X).
    * - R17
      - The I switches conducted for 22.6 to 22.8% of the LO period at the
        slow corners and at ff, 1.71 V, 85 C, so the LNTA saw gaps with no
@@ -191,7 +191,7 @@ model and the trim search, which are not built yet.
        Ron at the ports of the drawn mixer, with rows of 23 to 27% and
        110 ohm.
      - switch_window_min, switch_window_max and switch_ron rows (runs A and
-       X). Status: ‹R17›
+       X). Status: Met on the drawn mixer. Windows 23.50 to 24.21% at the locked corners (run A) and 23.60 to 24.80% at the crossings (run X), Ron at most 71.7 ohm. The windows sit below 25% because the drawn gate wiring takes about 1.5 points off. The gate-to-body voltage exceeds 1.8 V for about 10 ns at LO start and is open (lo_start_stress).
    * - R18
      - The loop margins were .ac results with the I switches held on, and no
        step with the LO running backed them.
@@ -199,7 +199,7 @@ model and the trim search, which are not built yet.
      - The chain bench reads the phase flip as a step of the TIA loops
        (overshoot and settling to 2%). The loop_steps bench steps the supply
        by 50 mV with the LO running and reads the LNTA and TIA common modes.
-     - chain bench (run A), loop_steps at tt (run L). Status: ‹R18›
+     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 8.0% at tt and settles to 2% within 185 ns at every corner (run A). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
    * - R20
      - Extraction renumbers devices, so the chain bench's @m probes would
        void gain and power, and Magic's kit rules extract no p-well to deep
@@ -210,4 +210,4 @@ model and the trim search, which are not built yet.
        nets. The well junctions are in mixer_wells, beside each mixer in
        rx_top and in every bench, sized from the drawn wells.
      - lvs of the drawn mixer (run M); gain and power on the extracted mixer
-       (run A). Status: ‹R20›
+       (run A). Status: Met. LVS matches with the well junctions outside the cell (run M); gain, power, s11, nf and the loop rows are taken on the extracted mixer (run A).

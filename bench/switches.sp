@@ -238,7 +238,7 @@ foreach switch b c d
   let ron = ron_{$switch}_ohm
   let ron_max_ohm = ron_max_ohm*(ron_max_ohm ge ron) + ron*(ron_max_ohm lt ron)
 end
-let gate_peak_v = $peak_p
+let gate_peak_v = max($peak_p, $peak_n)
 let vg_v = vg_settled
 print vth_a_v vth_b_v vth_c_v vth_d_v
 print ron_a_ohm ron_b_ohm ron_c_ohm ron_d_ohm

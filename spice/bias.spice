@@ -50,12 +50,12 @@ XCvcm  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * --------------------------------------------------------------------------
 * XMvg is one finger of a switch half run at 1.7 uA per square, so VG
 * follows the switch threshold over process and temperature. The density
-* sits above the threshold's 10 nA per square by enough to centre the
-* drawn mixer's windows near 25%, since its gate wiring takes about 1.5
-* points off those of the schematic. Its low resistance also takes the
-* charge that the LO coupling capacitors pump into VG at LO start.
+* sits well above the threshold's 10 nA per square because the drawn
+* mixer's gate wiring takes about 1.5 points off the schematic's windows.
+* Its low resistance also takes the charge that the LO coupling
+* capacitors pump into VG at LO start.
 XMg    VG   pref VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ four times XMp2, 40 uA
-XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ one switch finger, VG 0.77 V at tt
+XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ one switch finger, VG 0.78 V at tt
 XCvg   VG   VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends bias

@@ -102,7 +102,7 @@ A status names the run that produced it.
      - loop rows measure a circuit that does not exist
      - Common-mode loops measured with the switches conducting, backed by a
        short step with the LO running.
-     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67.7 deg LNTA, 62.3 deg TIA, worst at ff_cold, run A). The steps with the LO running are R18. tia_loops reached its operating point only through ngspice's transient fallback at tt, ss_cold and ff_cold (run A), which is open.
+     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67.7 deg LNTA, 62.3 deg TIA, worst at ff_cold, run A). The steps with the LO running are R18. In the last CI run tia_loops, lnta_loops and nf reached their operating point through ngspice's transient fallback in some runs, which is open (loop_operating_point).
    * - R10
      - A 1 us supply ramp pushes enough displacement current to start a
        constant-gm loop that has no start-up device.
@@ -116,7 +116,7 @@ A status names the run that produced it.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: The whole .ci/run took 34.7 minutes on 8 cores (run A and its siblings), over the 30 minute aim, because each whole-chain run takes about 17 minutes on the extracted mixer. It is listed open (ci_time).
+     - bench times recorded in the README. Status: The last clean-clone .ci/run took 29.7 minutes on 8 cores (an earlier one 34.7 minutes), at the 30 minute aim with little margin, because each whole-chain run takes about 17 minutes on the extracted mixer.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.

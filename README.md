@@ -85,8 +85,8 @@ The detector's offset after auto-zero stays within 2.3 uV of zero over all 80 ru
 run A. The chain bench also reads its phase flip as a step of the TIA loops. The
 overshoot is 8.0% at tt and at most 30% (ss_cold, on the Q output, whose step there is
 only 45 mV), and every output settles to 2% within 185 ns (run A). The input
-resistance of the LNTA is 31 to 36 ohm a side, below the plan's 40 to 60 ohm, while
-s11 and gain are met.
+resistance of the LNTA, printed by the s11 bench, is 31 to 36 ohm a side (runs A and
+X), below the plan's 40 to 60 ohm, while s11 and gain are met.
 
 ### 2.1 Crossings
 
@@ -108,27 +108,29 @@ below.
 | switch_window_min | >= 23% | 23.60% (sf_cold) | 24.72% (ff_hot_low) |
 | switch_window_max | <= 27% | 24.80% (ff_hot_low) | 23.68% (sf_cold) |
 | switch_ron | <= 110 ohm | 64.4 ohm (sf_hot) | 45.9 ohm (fs_cold) |
-| detector, 20 seeds | 0 wrong signs | 0 | |
+| detector, 20 seeds at each crossing | 0 wrong signs | 0 in all 140 runs | |
 
-The detector row's 20 seeds ran at ff_hot_low only, because signoff draws the
-samples of a row with no corner list at its first corner. The other crossings have no
-detector run yet.
+The detector's offset after auto-zero stays within 3.6 uV of zero over those 140 runs
+(run X).
 
 ### 2.2 Runs
 
 The runs named in the tables are these:
 
 - A: `signoff run signoff/mikip2.toml` in `make test`, through `.ci/run` on a clean
-  clone with an empty HOME on 2026-12-22.
+  clone of commit c9de0bb beside the shared lock, with an empty HOME, on 2026-12-22.
+  The lock check passed.
 - M: `signoff run signoff/mixer.toml` in the same `make test`. DRC is clean in
   KLayout and Magic, LVS matches, and vth_span is taken on the extracted cell at the
   four corners. The planted layout fault is caught by LVS.
 - X: `signoff run signoff/crossings.toml` in the same `make test`.
 
-The whole `.ci/run` took 2079 s (34.7 minutes) on 8 cores, of which run A took about
-27 minutes. That is over the 30 minutes aimed at. The extracted mixer splits every
-multi-finger device into its fingers, about 140 devices more in the chain, and each
-whole-chain run (chain and iq at four corners) now takes about 17 minutes.
+That `.ci/run` took 1784 s (29.7 minutes) on 8 cores, with run A's rows taking 1167 s.
+An earlier clean-clone run of the commit before, with the machine less idle, took
+2079 s (34.7 minutes), so the 30 minutes aimed at is met with little margin. The
+extracted mixer splits every multi-finger device into its fingers, about 140 devices
+more in the chain, and each whole-chain run (chain and iq at four corners) takes about
+17 minutes.
 
 ### 2.3 Blocker step (trim_step)
 
@@ -156,8 +158,8 @@ driver sizes (open item lo_feedthrough_offset). The two have not been separated 
 
 An earlier run of the same bench on the schematic mixer, before the noise and
 headroom changes (run T0, windows 275 to 400 ns and 600 to 725 ns, blocker at
-400 ns), gave both blocker levels. The figures before this stage, from 50 ns windows,
-were -3984, -1024 and +1845 uV at codes 0, 32 and 63.
+400 ns), gave both blocker levels. The figures recorded before this stage, from the
+bench's former 50 ns windows, were -3984, -1024 and +1845 uV at codes 0, 32 and 63.
 
 | Code | -10 dBm | -16 dBm | Ratio |
 |---|---|---|---|
@@ -206,8 +208,9 @@ records, and `make crossings` the crossing configuration alone. The tests instal
 pytest into `build/venv`.
 
 The times of one run of each bench at typical on one core of this machine are listed
-below, with the extracted mixer. The whole-chain runs went side by side with other
-simulations.
+below. chain, iq and switches are from run A on the extracted mixer, with eight
+whole-chain runs side by side, and trim_step from run T1. The short benches were timed
+alone at tt on the schematic mixer before this stage and were not timed again.
 
 | Bench | Time |
 |---|---|
@@ -227,9 +230,9 @@ simulations.
 
 `signoff/pending` lists every part not built and every finding left open: the
 real-number model, the calibration logic and its flow, two planted faults, the
-datasheet, the fixed-seed trim_step run, the drawn mixer's static offset, the LNTA's
-common-mode speed, the switch gate stress at LO start and the LNTA's input
-resistance. `make test` prints it last.
+datasheet, the fixed-seed trim_step run, the chain at the crossings, the drawn
+mixer's static offset, the LNTA's common-mode speed, the switch gate stress at LO
+start, the LNTA's input resistance and the loop benches' operating points. `make test` prints it last.
 
 ## 5 Documents
 

@@ -56,7 +56,7 @@ $(MIXER_BENCHES): tools layout
 trim_step: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 0 --at code=0,32,63 -j 3 --out build/bench/trim_step-tt
 
-# The same at two fixed-seed mismatch samples
+# The same at two fixed-seed mismatch samples (signoff draws two or more)
 trim_step_seed: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 --at code=0,32,63 -j 6 --out build/bench/trim_step_seed-tt
 

@@ -43,6 +43,8 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(vdd) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) i(vdd)
+* KLU solves the same matrix faster; the deck has no .noise, which KLU breaks
+.options klu
 .tran 0.5n 600n 0 10p
 
 * ----------------------------------------------------------------------------
@@ -69,7 +71,10 @@ let gain_db      = 20*log10(bb_amplitude/rf_amplitude)
 let power_mw     = 1e3 * supply_w
 let rf_mv        = 1e3 * rf_amplitude
 let bb_mv        = 1e3 * bb_amplitude
-print rf_mv bb_mv gain_db power_mw
+* static output offsets, the mean of the levels before and after the flip
+let i_offset_mv  = 1e3 * (i_before + i_after) / 2
+let q_offset_mv  = 1e3 * (q_before + q_after) / 2
+print rf_mv bb_mv gain_db power_mw i_offset_mv q_offset_mv
 
 * Phase flip as a step of the TIA loops, for step_response.py
 wrdata step.txt bbi bbq

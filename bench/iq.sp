@@ -39,7 +39,9 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(bbip) v(bbin) v(bbqp) v(bbqn)
-.tran 0.5n 600n 0 10p
+* KLU solves the same matrix faster; the deck has no .noise, which KLU breaks
+.options klu
+.tran 0.5n 460n 0 10p
 
 * ----------------------------------------------------------------------------
 * Outputs for the phase fit
@@ -48,8 +50,8 @@ Cdet    det_out 0 10f
 run
 let bbi = v(bbip) - v(bbin)
 let bbq = v(bbqp) - v(bbqn)
-meas tran i_swing pp bbi from=200n to=600n
-meas tran q_swing pp bbq from=200n to=600n
+meas tran i_swing pp bbi from=200n to=460n
+meas tran q_swing pp bbq from=200n to=460n
 linearize bbi bbq
 wrdata iq.txt bbi bbq
 .endc

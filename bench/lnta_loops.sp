@@ -54,6 +54,10 @@ Xtiaq  bbqp bbqn oqp oqn vcm ib_tiaq vdd 0 tia
 * Loop gains and margins
 * --------------------------------------------------------------------------
 .control
+* Where Newton, gmin and source stepping all fail, as in a few mismatch
+* samples, ngspice takes the operating point from a transient. Run it for
+* 200 us, twenty times its default, so that slow bias nodes have settled.
+optran 1 1 1 0.5u 200u 0
 op
 echo "vout_v = $&v(outp)"
 echo "vcms_v = $&v(cms)"

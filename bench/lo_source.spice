@@ -1,16 +1,19 @@
 * ============================================================================
 * lo_source.spice : four 25% LO phases behind 50 ohm
 * ============================================================================
-* Pulses of vdd with 25 ps edges, 25% wide at half swing, so neighbouring
-* phases meet at their 50% points.
+* Each phase is vdd/2 * (1 + tanh(k * (cos(wt - phi) - cos(pi/4)))): high
+* while its phase lies within 45 degrees of its centre, so it is 25% wide at
+* half swing and neighbouring phases meet at their 50% points. k = 10 gives
+* 10-90% edges of about 20 ps at 2.44 GHz. The waveform is smooth and has no
+* breakpoints, so the transient is not forced to restart its step at every
+* edge of four pulse trains.
 .subckt lo_source LO0 LO90 LO180 LO270 flo=2.44e9
-.param period = {1/flo}
-.param edge   = 25p
-.param flat   = {period/4 - edge}
-Vlo0    s0   0 PULSE(0 {vdd} {0*period/4} {edge} {edge} {flat} {period})
-Vlo90   s90  0 PULSE(0 {vdd} {1*period/4} {edge} {edge} {flat} {period})
-Vlo180  s180 0 PULSE(0 {vdd} {2*period/4} {edge} {edge} {flat} {period})
-Vlo270  s270 0 PULSE(0 {vdd} {3*period/4} {edge} {edge} {flat} {period})
+.param sharp = 10
+.param half  = 0.70710678
+Blo0    s0   0 V = {vdd/2} * (1 + tanh({sharp} * (cos({2*pi*flo}*time - {0.25*pi}) - {half})))
+Blo90   s90  0 V = {vdd/2} * (1 + tanh({sharp} * (cos({2*pi*flo}*time - {0.75*pi}) - {half})))
+Blo180  s180 0 V = {vdd/2} * (1 + tanh({sharp} * (cos({2*pi*flo}*time - {1.25*pi}) - {half})))
+Blo270  s270 0 V = {vdd/2} * (1 + tanh({sharp} * (cos({2*pi*flo}*time - {1.75*pi}) - {half})))
 Rlo0    s0   LO0   50
 Rlo90   s90  LO90  50
 Rlo180  s180 LO180 50

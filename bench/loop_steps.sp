@@ -32,6 +32,8 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(xrx.rfop) v(xrx.rfon) v(bbip) v(bbin) v(bbqp) v(bbqn)
+* KLU solves the same matrix faster; the deck has no .noise, which KLU breaks
+.options klu
 .tran 0.5n 2000n 0 10p
 
 * ----------------------------------------------------------------------------

@@ -39,6 +39,11 @@ XLsp2   ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16
 * Analyses
 * ----------------------------------------------------------------------------
 .control
+* The detector's sampling nodes float at DC, so Newton, gmin and source
+* stepping can all fail and ngspice then takes the operating point from a
+* transient. Run it for 200 us, twenty times its default, so that slow bias
+* nodes have settled.
+optran 1 1 1 0.5u 200u 0
 * LNTA transconductance and output resistance at 2.44 GHz
 ac lin 1 2.44e9 2.44e9
 let lnta_gm_s = abs((i(vpo) - i(vpn))/2)

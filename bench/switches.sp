@@ -134,7 +134,8 @@ end
 * as it does at LO start. Windows are read once the gates have settled,
 * over 20 periods from 100 ns. Each window is timed between the crossings
 * of the switch's own threshold by its gate over the lower of its two pins.
-tran 3p 110n
+* 5 ps steps move the windows by under 0.05 points against 3 ps (tt)
+tran 5p 110n
 set transient = "$curplot"
 let low_a = v(rfp)*(v(rfp) le v(bbp)) + v(bbp)*(v(rfp) gt v(bbp))
 let low_b = v(rfp)*(v(rfp) le v(bbn)) + v(bbn)*(v(rfp) gt v(bbn))

@@ -41,6 +41,8 @@ Cdet    det_out 0 10f
 
 .nodeset v(xrx.xdet.q)=0 v(xrx.xdet.qb)={vdd}
 .save v(bbip) v(bbin)
+* KLU solves the same matrix faster; the deck has no .noise, which KLU breaks
+.options klu
 .tran 0.5n 1225n 0 10p
 
 * ----------------------------------------------------------------------------

@@ -173,6 +173,57 @@ its fix, in the order in which it was met.
        six 2 um and 8 um fingers. The chain then drew 16.79 mW. The slower
        gate edges took the windows from about 24.8% to 23.5 to 24.8% over
        corners and crossings.
+   * - N19
+     - mixer layout
+     - With the drawn mixer the chain showed 178 mV of static offset at the I
+       output and 25 mV at Q at tt, against none on the schematic. The buses
+       ran RFP, gate_p, gate_n, RFN, so the extraction coupled each gate bus
+       mostly to its neighbouring RF bus (gate_p to RFP 5.7 fF, gate_n to RFN
+       6.3 fF, the far pairs 2.7 fF). The LO then reached the RF pair
+       differentially, about 3.3 fF times the gate swing, and the mixer
+       turned it to DC.
+     - The buses run RFP, gate_p, RFN, gate_n, RFP, the second RFP track
+       joined to the first by the outer drain stubs, so each gate bus lies
+       between an RFP and an RFN track. The extracted pairs are now 5.9 to
+       6.3 fF and the differential coupling about 0.3 fF. The chain's static
+       offsets fell to 15.6 mV at I and -1.8 mV at Q at tt.
+   * - N20
+     - benches
+     - The clean-clone CI run failed: the chain bench took about 17 minutes
+       a corner with the extracted mixer, and on a slower machine it passed
+       its 20 minute limit. The LO source's four pulse trains put 16
+       breakpoints in every LO period, each restarting the time step, and the
+       bench spent 300 ns settling before its flip where under 200 ns is
+       needed.
+     - The LO phases are smooth tanh-of-cosine waveforms with the same 50%
+       points and about 20 ps edges, which cut the time points by 37%. The
+       iq bench ends at 460 ns, one IF period after its fit starts, and both
+       benches use KLU, which gave the same gain to 7 digits. The chain keeps
+       its flip at 400 ns, because its gain is read after 400 ns. ngspice's
+       device bypass was tried as well and dropped: it cut the chain's
+       small-signal gain from 28.2 dB to -25.6 dB.
+   * - N21
+     - benches
+     - tia_loops, nf and a few lnta_loops samples reached their operating
+       point only through ngspice's transient fallback. In tia_loops the
+       cause is the detector on the TIA outputs: with both detectors taken
+       out, the operating point converges by gmin stepping. The fallback's
+       default 10 us transient left the slowest node, a 1 Mohm hold of the
+       switch stand-in, 0.11 mV from that converged point.
+     - The three benches run the fallback transient for 200 us. At tt the
+       slowest node then lies 0.01 mV from the converged point, and the
+       phase margins agree within 0.11 degrees over 10 us, 200 us and 3 ms
+       transients.
+   * - N22
+     - bias
+     - With the smooth LO phases of note N20 the switch windows fell by
+       about 0.7 points, to 22.77% at ss_cold against the 23% limit. The
+       tanh phases leave the gates' peaks about 25 mV lower than the
+       trapezoid pulses did, and the windows are read near those peaks.
+       Sharper tanh edges (10 ps) gave back only 0.1 point.
+     - XMvg shortened from 3.5 to 2 um, 3.0 uA per square, which raises VG by
+       about 45 mV. The windows are then 23.62% at ss_cold, 24.63% at tt,
+       23.98% at sf_cold and 25.70% at ff_hot_low.
 
 2 Kit and simulator observations
 ================================

@@ -195,8 +195,11 @@ set driver_low  -9.65
 set driver_high  9.65
 set jumper_y   -3.045
 
-# bus centres (metal4 unless noted)
-set bus_y {RFP 5.5 gate_p 7.1 gate_n 8.7 RFN 10.3 BBP -5.5 BBN -7.1}
+# bus centres (metal4 unless noted). Each gate bus runs between an RFP and an
+# RFN track, so it couples equally to both and puts no LO on the RF pair
+# differentially; RFP has a second track above gate_n for that.
+set bus_y {RFP 5.5 gate_p 7.1 RFN 8.7 gate_n 10.3 BBP -5.5 BBN -7.1}
+set rfp_top_y 11.9
 set body_y {VB1 -5.3 VB2 -6.3 VBR -7.3}
 set vg_y -9.1
 set bus_end 19.9
@@ -271,6 +274,14 @@ foreach net {RFP RFN BBP BBN} {
 }
 foreach net {VB1 VB2 VBR} {
     hline metal2 [dict get $body_y $net] -$bus_end $bus_end 0.6
+}
+
+# second RFP track, joined to the first by the outer A halves' drain stubs
+hline metal4 $rfp_top_y -$bus_end $bus_end 1.0
+foreach side {-1 1} {
+    set x [expr {$side * (3.5 * $pitch + 1.1)}]
+    vline metal3 $x [dict get $bus_y RFP] [expr {$rfp_top_y + 0.25}]
+    stack $x $rfp_top_y 3 4
 }
 hline metal4 [dict get $bus_y gate_p] [expr {13.5 - $cap_x}] $bus_end 1.0
 hline metal4 [dict get $bus_y gate_n] -$bus_end [expr {$cap_x - 13.5}] 1.0

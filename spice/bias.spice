@@ -48,14 +48,14 @@ XCvcm  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * --------------------------------------------------------------------------
 * VG from a switch replica
 * --------------------------------------------------------------------------
-* XMvg is one finger of a switch half run at 1.7 uA per square, so VG
+* XMvg is a switch device (L = 0.15 um) run at 3.0 uA per square, so VG
 * follows the switch threshold over process and temperature. The density
 * sits well above the threshold's 10 nA per square because the drawn
-* mixer's gate wiring takes about 1.5 points off the schematic's windows.
-* Its low resistance also takes the charge that the LO coupling
-* capacitors pump into VG at LO start.
+* mixer's gate wiring and the rounded edges of a real LO take 1.5 to 2
+* points off the schematic's windows. Its low resistance also takes the
+* charge that the LO coupling capacitors pump into VG at LO start.
 XMg    VG   pref VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ four times XMp2, 40 uA
-XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ one switch finger, VG 0.78 V at tt
+XMvg   VG   VG   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VG 0.83 V at tt
 XCvg   VG   VSS  sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 .ends bias

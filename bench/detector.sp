@@ -59,7 +59,10 @@ Xdut    inp inn az clk out ib vdd 0 im2_det
 
 .control
 save v(vdd) v(out) v(xdut.x3p) v(xdut.x3n) v(xdut.a1p) v(xdut.a1n)
-tran 0.5n 17u
+* 1 ns steps, ten to a period of the 100 MHz residue, move the offset by
+* under 0.04 uV against 0.5 ns (three seeds at ss_hot and ff_cold) and halve
+* the run; 2 ns steps do not hold the residue and are not used.
+tran 0.5n 17u 0 1n
 let vcmp = v(xdut.x3p) - v(xdut.x3n)
 
 * comparator input difference just before each edge, averaged over nine tone periods

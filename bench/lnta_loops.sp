@@ -53,10 +53,15 @@ Xtiaq  bbqp bbqn oqp oqn vcm ib_tiaq vdd 0 tia
 * --------------------------------------------------------------------------
 * Loop gains and margins
 * --------------------------------------------------------------------------
+* KLU's pivoting lets gmin stepping converge in the mismatch samples where
+* the default solver failed and ngspice took its transient fallback. The
+* deck has no .noise, which KLU breaks.
+.options klu
+
 .control
-* Where Newton, gmin and source stepping all fail, as in a few mismatch
-* samples, ngspice takes the operating point from a transient. Run it for
-* 200 us, twenty times its default, so that slow bias nodes have settled.
+* Should Newton, gmin and source stepping all fail, ngspice takes the
+* operating point from a transient; it then runs for 200 us, twenty times its
+* default, so that slow bias nodes have settled.
 optran 1 1 1 0.5u 200u 0
 op
 echo "vout_v = $&v(outp)"

@@ -32,6 +32,12 @@ Xsc2    tsn vgon2 tin vmid sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.31 as=3
 Xtia2   tip tin top ton vcm2 ib_tia2 vdd 0 tia
 Xdet2   top ton det_az det_clk det_out2 ib_det2 vdd 0 im2_det
 Cdet2   det_out2 0 10f
+
+* Both detectors are in auto-zero; their output latches start defined. Each
+* bias cell also holds a state with no current, so Newton starts its two
+* copies from the running state, nref about 0.8 V, and then leaves it free.
+.nodeset v(xdet.q)=0 v(xdet.qb)={vdd} v(xdet2.q)=0 v(xdet2.qb)={vdd}
+.nodeset v(xbias.nref)=0.8 v(xbias2.nref)=0.8
 XLsp    ib_spare ib_spare vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLsp2   ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -39,10 +45,9 @@ XLsp2   ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16
 * Analyses
 * ----------------------------------------------------------------------------
 .control
-* The detector's sampling nodes float at DC, so Newton, gmin and source
-* stepping can all fail and ngspice then takes the operating point from a
-* transient. Run it for 200 us, twenty times its default, so that slow bias
-* nodes have settled.
+* Should Newton, gmin and source stepping all fail, ngspice takes the
+* operating point from a transient; it then runs for 200 us, twenty times its
+* default, so that slow bias nodes have settled.
 optran 1 1 1 0.5u 200u 0
 * LNTA transconductance and output resistance at 2.44 GHz
 ac lin 1 2.44e9 2.44e9

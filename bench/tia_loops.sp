@@ -38,7 +38,7 @@ VAp     oap   dap   dc 0 ac 0
 VAn     oan   dan   dc 0 ac 0
 IAp     0     dap   dc 0 ac 0
 IAn     0     dan   dc 0 ac 0
-XdetA   oap oan 0 0 deta iba_det vdd 0 im2_det
+XdetA   oap oan vdd 0 deta iba_det vdd 0 im2_det
 
 * --------------------------------------------------------------------------
 * Circuit B: LNTA and I mixer conducting, for the common-mode loop
@@ -62,17 +62,26 @@ VBp     obp   dbp   dc 0 ac 0
 VBn     obn   dbn   dc 0 ac 0
 IBp     0     dbp   dc 0 ac 0
 IBn     0     dbn   dc 0 ac 0
-XdetB   obp obn 0 0 detb ibb_det vdd 0 im2_det
+XdetB   obp obn vdd 0 detb ibb_det vdd 0 im2_det
 
-* Detector latches start defined
+* The detectors load the TIA outputs through their low-pass inputs, whose
+* impedance does not depend on DET_AZ. They are held in auto-zero, as while
+* the blocker is off, so that their sampling nodes are tied to the reset
+* level and the operating point is defined; their latches start defined.
 .nodeset v(xdeta.q)=0 v(xdeta.qb)={vdd} v(xdetb.q)=0 v(xdetb.qb)={vdd}
+* Each bias cell also holds a state with no current. Newton starts its two
+* copies from the running state, nref about 0.8 V, and then leaves it free.
+* With both circuits in one matrix, gmin stepping still fails in about a
+* third of the mismatch samples (neither KLU nor a 1 Tohm shunt at every node
+* cures it for all of them); those take the transient fallback below, whose
+* margins agree with a converged point to 0.001 deg (tt, sample 10).
+.nodeset v(xbiasa.nref)=0.8 v(xbiasb.nref)=0.8
+
 
 .control
-* The detector's sampling nodes float at DC, so Newton, gmin and source
-* stepping can all fail and ngspice then takes the operating point from a
-* transient. Run it for 200 us, twenty times its default: at tt the slowest
-* node then lies within 0.01 mV of the converged point found without the
-* detector, against 0.1 mV after 10 us.
+* Should Newton, gmin and source stepping all fail, ngspice takes the
+* operating point from a transient; it then runs for 200 us, twenty times its
+* default, so that slow bias nodes have settled.
 optran 1 1 1 0.5u 200u 0
 * Both circuits are excited together and read from their own probes.
 * differential, voltage then current injection

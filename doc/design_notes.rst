@@ -224,6 +224,27 @@ its fix, in the order in which it was met.
      - XMvg shortened from 3.5 to 2 um, 3.0 uA per square, which raises VG by
        about 45 mV. The windows are then 23.62% at ss_cold, 24.63% at tt,
        23.98% at sf_cold and 25.70% at ff_hot_low.
+   * - N23
+     - benches
+     - CI still took 32 minutes on a clean clone. Timed one run at a time,
+       the whole-chain runs take 3.5 minutes each since note N20, and most of
+       the rest went to short benches run hundreds of times: the detector
+       bench held a 0.5 ns step over its 17 us (220 runs in CI), and every
+       .ac of tia_loops and nf took the 200 us transient fallback of note
+       N21. The cause named there was incomplete: with both detectors taken
+       out, tia_loops at tt sample 10 still fell back, while its two
+       circuits each converge alone. Both bias cells start from a state
+       with no current, and the detectors' DET_AZ was tied low, which leaves
+       their sampling nodes floating.
+     - The detector bench steps at 1 ns at most (ten steps a period of the
+       100 MHz residue), which moves the offset by under 0.04 uV at three
+       seeds at ss_hot and ff_cold; 2 ns steps lost the residue and are not
+       used. tia_loops holds its detectors in auto-zero, whose input
+       impedance is the same. tia_loops and nf start both bias cells'
+       nref at 0.8 V by .nodeset, and lnta_loops solves with KLU. At tt
+       tia_loops and nf then converge by gmin stepping; about a third of
+       the tia_loops mismatch samples still take the fallback, whose
+       margins agree with a converged point to 0.001 deg.
 
 2 Kit and simulator observations
 ================================

@@ -14,7 +14,8 @@ the specification before any block was designed, by reviewers who had no part
 in it. They worked concrete cases through it at the worst corners, with real
 loads, and reported only faults they could show with a failing case. The plan
 was then fixed. A second reading of the plan added R13. Later changes to the
-architecture are read the same way.
+architecture are read the same way. The runs named in each status (A, C, L,
+M, T2 and X) are those listed in the README's results section.
 
 2 Findings
 ==========
@@ -40,7 +41,7 @@ A status names the run that produced it.
        CF 8 pF, LNTA current from the constant-gm reference whose res_high_po
        resistor matches RF.
      - gain row at every corner; passives-against-transistors crossing.
-       Status: Gain met at all four corners with the extracted mixer (27.0 dB worst at ss_hot, run A). The input resistance is 31 to 36 ohm a side, under the plan's 40 ohm, and is listed open (lnta_input_resistance). The whole chain was not run at the passives crossings; their short benches are met (run X).
+       Status: Gain met at all four corners with the extracted mixer (28.01 dB worst at ss_hot, run A). The input resistance is 31 to 36 ohm a side, under the plan's 40 ohm, and is listed open (lnta_input_resistance). At the crossings ff_hot_low and ss_cold_rlow the chain gives 27.24 and 27.65 dB (run C in the README); the short benches are met at every crossing (run X).
    * - R2
      - At ss_cold a pfet_01v8 source at 3VDD/4 cannot reach the overdrive it
        needs, so the replica loop rails.
@@ -56,14 +57,14 @@ A status names the run that produced it.
      - Gates AC-coupled through MIM capacitors and biased at VG near 0.75 V,
        so the pulse peaks near 2.0 V with every terminal voltage under 1.8 V.
      - Ron and conduction window printed by the chain bench at every corner.
-       Status: The switches bench prints every switch's Ron and window on the drawn mixer (R17). Ron is 53.8 ohm at tt and 71.7 ohm at ss_hot, windows 23.5 to 24.8% over corners and crossings.
+       Status: The switches bench prints every switch's Ron and window on the drawn mixer (R17). Ron is 49.6 ohm at tt and 68.2 ohm at ss_hot (run A), windows 23.57 to 25.70% over corners and crossings (runs A and X).
    * - R4
      - Gate charge of large switches needs 1.2 to 1.5 mA a chain, and the first
        budget did not add up.
      - costs the power reserve
      - Smaller AC-coupled switches, 3.5 mA for four chains, budget re-added to
        8.1 mA.
-     - power row at typical. Status: Power 16.79 mW at tt on the extracted mixer, met (run A). The drawn wiring first raised it to 18.58 mW, so the LO drivers' last stages were cut to three quarters (design note N18).
+     - power row at typical. Status: Power 16.83 mW at tt on the extracted mixer, met (run A). The drawn wiring first raised it to 18.58 mW, so the LO drivers' last stages were cut to three quarters (design note N18).
    * - R5
      - The -10 dBm calibration blocker modulates each common-gate device by
        about 94%, so the IM2 trimmed at -10 dBm is not that of the IIP2 test.
@@ -102,7 +103,7 @@ A status names the run that produced it.
      - loop rows measure a circuit that does not exist
      - Common-mode loops measured with the switches conducting, backed by a
        short step with the LO running.
-     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67.7 deg LNTA, 62.3 deg TIA, worst at ff_cold, run A). The steps with the LO running are R18. In the last CI run tia_loops, lnta_loops and nf reached their operating point through ngspice's transient fallback in some runs, which is open (loop_operating_point).
+     - lnta_stability and tia_stability rows. Status: The loop benches hold the I mixer's VG at the pulse peak so its switches conduct. All margins met (67.7 deg LNTA, 62.3 deg TIA, worst at ff_cold, run A). The steps with the LO running are R18. The loop benches now start from defined detector and bias states (note N23 of the design notes); the transient fallback still runs in about a third of the tia_loops mismatch samples and at a few crossings (runs A and X), and its margins agree with a converged point to 0.001 deg at tt.
    * - R10
      - A 1 us supply ramp pushes enough displacement current to start a
        constant-gm loop that has no start-up device.
@@ -116,7 +117,7 @@ A status names the run that produced it.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: The last clean-clone .ci/run took 29.7 minutes on 8 cores (an earlier one 34.7 minutes), at the 30 minute aim with little margin, because each whole-chain run takes about 17 minutes on the extracted mixer.
+     - bench times recorded in the README. Status: The last clean-clone .ci/run took 573 s (9.6 minutes) on 8 cores (run A in the README); each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
@@ -133,7 +134,7 @@ A status names the run that produced it.
      - trim_step reports the blocker's DC change at codes 0, 32 and 63. The
        model's IM2 term is to be derived from that figure at each corner and
        compared with the transistors at one mismatch seed.
-     - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 (-3984, -1024 and +1845 uV at typical). The model that must take its IM2 term from it is not built yet.
+     - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 at -10 and -16 dBm; at two fixed seeds at tt it is a straight line in the code, 63.9 and 81.5 uV a code at -10 dBm (run T2 in the README). The model that must take its IM2 term from it is not built yet.
 
 3 Review of the built chain
 ===========================
@@ -163,7 +164,7 @@ model and the trim search, which are not built yet.
        (900 ns, note N11), the change printed at -10 and -16 dBm with their
        ratio and with the drift of each window.
      - trim_step at tt (runs T0 and T1 in the README) and at two fixed seeds.
-       Status: Done at tt on the extracted mixer for -10 dBm: -5564, -1915 and +1567 uV at codes 0, 32 and 63, 113 uV a code (run T1). The blocker-on windows still move by about 1.4 mV, by the same amount at every code. The level ratio comes from run T0 (schematic, before this stage's block changes): 4.24 and 4.71 at codes 0 and 63, 1.88 at code 32, and 4.45 at both ends once the code-32 residue is taken off, so no shortfall from 4 is seen at -10 dBm. The fixed-seed run did not finish and is open (trim_step_seed).
+       Status: Done on the final design at tt on the extracted mixer at fixed seeds 1 and 2 (run T2 in the README): -1502, +538 and +2521 uV at codes 0, 32 and 63 for seed 1 at -10 dBm, with level ratios of 4.16 to 5.36 at codes 0 and 63, so the ratio does not fall short of 4; it exceeds it, and the null moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to 630 uV. Earlier records (runs T0 and T1, earlier designs) are kept in the README. The final design was not run without mismatch.
    * - R15
      - nf was 12.31 dB at ss_hot and 11.5 to 12.1 dB at every hot crossing.
        The TIA's input noise current rose from 7.5 to 11.5 pA/rtHz hot.
@@ -191,7 +192,7 @@ model and the trim search, which are not built yet.
        Ron at the ports of the drawn mixer, with rows of 23 to 27% and
        110 ohm.
      - switch_window_min, switch_window_max and switch_ron rows (runs A and
-       X). Status: Met on the drawn mixer. Windows 23.50 to 24.21% at the locked corners (run A) and 23.60 to 24.80% at the crossings (run X), Ron at most 71.7 ohm. The windows sit below 25% because the drawn gate wiring takes about 1.5 points off. The gate-to-body voltage exceeds 1.8 V for about 10 ns at LO start and is open (lo_start_stress).
+       X). Status: Met on the drawn mixer. Windows 23.57 to 24.64% at the locked corners (run A) and 23.94 to 25.70% at the crossings (run X), Ron at most 68.2 ohm. The windows sit below 25% at most corners because the drawn gate wiring and the smooth LO edges take points off (notes N15 and N22). The gate-to-body voltage exceeds 1.8 V for about 10 ns at LO start and is open (lo_start_stress).
    * - R18
      - The loop margins were .ac results with the I switches held on, and no
        step with the LO running backed them.
@@ -199,7 +200,7 @@ model and the trim search, which are not built yet.
      - The chain bench reads the phase flip as a step of the TIA loops
        (overshoot and settling to 2%). The loop_steps bench steps the supply
        by 50 mV with the LO running and reads the LNTA and TIA common modes.
-     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 8.0% at tt and settles to 2% within 185 ns at every corner (run A). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
+     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 4.2% at tt and by at most 12.2% (ss_cold), and settles to 2% within 175 ns at every locked corner (run A); at the crossings ff_hot_low and ss_cold_rlow it overshoots by 2.9% and 16.2% and settles within 125 ns (run C in the README). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
    * - R20
      - Extraction renumbers devices, so the chain bench's @m probes would
        void gain and power, and Magic's kit rules extract no p-well to deep

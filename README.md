@@ -55,13 +55,13 @@ given, with the typical value beside it.
 
 | Row | Limit | Worst (corner) | Typical | Run |
 |---|---|---|---|---|
-| gain | >= 25 dB | 27.00 dB (ss_hot) | 27.63 dB | A |
-| power | <= 18 mW at tt | | 16.79 mW | A |
-| s11 | <= -7 dB | -8.17 dB (ss_hot) | -8.85 dB | A |
+| gain | >= 25 dB | 28.01 dB (ss_hot) | 28.33 dB | A |
+| power | <= 18 mW at tt | | 16.83 mW | A |
+| s11 | <= -7 dB | -8.16 dB (ss_hot) | -8.85 dB | A |
 | nf | <= 11 dB | 9.32 dB (ss_hot) | 7.65 dB | A |
 | detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | A |
-| iq_phase_typ | 85 to 95 deg | | 90.40 deg | A |
-| iq_phase | 85 to 95 deg | 90.63 deg (ss_cold) | 90.40 deg | A |
+| iq_phase_typ | 85 to 95 deg | | 90.32 deg | A |
+| iq_phase | 85 to 95 deg | 90.51 deg (ss_hot) | 90.32 deg | A |
 | lnta_stability | >= 45 deg | 67.7 deg (ff_cold) | 68.3 deg | A |
 | tia_stability | >= 45 deg | 62.3 deg (ff_cold) | 65.8 deg | A |
 | startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | A |
@@ -73,9 +73,9 @@ below from the same runs.
 | Row | Limit | Worst (corner) | Typical | Run |
 |---|---|---|---|---|
 | lnta_saturation | >= 50 mV | 118.8 mV (ss_hot) | 158.1 mV | A |
-| switch_window_min | >= 23% | 23.50% (ss_cold) | 24.14% | A |
-| switch_window_max | <= 27% | 24.21% (tt) | 24.21% | A |
-| switch_ron | <= 110 ohm | 71.7 ohm (ss_hot) | 53.8 ohm | A |
+| switch_window_min | >= 23% | 23.57% (ss_cold) | 24.60% | A |
+| switch_window_max | <= 27% | 24.64% (tt) | 24.64% | A |
+| switch_ron | <= 110 ohm | 68.2 ohm (ss_hot) | 49.6 ohm | A |
 | s11_mismatch, 20 seeds at tt | <= -7 dB | -8.74 dB | | A |
 | lnta_stability_mismatch, 20 seeds | >= 45 deg | 67.6 deg | | A |
 | tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | A |
@@ -83,10 +83,12 @@ below from the same runs.
 
 The detector's offset after auto-zero stays within 2.3 uV of zero over all 80 runs of
 run A. The chain bench also reads its phase flip as a step of the TIA loops. The
-overshoot is 8.0% at tt and at most 30% (ss_cold, on the Q output, whose step there is
-only 45 mV), and every output settles to 2% within 185 ns (run A). The input
-resistance of the LNTA, printed by the s11 bench, is 31 to 36 ohm a side (runs A and
-X), below the plan's 40 to 60 ohm, while s11 and gain are met.
+overshoot is 4.2% at tt and at most 12.2% (ss_cold, on the Q output, whose step there
+is 82 mV), and every output settles to 2% within 175 ns (run A). The static output
+offsets, printed by the same bench, are 15.7 mV at I and -2.7 mV at Q at tt and at most
+17.3 mV (I, ss_hot) and -4.7 mV (Q, ss_cold). The input resistance of the LNTA, printed
+by the s11 bench, is 31 to 36 ohm a side (runs A and X), below the plan's 40 to
+60 ohm, while s11 and gain are met.
 
 ### 2.1 Crossings
 
@@ -105,9 +107,9 @@ below.
 | tia_stability | >= 45 deg | 61.0 deg (ss_cold_rlow) | 66.5 deg (ff_hot_rhigh) |
 | startup | >= 1 uA | 7.12 uA (sf_cold) | 14.8 uA (ff_hot_low) |
 | vth_span, schematic | >= 25 mV | 40.3 mV (ff_hot_rhigh) | 48.8 mV (ss_cold_rlow) |
-| switch_window_min | >= 23% | 23.60% (sf_cold) | 24.72% (ff_hot_low) |
-| switch_window_max | <= 27% | 24.80% (ff_hot_low) | 23.68% (sf_cold) |
-| switch_ron | <= 110 ohm | 64.4 ohm (sf_hot) | 45.9 ohm (fs_cold) |
+| switch_window_min | >= 23% | 23.94% (sf_cold) | 25.67% (ff_hot_low) |
+| switch_window_max | <= 27% | 25.70% (ff_hot_low) | 23.97% (sf_cold) |
+| switch_ron | <= 110 ohm | 59.4 ohm (sf_hot) | 42.2 ohm (fs_cold) |
 | detector, 20 seeds at each crossing | 0 wrong signs | 0 in all 140 runs | |
 
 The detector's offset after auto-zero stays within 3.6 uV of zero over those 140 runs
@@ -118,73 +120,89 @@ The detector's offset after auto-zero stays within 3.6 uV of zero over those 140
 The runs named in the tables are these:
 
 - A: `signoff run signoff/mikip2.toml` in `make test`, through `.ci/run` on a clean
-  clone of commit c9de0bb beside the shared lock, with an empty HOME, on 2026-12-22.
+  clone of commit 526c1af beside the shared lock, with an empty HOME, on 2026-12-22.
   The lock check passed.
 - M: `signoff run signoff/mixer.toml` in the same `make test`. DRC is clean in
   KLayout and Magic, LVS matches, and vth_span is taken on the extracted cell at the
   four corners. The planted layout fault is caught by LVS.
 - X: `signoff run signoff/crossings.toml` in the same `make test`.
 
-That `.ci/run` took 1784 s (29.7 minutes) on 8 cores, with run A's rows taking 1167 s.
-An earlier clean-clone run of the commit before, with the machine less idle, took
-2079 s (34.7 minutes), so the 30 minutes aimed at is met with little margin. The
-extracted mixer splits every multi-finger device into its fingers, about 140 devices
-more in the chain, and each whole-chain run (chain and iq at four corners) takes about
-17 minutes.
+That `.ci/run` took 573 s (9.6 minutes) on 8 cores and exited 0: run A's rows took
+315 s, run X's 198 s and run M's simulations 49 s. A clean-clone run of commit
+0ac3b9f had taken 1937 s. Timed in run A, each whole-chain run takes 3.5 minutes
+(chain) or 2.7 minutes (iq) with the smooth LO and KLU of note N20, and this commit's
+changes to the short benches (note N23) save about 800 core-seconds, so most of that
+difference was other load on the machine; run A had the machine to itself.
 
 ### 2.3 Blocker step (trim_step)
 
-The trim_step bench (`make trim_step`, outside CI) runs the whole chain with a
-blocker at 2.544 GHz, off from 0 to 900 ns and on after, and prints the change of the
-I output's DC between 125 ns windows at 775 to 900 ns and 1100 to 1225 ns. Each window
-holds 13 periods of the 104 MHz blocker-to-LO beat and whole LO and blocker periods.
-The first figures below (run T1) are from the final blocks but with the LO drivers at
-their first size (16 and 64 um in the last stage), on the extracted mixer. That run
-stopped at its 60 minute limit before the -16 dBm level.
+The trim_step bench (outside CI) runs the whole chain with a blocker at 2.544 GHz,
+off from 0 to 900 ns and on after, and prints the change of the I output's DC
+between 125 ns windows at 775 to 900 ns and 1100 to 1225 ns, at -10 and at -16 dBm.
+Each window holds 13 periods of the 104 MHz blocker-to-LO beat and whole LO and
+blocker periods. Run T2 (`make trim_step_seed`, on 2026-12-22) is the final design
+at tt on the extracted mixer, at the fixed-seed mismatch samples 1 and 2. It ran
+before the deck took KLU, which gave the chain's figures to 7 digits.
 
-| Code | DC change at -10 dBm | Blocker-off drift | Blocker-on drift |
-|---|---|---|---|
-| 0 | -5564 uV | -30 uV | +1481 uV |
-| 32 | -1915 uV | -34 uV | +1420 uV |
-| 63 | +1567 uV | -32 uV | +1361 uV |
+| Sample | Code | -10 dBm | -16 dBm | Ratio | Blocker-on drift at -10 dBm |
+|---|---|---|---|---|---|
+| 1 | 0 | -1502 uV | -361 uV | 4.16 | +628 uV |
+| 1 | 32 | +538 uV | +60 uV | 8.96 | +568 uV |
+| 1 | 63 | +2521 uV | +471 uV | 5.36 | +508 uV |
+| 2 | 0 | -2858 uV | -665 uV | 4.30 | +506 uV |
+| 2 | 32 | -252 uV | -102 uV | 2.48 | +456 uV |
+| 2 | 63 | +2275 uV | +446 uV | 5.10 | +406 uV |
 
-The step per code is 113 uV from code 0 to code 63. The blocker-on windows still move
-by about 1.4 mV between 75 to 200 ns and 200 to 325 ns after the blocker starts, by
-the same amount at every code, so the change at one code carries a common error of
-that order, while the step per code is little affected by it. The change at code
-32, against -108 uV on the schematic mixer, is likely to come with the drawn mixer's
-static offset of about 180 mV at the I output, which the chain bench shows with both
-driver sizes (open item lo_feedthrough_offset). The two have not been separated yet.
+The change is a straight line in the code: at both levels and both samples the
+code-32 figure lies within 5 uV of the line through codes 0 and 63. At -10 dBm the
+step is 63.9 uV a code (sample 1) and 81.5 uV a code (sample 2), and the line
+crosses zero at codes 23.5 and 35.1. At -16 dBm the steps are 13.2 and 17.6 uV a
+code and the zero moves to codes 27.3 and 37.7.
 
-An earlier run of the same bench on the schematic mixer, before the noise and
-headroom changes (run T0, windows 275 to 400 ns and 600 to 725 ns, blocker at
-400 ns), gave both blocker levels. The figures recorded before this stage, from the
-bench's former 50 ns windows, were -3984, -1024 and +1845 uV at codes 0, 32 and 63.
+The ratio of the two levels does not fall short of 4 at codes 0 and 63. It is 4.16
+to 5.36, and the slope per code scales by 4.84 and 4.63 between the levels. The
+code-independent part grows faster than the square law, so the zero moves by 2.6 to
+3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to
+630 uV between 75 to 200 ns and 200 to 325 ns after the blocker starts, at every
+code, so part of the excess may be chain that has not settled under the blocker;
+the runs do not separate the two. The code found at -10 dBm is therefore a few
+codes from the null for weaker tones, and the model must carry the level
+dependence of both parts rather than a square law.
 
-| Code | -10 dBm | -16 dBm | Ratio |
-|---|---|---|---|
-| 0 | -2980 uV | -703 uV | 4.24 |
-| 32 | -108 uV | -57 uV | 1.88 |
-| 63 | +2677 uV | +569 uV | 4.71 |
-
-At code 32 the change halves with the amplitude, so it is linear residue and not IM2.
-With the code-32 figure taken off, codes 0 and 63 both give a ratio of 4.45, so the
-code-dependent part is square law and does not fall short of 4 at -10 dBm. The
-fixed-seed run of trim_step was stopped before it printed (open item
-trim_step_seed).
+Earlier records, from designs before this one: run T1 (tt, extracted mixer with the
+first bus order and first driver sizes, -10 dBm only) gave -5564, -1915 and
++1567 uV at codes 0, 32 and 63. Run T0 (schematic mixer, earlier blocks) gave
+ratios of 4.24, 1.88 and 4.71. The bench's former 50 ns windows gave -3984, -1024
+and +1845 uV. The final design was not run without mismatch.
 
 ### 2.4 Other runs outside CI
 
+- Chain at the crossings (`make chain_crossings`, run C, final design):
+
+  | Crossing | Gain | Power | Step overshoot | Settling to 2% |
+  |---|---|---|---|---|
+  | ff_hot_low | 27.24 dB | 18.84 mW | 2.9% | 100 ns |
+  | ss_cold_rlow | 27.65 dB | 15.32 mW | 16.2% | 125 ns |
+
+  The power limit holds at typical only; at ff, 1.71 V, 85 C with low passives the
+  chain draws 18.84 mW.
+- Chain at tt on the schematic mixer (`signoff sim signoff/mikip2.toml chain
+  --corner tt --schematic`, final design): 28.62 dB and 14.25 mW, against 28.33 dB
+  and 16.83 mW on the extracted mixer (`make chain`, run C).
+- Static output offsets, printed by the chain bench: 15.7 mV at I and -2.7 mV at Q
+  at tt (run C), from 178 and 25 mV before the mixer's buses were reordered (note
+  N19 of the design notes).
+- Operating points of the loop benches (note N23): at tt, tia_loops and nf converge
+  by gmin stepping once the detectors are held in auto-zero and the bias cells
+  start from their running state, and tia_loops' margin is then 65.8143 deg against
+  65.8148 deg from the 200 us fallback transient. In run A the fallback still ran in
+  11 of the 20 tia_loops mismatch samples and at ss_hot; in run X in tia_loops at
+  four crossings, nf at sf_cold and ss_cold_rlow, and lnta_loops at sf_cold.
 - loop_steps at tt (`make loop_steps`, run L, with the LO drivers at their first
-  size): a 50 mV supply step with the LO running moves the LNTA's output common mode
-  from 891 mV to a peak of 1025 mV at 500 ns, with no ringing, and it settles to 2% in
-  1185 ns. The TIA common modes overshoot by 14% and settle in 940 ns, following the
-  LNTA.
-- chain at tt with the schematic mixer (`signoff sim signoff/mikip2.toml chain
-  --corner tt --schematic`): 28.57 dB and 15.59 mW, against 27.63 dB and 16.79 mW on
-  the extracted mixer.
-- The chain at ff_hot_low and at ss_cold_rlow (`make chain_crossings`) was not run:
-  the machine's time went to trim_step and the sign-off run.
+  size, not run again since): a 50 mV supply step with the LO running moves the
+  LNTA's output common mode from 891 mV to a peak of 1025 mV at 500 ns, with no
+  ringing, and it settles to 2% in 1185 ns. The TIA common modes overshoot by 14%
+  and settle in 940 ns, following the LNTA.
 
 ## 3 Running it
 
@@ -207,32 +225,30 @@ the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make trim_step`
 records, and `make crossings` the crossing configuration alone. The tests install
 pytest into `build/venv`.
 
-The times of one run of each bench at typical on one core of this machine are listed
-below. chain, iq and switches are from run A on the extracted mixer, with eight
-whole-chain runs side by side, and trim_step from run T1. The short benches were timed
-alone at tt on the schematic mixer before this stage and were not timed again.
+The time of one run of each bench on one core of this machine is listed below, as
+taken in runs A, M and X with eight runs side by side (least to greatest over all
+corners and samples), except trim_step, from run T1 before the smooth LO and KLU.
 
-| Bench | Time |
+| Bench | Time a run |
 |---|---|
-| chain | about 17 min |
-| iq | about 17 min |
-| s11 | 4 s |
-| nf | 8 s |
-| detector | 41 s for 20 seeds |
-| lnta_loops | 5 s |
-| tia_loops | 4 s |
-| startup | 2 s |
-| switches | about 2 min |
-| vth_span | 16 s |
+| chain | 196 to 221 s |
+| iq | 152 to 165 s |
+| s11 | 1 to 4 s |
+| nf | 5 to 31 s (31 s where the fallback transient runs) |
+| detector | 4 to 8 s a seed |
+| lnta_loops | 3 to 19 s |
+| tia_loops | 3 to 23 s |
+| startup | under 1 s |
+| switches | 35 to 67 s |
+| vth_span | 8 to 48 s |
 | trim_step | about 40 min a blocker level |
 
 ## 4 Open items
 
 `signoff/pending` lists every part not built and every finding left open: the
 real-number model, the calibration logic and its flow, two planted faults, the
-datasheet, the fixed-seed trim_step run, the chain at the crossings, the drawn
-mixer's static offset, the LNTA's common-mode speed, the switch gate stress at LO
-start, the LNTA's input resistance and the loop benches' operating points. `make test` prints it last.
+datasheet, the LNTA's common-mode speed, the switch gate stress at LO start and the
+LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents
 

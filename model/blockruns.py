@@ -1,0 +1,88 @@
+# ============================================================================
+# blockruns.py : block runs of the model, under signoff's corner and seed
+# ============================================================================
+"""Runs the model's block decks with the header and netlist that signoff
+chose for this corner and sample, and reads their figures."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner and netlist that signoff gave this run."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
+    for name in names[:2]:
+        if not Path(os.environ[name]).is_file():
+            raise RunError(f"{name} names no file: {os.environ[name]}")
+    return {name: os.environ[name] for name in names}
+
+
+def run_deck(deck, name, params=None):
+    """Runs one deck in its own folder and returns its log text."""
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"]) / "blocks" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (ROOT / deck).read_text().splitlines()
+    title, body = lines[0], lines[1:]
+    extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
+    text = "\n".join([title,
+                      f".include {env['SIGNOFF_HEADER']}",
+                      f".include {env['SIGNOFF_NETLIST']}"] + extra + body) + "\n"
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text()
+    if done.returncode != 0:
+        raise RunError(f"{name}: ngspice exited with {done.returncode}, see {folder}/run.log")
+    for fault in ("Error", "error:", "simulation(s) aborted", "doAnalyses"):
+        if fault in log_text:
+            raise RunError(f"{name}: ngspice reported '{fault}', see {folder}/run.log")
+    return log_text
+
+
+def figure(log_text, name, run):
+    """One figure printed as 'name = number', the last where a measure
+    and an echo both print it."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log_text, re.M)
+    if not found:
+        raise RunError(f"{run}: no '{name} = number' in its log")
+    return float(found[-1])
+
+
+def table(log_text, prefix, run, columns=2):
+    """Rows printed as 'prefix_k = x y', in order of k."""
+    pattern = rf"^{re.escape(prefix)}_(\d+)\s*=" + rf"\s+({NUMBER})" * columns + r"\s*$"
+    rows = sorted((int(m[0]), tuple(float(v) for v in m[1:]))
+                  for m in re.findall(pattern, log_text, re.M))
+    if len(rows) < 3:
+        raise RunError(f"{run}: table '{prefix}' has {len(rows)} rows")
+    return [row for _, row in rows]
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,85 @@
+# ============================================================================
+# model_bench.py : model gain and P1dB against one transistor chain run
+# ============================================================================
+"""Command of the model bench. Runs the block decks and the whole-chain gain
+deck at signoff's corner, builds the model's parameters from the blocks,
+runs the model in Icarus and prints model.gain_error_db and model.p1db_dbm."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns  # noqa: E402
+import params     # noqa: E402
+
+ROOT = blockruns.ROOT
+MODULES = ["model/lnta.sv", "model/mixer.sv", "model/tia.sv", "model/rx_chain.sv",
+           "model/tb/model_tb.sv"]
+
+
+def block_parameters():
+    """Runs the LNTA, switch and TIA decks and returns parameter lines."""
+    lnta = blockruns.run_deck("model/runs/lnta.sp", "lnta")
+    rout = blockruns.figure(lnta, "rout_ohm", "lnta")
+    large = blockruns.table(lnta, "large", "lnta")
+    switches = blockruns.run_deck("bench/switches.sp", "switches")
+    windows = [blockruns.figure(switches, f"window_{s}_pct", "switches") for s in "abcd"]
+    rons = [blockruns.figure(switches, f"ron_{s}_ohm", "switches") for s in "abcd"]
+    tia = blockruns.run_deck("model/runs/tia.sp", "tia", {"rsrc": f"{rout:.6g}"})
+    transfer = blockruns.table(tia, "transfer", "tia")
+    return [
+        params.real("LNTA_GM_S", blockruns.figure(lnta, "gm_s", "lnta"), "lnta run, .ac at 2.44 GHz"),
+        params.real("LNTA_RIN_OHM", blockruns.figure(lnta, "rin_ohm", "lnta"), "lnta run, .ac at 2.44 GHz"),
+        params.real("LNTA_XIN_OHM", blockruns.figure(lnta, "xin_ohm", "lnta"), "lnta run, .ac at 2.44 GHz"),
+        params.real("LNTA_ROUT_OHM", rout, "lnta run, .ac at 2.44 GHz"),
+        params.table("lnta_table", ["vamp", "iamp"], large, "lnta run, RF transient"),
+        params.real("SWITCH_WINDOW", sum(windows) / 400.0, "switches run, mean of the four I windows"),
+        params.real("SWITCH_RON_OHM", sum(rons) / 4.0, "switches run, mean of the four I switches"),
+        params.real("TIA_ZT_OHM", blockruns.figure(tia, "zt_ohm", "tia"), "tia run, .ac"),
+        params.real("TIA_POLE_HZ", blockruns.figure(tia, "pole_hz", "tia"), "tia run, .ac"),
+        params.table("tia_table", ["iin", "vout"], transfer, "tia run, DC sweep"),
+    ]
+
+
+def run_model(folder):
+    """Compiles and runs the model; returns its printed figures."""
+    binary = folder / "model.vvp"
+    compile_run = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)] +
+        [str(ROOT / module) for module in MODULES],
+        capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        blockruns.fail("model does not compile:\n" + compile_run.stderr)
+    model_run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (folder / "model.log").write_text(model_run.stdout + model_run.stderr)
+    if model_run.returncode != 0 or "error:" in model_run.stdout:
+        blockruns.fail("model run failed, see " + str(folder / "model.log"))
+    return model_run.stdout
+
+
+def main():
+    try:
+        env = blockruns.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        lines = block_parameters()
+        params.write(folder / "model_params.svh", lines,
+                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        chain = blockruns.run_deck("bench/chain.sp", "chain")
+        chain_gain = blockruns.figure(chain, "gain_db", "chain")
+    except blockruns.RunError as error:
+        blockruns.fail(str(error))
+    printed = run_model(folder)
+    model_gain = blockruns.figure(printed, "gain_db", "model")
+    p1db = blockruns.figure(printed, "p1db_dbm", "model")
+    print(f"chain_gain_db = {chain_gain:.4f}")
+    print(f"model_gain_db = {model_gain:.4f}")
+    print(f"gain_error_db = {abs(model_gain - chain_gain):.4f}")
+    print(f"p1db_dbm = {p1db:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic flow layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -23,11 +23,17 @@ tools:
 	done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
+logic_tools:
+	@for tool in iverilog vvp yosys openroad klayout; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
+
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir pytest
 
-setup: tools $(VENV)/bin/pytest
+setup: tools logic_tools $(VENV)/bin/pytest
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -48,6 +54,15 @@ $(MAIN_BENCHES): tools layout
 
 $(MIXER_BENCHES): tools layout
 	$(SIGNOFF) sim signoff/mixer.toml $@ --corner $(CORNER) --out build/bench/$@-$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+logic: tools logic_tools
+	$(SIGNOFF) sim signoff/mikip2.toml logic --corner tt --out build/bench/logic
+
+flow: tools logic_tools
+	$(SIGNOFF) sim signoff/mikip2.toml flow --corner tt --out build/bench/flow
 
 # ----------------------------------------------------------------------------
 # Outside CI

@@ -23,6 +23,8 @@ let zin    = 100*(1 + gamma)/(1 - gamma)
 let rin    = real(zin)/2
 meas ac s11_db max s11db from=2.40e9 to=2.48e9
 meas ac rin_side_ohm find rin at=2.44e9
+* sweep kept for the datasheet's plot
+wrdata s11.txt s11db
 
 * LNTA signal-path devices: drain-source voltage beyond saturation, least
 * of each pair written as (a + b - |a - b|)/2

@@ -25,6 +25,12 @@ module model_tb;
     gain_db = 20.0 * $log10(vout / vpin);
     $display("gain_db = %.4f", gain_db);
 
+    // Gain against the IF frequency, -40 dBm
+    for (f_if_hz = 1.0e5; f_if_hz < 1.01e8; f_if_hz *= 1.2589254) begin
+      #1;
+      $display("if_gain %.4e %.4f", f_if_hz, 20.0 * $log10(vout / vpin));
+    end
+
     // In-band P1dB, 4 MHz IF, gain against the available power
     f_if_hz = 4.0e6;
     emf     = emf_for(-60.0);

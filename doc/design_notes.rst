@@ -245,6 +245,18 @@ its fix, in the order in which it was met.
        tia_loops and nf then converge by gmin stepping; about a third of
        the tia_loops mismatch samples still take the fallback, whose
        margins agree with a converged point to 0.001 deg.
+   * - N24
+     - model
+     - The model's in-band P1dB is optimistic. At tt it gives -14.0 dBm, but
+       the transistor chain (the iq bench at -40, -20 and -14 dBm, run P)
+       is 0.09 dB below linear at -20 dBm and already 5.0 dB (I) and
+       3.5 dB (Q) below it at -14 dBm, where it gives 1.15 and 1.37 V
+       peak differential against 2.06 V linear. The model's TIA takes its
+       swing from a DC sweep, which still gives 1.5 V at 400 uA, while the
+       op-amp at 4 MHz swings less.
+     - Open (model_p1db). The TIA's large-signal transfer is to be read
+       from a 4 MHz transient of the TIA at rising input, as the LNTA's is
+       read from an RF transient.
 
 2 Kit and simulator observations
 ================================

@@ -7,10 +7,10 @@ VENV    := build/venv
 SIGNOFF := signoff
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches
+MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic flow layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic flow layout trim_step trim_step_seed loop_steps iq_p1db chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -78,6 +78,10 @@ trim_step_seed: tools layout
 # Supply step with the LO running, common-mode loops
 loop_steps: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml loop_steps --corner $(CORNER) --out build/bench/loop_steps-$(CORNER)
+
+# Whole chain at the model's P1dB input, typical
+iq_p1db: tools layout
+	$(SIGNOFF) sim signoff/mikip2.toml iq --corner tt --at prf=-40,-20,-14 -j 3 --out build/bench/iq_p1db
 
 # Whole chain at the two crossings that bound the gain
 chain_crossings: tools layout

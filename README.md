@@ -44,6 +44,13 @@ The blocks are listed below with their files.
 | trim_dac | `spice/trim_dac.spice` | 3+3 segmented res_high_po string, complementary outputs VB1, VB2 and VMID |
 | im2_det | `spice/im2_det.spice` | two RC sections, two auto-zeroed gain stages, StrongARM comparator with latch |
 
+The calibration logic and the real-number model are SystemVerilog.
+
+| Part | Files | Contents |
+|---|---|---|
+| cal_fsm | `rtl/cal_fsm.sv`, `flow/` | 32 MHz successive-approximation search of CODE[5:0] from DET_OUT, taken through the stock OpenROAD flow on sky130hd |
+| model | `model/*.sv`, `model/*.py`, `model/runs/` | LNTA, mixer, TIA and detector as real-number modules, their parameters from block runs made by the same bench |
+
 ## 2 Results
 
 The drawn mixer is simulated from its extraction (capacitance only) in every bench
@@ -219,7 +226,8 @@ make test    # unit tests, the three sign-off runs, then the open items
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: chain, iq, s11,
-nf, detector, lnta_loops, tia_loops, startup, switches, vth_span). `make layout` draws
+nf, detector, lnta_loops, tia_loops, startup, switches, model, vth_span), and
+`make logic` and `make flow` run the calibration logic's bench and its flow. `make layout` draws
 the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make trim_step`,
 `make trim_step_seed`, `make loop_steps` and `make chain_crossings` run the longer
 records, and `make crossings` the crossing configuration alone. The tests install
@@ -241,17 +249,22 @@ corners and samples), except trim_step, from run T1 before the smooth LO and KLU
 | startup | under 1 s |
 | switches | 35 to 67 s |
 | vth_span | 8 to 48 s |
+| model | 7 to 9 min a corner, a whole-chain gain run included (run D) |
+| logic | about 1 s (run F) |
+| flow | about 106 s (run F) |
 | trim_step | about 40 min a blocker level |
 
 ## 4 Open items
 
 `signoff/pending` lists every part not built and every finding left open: the
-real-number model, the calibration logic and its flow, two planted faults, the
-datasheet, the LNTA's common-mode speed, the switch gate stress at LO start and the
-LNTA's input resistance. `make test` prints it last.
+model's IM2 term with its per-seed block runs and check bench, and with it the trim
+and search rows, the planted model fault, the datasheet's missing parts, the model's
+optimistic P1dB, the LNTA's common-mode speed, the switch gate stress at LO start
+and the LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents
 
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/mixer_layout.png`: the drawn mixer, from `layout/mixer_layout.tcl`.
+- `doc/cal_fsm.rst`: the calibration logic, its ports, registers and timing.

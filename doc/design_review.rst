@@ -142,7 +142,8 @@ A status names the run that produced it.
 The landed chain was read as netlists and benches and run at typical, at the
 crossing corners and at fixed seeds. The cases below were found that way and
 are fixed at their cause. No limit was eased. R19 and R21 to R23 concern the
-model and the trim search, which are not built yet.
+model and the trim search, whose gain path and logic are built; the IM2 term and
+the trim bench are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +213,44 @@ model and the trim search, which are not built yet.
        rx_top and in every bench, sized from the drawn wells.
      - lvs of the drawn mixer (run M); gain and power on the extracted mixer
        (run A). Status: Met. LVS matches with the well junctions outside the cell (run M); gain, power, s11, nf and the loop rows are taken on the extracted mixer (run A).
+   * - R19
+     - A model bench holding the gain run and two or three blocker codes at
+       every corner, and a model fault that reruns it, would take 107 to
+       147 CPU minutes.
+     - CI misses its 30 minute aim, and the model fault has no short row
+     - The model bench keeps only the gain run. The blocker check at codes
+       0 and 63 is a bench of its own at typical in CI, one job a code, and
+       the model fault sits on a short code-law row.
+     - model bench (run D in the README). Status: The model bench runs the
+       LNTA, switch and TIA block decks and one chain gain run, 7 to 9
+       minutes a corner. The blocker check bench, the code-law row and the
+       model fault are not built yet (rx_model, fault_model).
+   * - R21
+     - At -25 dBm in band the TIA must give about 0.56 V peak differential,
+       so a model whose only large-signal element is the LNTA prints a
+       P1dB near -10 dBm.
+     - stretch row and datasheet wrong by 7 to 17 dB
+     - The model's TIA carries its large-signal output transfer, and one
+       transistor chain run is made at the model's P1dB input.
+     - p1db row (run D), iq at tt at -40, -20 and -14 dBm (run P). Status:
+       Open. The model's TIA takes its swing from a DC sweep and gives
+       -14.0 dBm at tt, while the transistor chain at -14 dBm is 5.0 dB (I)
+       and 3.5 dB (Q) below linear (design note N24, model_p1db).
+   * - R22
+     - The kit draws mismatch per instance in the order the netlist
+       expands, so a mixer-only deck at seed k is another chip than rx_top
+       at seed k.
+     - the per-seed IM2 check compares two different chips
+     - The trim bench's per-seed block runs instantiate rx_top itself, RF
+       quiet, in the order of the whole-chain decks, and read ports and
+       labelled nets.
+     - trim bench. Status: Not built yet (rx_model).
+   * - R23
+     - The uniform code step, 47 uV at ff_cold to 297 uV at ss_hot a code,
+       is coarse against the seeds' spread of about six codes rms at tt.
+     - iip2 margin at ss_hot and the 20 dB improvement stretch row
+     - A monotonic non-uniform tap law in trim_dac that keeps codes 0 and
+       63 and halves or quarters the step over the central codes, unless
+       the model shows iip2 at least 5 dB above its limit without it.
+     - trim bench with the analysis printed. Status: Not built yet; the
+       model's IM2 term that must decide it is open (rx_model).

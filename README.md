@@ -205,6 +205,10 @@ and +1845 uV. The final design was not run without mismatch.
   65.8148 deg from the 200 us fallback transient. In run A the fallback still ran in
   11 of the 20 tia_loops mismatch samples and at ss_hot; in run X in tia_loops at
   four crossings, nf at sf_cold and ss_cold_rlow, and lnta_loops at sf_cold.
+- Whole chain at the model's P1dB input (`make iq_p1db`, run P, tt): the I output is
+  103.3 mV at -40 dBm, 1022 mV at -20 dBm (0.09 dB below linear) and 1154 mV at
+  -14 dBm, 5.0 dB below linear (Q 3.5 dB), where the model gives its 1 dB point
+  (run D). The model's P1dB is therefore optimistic (design note N24).
 - loop_steps at tt (`make loop_steps`, run L, with the LO drivers at their first
   size, not run again since): a 50 mV supply step with the LO running moves the
   LNTA's output common mode from 891 mV to a peak of 1025 mV at 500 ns, with no

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic flow layout trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -63,6 +63,34 @@ logic: tools logic_tools
 
 flow: tools logic_tools
 	$(SIGNOFF) sim signoff/mikip2.toml flow --corner tt --out build/bench/flow
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+MODEL_FILES   := model/lnta.sv model/mixer.sv model/tia.sv model/rx_chain.sv model/tb/model_tb.sv
+
+$(VENV)/.matplotlib:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir matplotlib
+	touch $@
+
+# Model gain over the IF, from the parameter files of a model run
+# (MODEL_RUN=<run>/spec/model)
+model_if:
+	@test -n "$(MODEL_RUN)" || { echo "error: set MODEL_RUN to the spec/model folder of a model run" >&2; exit 1; }
+	@mkdir -p build/bench/model_if
+	@for corner in $(MODEL_CORNERS); do \
+	  test -f $(MODEL_RUN)/$$corner/model_params.svh || { echo "error: $(MODEL_RUN)/$$corner/model_params.svh is missing" >&2; exit 1; }; \
+	  iverilog -g2012 -I $(MODEL_RUN)/$$corner -o build/bench/model_if/$$corner.vvp $(MODEL_FILES) || exit 1; \
+	  vvp -n build/bench/model_if/$$corner.vvp >build/bench/model_if/$$corner.log || exit 1; \
+	done
+
+# S11_RUN from `signoff sim signoff/mikip2.toml s11` at the four corners,
+# CORNERS_RUN and CROSSINGS_RUN from the sign-off runs of mikip2 and crossings
+plots: $(VENV)/.matplotlib
+	@test -n "$(S11_RUN)" && test -n "$(CORNERS_RUN)" && test -n "$(CROSSINGS_RUN)" || { echo "error: set S11_RUN, CORNERS_RUN and CROSSINGS_RUN" >&2; exit 1; }
+	$(VENV)/bin/python doc/plots/make_plots.py --s11 $(S11_RUN) --model-if build/bench/model_if --corners $(CORNERS_RUN) --crossings $(CROSSINGS_RUN) --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Outside CI

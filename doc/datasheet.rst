@@ -1,0 +1,672 @@
+.. ===========================================================================
+.. datasheet.rst : mikip2 receiver front-end datasheet
+.. ===========================================================================
+
+=====================================================
+mikip2 2.4 GHz receiver front-end with IIP2 trim
+=====================================================
+
+1 Design
+========
+
+mikip2 is a low-IF receiver front-end for the 2.400 to 2.480 GHz band, built
+from SKY130 1.8 V devices for the Bluetooth radio of a chip that shares its
+package with an LTE Band 7 transmitter. The antenna signal reaches the
+differential RF pins through an off-chip balun from a 50 ohm port. A
+complementary cross-coupled common-gate LNTA with capacitive gm boost turns it
+into current, two 25% passive mixers commutate that current into I and Q, and a
+TIA in each path gives differential baseband at a 4 MHz low IF. Every block is
+a transistor-level SPICE subcircuit of kit devices, and nothing idealised
+stands in the signal path.
+
+The I mixer trims its own second-order intermodulation. One of its two
+switching pairs sits in p-wells isolated by deep n-well, and a 6-bit string DAC
+moves the two bodies of that pair in opposite directions around 0.6 V. At
+power-up the calibration logic cal_fsm requests a -10 dBm blocker 100 MHz above
+the channel, off and then on, and the IM2 detector reports the sign of the DC
+change at the I output. A successive-approximation search on the body code
+drives that change to zero, which must leave an I-path IIP2 of at least
+60 dBm.
+
+The blocks are listed below.
+
+==========  ===============================================================
+Cell        Contents
+==========  ===============================================================
+bias        constant-gm reference with start-up, current sinks, VCM = VDD/2
+            and the switch gate bias VG from a switch replica
+lnta        cross-coupled complementary common-gate LNTA, replica bias at
+            VDD/4 and 0.805 VDD, common-mode loop, on-chip input coupling
+mixer       nfet_01v8 quad in isolated p-wells, two-stage LO drivers, MIM
+            gate coupling biased at VG (one instance for I, one for Q)
+tia         two-stage Miller op-amp with common-mode feedback, RF 3.3 kohm,
+            CF 8 pF (one instance a path)
+trim_dac    3+3 segmented res_high_po string with complementary outputs
+            VB1, VB2 and VMID
+im2_det     two RC low-pass sections, two auto-zeroed gain stages and a
+            StrongARM comparator with latch
+cal_fsm     synthesised successive-approximation logic, 32 MHz
+==========  ===============================================================
+
+In the I mixer the pair on RFP takes the bodies VB1 and VB2, and the pair on
+RFN takes VMID. In the Q mixer all four bodies take VMID, so I and Q use the
+same cell and mid code leaves no designed offset. A real-number SystemVerilog
+model of the gain path takes its parameters from block simulations at the same
+corner and is held against the transistors.
+
+Only the mixer is drawn. Its switches are split into halves in a
+common-centroid row with dummies at both ends, each half in its own p-well
+over one deep n-well. The drawn cell is shown in Figure 1.
+
+.. figure:: mixer_layout.png
+   :width: 100%
+
+   Figure 1. The drawn mixer cell. The switch quad sits in the middle, the MIM
+   coupling capacitors beside it and the LO drivers at both ends, mirrored
+   about the quad's axis.
+
+2 Pins
+======
+
+The analog front-end is the subcircuit rx_top, whose pins are listed below.
+Digital inputs take 1.8 V CMOS levels.
+
+==================  =========  ================================================
+Pin                 Direction  Description
+==================  =========  ================================================
+VDD                 supply     1.71 to 1.89 V, also ties the deep n-well
+VSS                 supply     ground
+RFP, RFN            in         RF input, 100 ohm differential from the balun,
+                               AC-coupled on chip
+LO0, LO180          in         LO phases of the I mixer, 25% duty, 0 to VDD
+LO90, LO270         in         LO phases of the Q mixer, 25% duty, 0 to VDD
+BBIP, BBIN          out        I baseband, differential, common mode VDD/2,
+                               also the IM2 detector's input
+BBQP, BBQN          out        Q baseband, differential, common mode VDD/2
+CODE5 to CODE0      in         body trim code (CODE5 is the MSB)
+DET_AZ              in         detector auto-zero, high while the blocker is off
+DET_CLK             in         comparator clock, the rising edge decides
+DET_OUT             out        comparator output, high when the I output rose
+                               after auto-zero
+==================  =========  ================================================
+
+The calibration logic cal_fsm drives CODE, DET_AZ and DET_CLK of rx_top and
+reads its DET_OUT. Its ports are listed below with their reset values. Every
+output is driven by a register to avoid glitches when the state changes.
+
+=========  =========  =====  ======================================================
+Port       Direction  Reset  Description
+=========  =========  =====  ======================================================
+CLK        in                32 MHz clock, rising edge active
+RST_N      in                asynchronous reset, active low
+START      in                a rising edge starts a search
+DET_OUT    in                comparator output of rx_top
+CODE[5:0]  out        32     body trim code to rx_top, the trial code during a
+                             search and the result after it
+BLK_ON     out        0      blocker request, high from the release of DET_AZ
+                             to the decision
+DET_AZ     out        1      detector auto-zero to rx_top
+DET_CLK    out        0      comparator clock to rx_top, one clock period high
+                             for each bit
+DONE       out        0      high from the end of a search until the next START
+=========  =========  =====  ======================================================
+
+3 Operating conditions
+======================
+
+mikip2 is specified over the conditions below.
+
+==============================  =======  =======  =======  ======
+Parameter                       Min      Typ      Max      Unit
+==============================  =======  =======  =======  ======
+Supply VDD                      1.71     1.80     1.89     V
+Temperature                     -40      27       85       C
+RF input frequency              2.400             2.480    GHz
+LO frequency                    2.40     2.44     2.48     GHz
+IF                                       4                 MHz
+RF source resistance                     100               ohm
+CLK frequency                            32                MHz
+Calibration blocker level                -10               dBm
+Calibration blocker offset               100               MHz
+==============================  =======  =======  =======  ======
+
+The source resistance is differential, 50 ohm on each side of the balun. The
+benches drive the LO pins with 0 to VDD phases of about 20 ps edges behind
+50 ohm, and the RF pins through an ideal balun that belongs to the bench.
+
+The transistor and model rows of section 4 are held at the four corners below.
+The passives (res_high_po and MIM) move with the transistors at the slow and fast corners.
+
+=========  =======  =======  =========  ==========  ==========
+Corner     Process  VDD (V)  Temp (C)   Resistors   Capacitors
+=========  =======  =======  =========  ==========  ==========
+tt         tt       1.80     27         typical     typical
+ss_cold    ss       1.71     -40        high        high
+ss_hot     ss       1.71     85         high        high
+ff_cold    ff       1.89     -40        low         low
+=========  =======  =======  =========  ==========  ==========
+
+The short benches (s11, nf, switches, lnta_loops, tia_loops, startup, detector
+and vth_span) also run at the crossings below, which the supply and
+temperature ranges allow beyond the four corners. Their results are in
+section 4.4.
+
+============  =======  =======  =========  ==========  ==========
+Crossing      Process  VDD (V)  Temp (C)   Resistors   Capacitors
+============  =======  =======  =========  ==========  ==========
+ff_hot_low    ff       1.71     85         low         low
+ss_cold_rlow  ss       1.71     -40        low         low
+ff_hot_rhigh  ff       1.71     85         high        high
+sf_cold       sf       1.71     -40        typical     typical
+sf_hot        sf       1.71     85         typical     typical
+fs_cold       fs       1.71     -40        typical     typical
+fs_hot        fs       1.71     85         typical     typical
+============  =======  =======  =========  ==========  ==========
+
+4 Electrical characteristics
+============================
+
+4.1 Summary
+-----------
+
+The table below gives every row of the sign-off limits, the specification's
+rows first and the project's own rows after them. Worst is the worst value
+over the four corners, with the corner or mismatch sample where it falls, and
+typical is the value at tt. The mismatch rows are taken over 20 fixed-seed
+samples at tt. In the source column, schematic means the block schematics
+with junction areas and estimated wire loads, and extracted mixer means the
+same with the mixer extracted from its layout (capacitance only), as in every
+bench that contains the mixer. Model means the real-number model, RTL the
+calibration logic in Icarus, and routed the routed logic block with its
+extracted parasitics. The runs are described in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 16 20 11 14 5
+
+   * - Parameter
+     - Row
+     - Limit
+     - Worst (where)
+     - Typical
+     - Source
+     - Run
+   * - Conversion gain
+     - gain
+     - >= 25 dB
+     - 28.01 dB (ss_hot)
+     - 28.33 dB
+     - extracted mixer
+     - A
+   * - Power, LO drivers included
+     - power
+     - <= 18 mW at tt
+     - 16.83 mW (tt)
+     - 16.83 mW
+     - extracted mixer
+     - A
+   * - Input reflection, 2.40 to 2.48 GHz
+     - s11
+     - <= -7 dB
+     - -8.16 dB (ss_hot)
+     - -8.85 dB
+     - extracted mixer
+     - A
+   * - Noise figure at 4 MHz (estimate)
+     - nf
+     - <= 11 dB
+     - 9.32 dB (ss_hot)
+     - 7.65 dB
+     - extracted mixer
+     - A
+   * - IM2 detector wrong signs, 20 seeds a corner
+     - detector
+     - 0
+     - 0 in 80 runs
+     - 0
+     - schematic
+     - A
+   * - I/Q phase at tt
+     - iq_phase_typ
+     - 85 to 95 deg
+     - 90.32 deg (tt)
+     - 90.32 deg
+     - extracted mixer
+     - A
+   * - I/Q phase
+     - iq_phase
+     - 85 to 95 deg
+     - 90.51 deg (ss_hot)
+     - 90.32 deg
+     - extracted mixer
+     - A
+   * - LNTA loop phase margin
+     - lnta_stability
+     - >= 45 deg
+     - 67.7 deg (ff_cold)
+     - 68.3 deg
+     - extracted mixer
+     - A
+   * - TIA loop phase margin
+     - tia_stability
+     - >= 45 deg
+     - 62.3 deg (ff_cold)
+     - 65.8 deg
+     - extracted mixer
+     - A
+   * - Reference current after start-up
+     - startup
+     - >= 1 uA
+     - 6.23 uA (ss_cold)
+     - 9.99 uA
+     - schematic
+     - A
+   * - Threshold span of the tuned pair, each way
+     - vth_span
+     - >= 25 mV
+     - 41.4 mV (ff_cold)
+     - 46.8 mV
+     - extracted mixer
+     - M
+   * - Model gain against transistors
+     - model_agreement
+     - <= 1 dB
+     - 0.585 dB (ss_hot)
+     - 0.402 dB
+     - model
+     - D
+   * - IIP2 after trim, worst of 20 seeds
+     - iip2
+     - >= 60 dBm
+     - not yet measured
+     -
+     - model
+     -
+   * - Search miss against an exhaustive sweep
+     - search
+     - <= 1 LSB
+     - not yet measured
+     -
+     - model
+     -
+   * - IIP2 before trim (stretch)
+     - iip2_untrimmed
+     - printed
+     - not yet measured
+     -
+     - model
+     -
+   * - IIP2 improvement by the trim (stretch)
+     - iip2_improvement
+     - >= 20 dB
+     - not yet measured
+     -
+     - model
+     -
+   * - In-band input P1dB (stretch)
+     - p1db
+     - >= -25 dBm
+     - -15.45 dBm (ss_cold)
+     - -14.00 dBm
+     - model
+     - D
+   * - Failed checks of the logic benches
+     - logic
+     - 0
+     - 0
+     -
+     - RTL
+     - F
+   * - Setup slack of cal_fsm
+     - setup_slack
+     - >= 0 ns
+     - 21.753 ns (slow)
+     -
+     - routed
+     - F
+   * - Hold slack of cal_fsm
+     - hold_slack
+     - >= 0 ns
+     - 0.295 ns (fast)
+     -
+     - routed
+     - F
+   * - Routing and antenna violations
+     - route
+     - 0
+     - 0
+     -
+     - routed
+     - F
+   * - LNTA margin beyond saturation
+     - lnta_saturation
+     - >= 50 mV
+     - 118.8 mV (ss_hot)
+     - 158.1 mV
+     - extracted mixer
+     - A
+   * - Narrowest switch conduction window
+     - switch_window_min
+     - >= 23 %
+     - 23.57 % (ss_cold)
+     - 24.60 %
+     - extracted mixer
+     - A
+   * - Widest switch conduction window
+     - switch_window_max
+     - <= 27 %
+     - 24.64 % (tt)
+     - 24.64 %
+     - extracted mixer
+     - A
+   * - Largest switch on-resistance
+     - switch_ron
+     - <= 110 ohm
+     - 68.2 ohm (ss_hot)
+     - 49.6 ohm
+     - extracted mixer
+     - A
+   * - Input reflection, mismatch
+     - s11_mismatch
+     - <= -7 dB
+     - -8.74 dB (sample 13)
+     -
+     - extracted mixer
+     - A
+   * - LNTA loop phase margin, mismatch
+     - lnta_stability_mismatch
+     - >= 45 deg
+     - 67.6 deg (sample 19)
+     -
+     - extracted mixer
+     - A
+   * - TIA loop phase margin, mismatch
+     - tia_stability_mismatch
+     - >= 45 deg
+     - 63.1 deg (sample 4)
+     -
+     - extracted mixer
+     - A
+   * - Reference current after start-up, mismatch
+     - startup_mismatch
+     - >= 1 uA
+     - 8.90 uA (sample 13)
+     -
+     - schematic
+     - A
+
+Every row that was measured is met. The four IIP2 rows need the model's IM2
+term and the trim bench, which are not built yet (section 7).
+
+4.2 Conditions of the rows
+--------------------------
+
+The conversion gain is the I and Q magnitude for a -40 dBm tone at the LO
+frequency (2.44 GHz), read after 400 ns, over the differential RF amplitude at
+the pins. The power is drawn from VDD at tt in the same run. At the 4 MHz IF
+the TIA's roll-off lowers the gain. The model puts it at 27.19 dB at tt and
+26.06 dB at ss_hot for 3.98 MHz (run G, Figure 3), with the TIA pole between
+4.5 MHz (ss_hot) and 8.6 MHz (ff_cold) in the block runs of run D.
+
+The noise figure is referred to the 100 ohm differential source at 290 K. The
+source's noise counts in both sidebands, and the figure is that of the
+image-rejected low IF, whose image is rejected after the I and Q outputs.
+Because ngspice has no periodic noise analysis and its devices are silent in
+transient, the figure is an estimate from .noise of the LNTA at 2.44 GHz and
+of the TIA at 4 MHz with the switch resistance. It is combined as
+F = (pi^2/8) F_lnta + F_tia, where pi^2/8 folds the LNTA's white noise from
+the LO harmonics and F_tia is the TIA's input noise current, with the switch
+resistance and the LNTA's output resistance as its source, over the source's
+own noise current at that node.
+
+The detector row counts wrong decisions for steps of +0.4 and -0.4 mV at the
+detector input after auto-zero, with a 100 MHz tone of 0.21 V pk
+(differential) beneath them as the blocker's residue. The I/Q phase is taken
+with a 2.444 GHz tone at -40 dBm and the LO at 2.44 GHz. Each phase margin is
+the least over the loops of its block, broken in place with the I switches
+conducting. The start-up row is the reference current after a 1 ms supply ramp
+from 0 V. The threshold span is the least move of the tuned pair's
+differential threshold from mid code to code 0 and to code 63.
+
+The switch windows are read at each switch's own threshold (10 nA per square
+at 10 mV drain-source voltage) in percent of the LO period, and the
+on-resistance at the peak of the gate pulse with the LO running. The LNTA
+margin is the least drain-source voltage beyond saturation of its signal-path
+devices.
+
+The P1dB is the in-band input 1 dB compression point at a 4 MHz IF, in
+available power from the 100 ohm source. The IIP2 rows are defined for tones
+at 2.542 and 2.546 GHz with the LO at 2.440 GHz, after a search at -10 dBm,
+over 20 fixed-seed mismatch instances.
+
+The logic row counts failed checks of the search bench around the model and of
+the reset test in Icarus, where any unknown output counts. The slack rows come
+from the stock OpenROAD flow on sky130hd with a 5% derate, each library corner
+timed alone on the routed block. Setup slack is 21.753 ns at the slow library
+(ss_n40C_1v60) and 24.078 ns at the fast one (ff_n40C_1v95). Hold slack is
+0.295 ns at the fast library and 0.976 ns at the slow one. The block holds 209
+instances (27 flip-flops and 46 taps, 1739 um2) on an 80 x 80 um die. LVS and
+KLayout DRC of the logic block are not run, because the flow's LVS step fails
+as installed on sky130hd.
+
+The same runs give the figures below, which have no limit.
+
+=================================================  =====================================  ===
+Figure                                             Value                                  Run
+=================================================  =====================================  ===
+LNTA input resistance, each side                   31.2 (ff_cold) to 35.7 ohm (ss_cold)   A
+Static output offset at tt, I and Q                15.7 mV and -2.7 mV                    A
+Largest static output offset, I and Q              17.3 mV (ss_hot), -4.7 mV (ss_cold)    A
+Overshoot of the phase-flip step, tt and worst     4.2 % and 12.2 % (ss_cold, Q)          A
+Settling of the phase-flip step to 2 %, worst      175 ns (ss_cold)                       A
+Detector offset after auto-zero, largest           2.3 uV over 80 runs                    A
+=================================================  =====================================  ===
+
+The LNTA's input resistance lies below the 40 to 60 ohm of its design budget,
+while s11 and gain are met. The detector offset leaves out the comparator's own
+offset divided by the preamplifier gain of about 186.
+
+4.3 Model against transistors
+-----------------------------
+
+The model's gain and P1dB are listed below for each corner (run D). The chain
+gain comes from one whole-chain transistor run at the same corner inside the
+model bench, and equals the gain row of run A to the digits shown. The model
+reads high at every corner.
+
+=========  ===========  ===========  ==========  ==========
+Corner     Chain (dB)   Model (dB)   Error (dB)  P1dB (dBm)
+=========  ===========  ===========  ==========  ==========
+tt         28.329       28.731       0.402       -14.00
+ss_cold    28.799       28.814       0.015       -15.45
+ss_hot     28.012       28.597       0.585       -13.75
+ff_cold    28.291       28.526       0.235       -14.80
+=========  ===========  ===========  ==========  ==========
+
+4.4 Crossings
+-------------
+
+Every short-bench row is met at every crossing (run X). The table below gives
+the worst and best crossing of each row, and the whole chain at the two
+crossings that bound its gain (run C).
+
+=================  ==========  ========================  ========================  ===
+Row                Limit       Worst (crossing)          Best (crossing)           Run
+=================  ==========  ========================  ========================  ===
+s11                <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        X
+nf                 <= 11 dB    9.10 dB (ff_hot_rhigh)    6.40 dB (ss_cold_rlow)    X
+lnta_saturation    >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        X
+lnta_stability     >= 45 deg   68.9 deg (fs_cold)        75.3 deg (sf_cold)        X
+tia_stability      >= 45 deg   61.0 deg (ss_cold_rlow)   66.5 deg (ff_hot_rhigh)   X
+startup            >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      X
+vth_span           >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    X
+switch_window_min  >= 23 %     23.94 % (sf_cold)         25.67 % (ff_hot_low)      X
+switch_window_max  <= 27 %     25.70 % (ff_hot_low)      23.97 % (sf_cold)         X
+switch_ron         <= 110 ohm  59.4 ohm (sf_hot)         42.2 ohm (fs_cold)        X
+detector           0           0 in 140 runs                                       X
+gain               >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
+power              (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
+=================  ==========  ========================  ========================  ===
+
+The vth_span row at the crossings is taken on the mixer schematic. The power
+limit of 18 mW applies at tt only, and at ff_hot_low the chain draws 18.84 mW.
+At the two chain crossings the phase-flip step overshoots by 2.9% and 16.2% and
+settles to 2% within 125 ns (run C). The detector offset after auto-zero stays
+within 3.6 uV of zero over the 140 runs of run X.
+
+4.5 Plots
+---------
+
+S11 over the band at the four corners is shown in Figure 2. The worst corner,
+ss_hot, rises from -8.36 dB at 2.40 GHz to -8.16 dB at 2.48 GHz.
+
+.. figure:: plots/s11_corners.png
+   :width: 80%
+
+   Figure 2. S11 from 2.40 to 2.48 GHz at the four corners, extracted mixer
+   (run S). The dashed line is the limit.
+
+The model's conversion gain over the IF is shown in Figure 3. It follows the
+TIA's first-order pole and stays within 0.25 dB of its value at the LO
+frequency up to 1 MHz.
+
+.. figure:: plots/model_if_gain.png
+   :width: 80%
+
+   Figure 3. Conversion gain of the model over the IF frequency at the four
+   corners (run G, with the block figures of run D). The dotted line marks
+   4 MHz.
+
+The noise figure at the four corners and the seven crossings is shown in
+Figure 4.
+
+.. figure:: plots/nf_corners.png
+   :width: 80%
+
+   Figure 4. Noise figure estimate at the four corners (blue, run A) and the
+   seven crossings (orange, run X). The dashed line is the limit.
+
+The plots are drawn from the runs' outputs by the plot script beside them
+(``make model_if`` and ``make plots``).
+
+5 Calibration
+=============
+
+5.1 Sequence
+------------
+
+cal_fsm trims the I-path IIP2 by a successive-approximation search on
+CODE[5:0]. After reset it holds CODE at 32 and waits for a rising edge of
+START. START is ignored while a search runs, and a START held high gives one
+search.
+
+The bits are tried from CODE[5] down to CODE[0]. For each bit the trial code is
+the result so far with that bit set and the lower bits clear. The bodies settle
+to the trial code and the detector is auto-zeroed with the blocker off. DET_AZ
+is then released, BLK_ON requests the blocker, and one DET_CLK pulse makes the
+comparator decide. A higher code makes the blocker's DC change at the I output
+more positive, so a high DET_OUT means that the trial code lies above the null
+and the bit is cleared. A low DET_OUT keeps it. After CODE[0] the result is held
+on CODE, BLK_ON stays low and DONE is asserted.
+
+5.2 Timing
+----------
+
+The steps of one bit are listed below in cycles of the 32 MHz clock. They are
+the defaults of the parameters SETTLE_CYCLES, AUTOZERO_CYCLES and
+BLOCKER_CYCLES.
+
+===========  ======  ========  ======  ======  =======  ==========================================
+Step         Cycles  Time      BLK_ON  DET_AZ  DET_CLK  Purpose
+===========  ======  ========  ======  ======  =======  ==========================================
+settle code  32      1.00 us   0       1       0        bodies settle to the trial code
+auto-zero    128     4.00 us   0       1       0        detector stores the blocker-off level
+blocker on   128     4.00 us   1       0       0        I output and both low-pass sections settle
+decide       1       31.25 ns  1       0       1        comparator decides on the rising edge
+===========  ======  ========  ======  ======  =======  ==========================================
+
+One bit takes 289 cycles (9.03 us), and DONE rises 1734 cycles (54.19 us)
+after the clock edge that samples START. CODE, BLK_ON and DET_AZ change
+together at the clock edge that ends a decision. DET_OUT is read at the clock
+edge that ends the DET_CLK pulse, one period after DET_CLK rises, and must be
+settled by then. It is ignored at every other edge, so the comparator's output
+may be unknown before its first decision.
+
+5.3 Blocker DC change over the code
+-----------------------------------
+
+The whole chain on transistors was run with the blocker off and on at codes 0,
+32 and 63, at -10 and -16 dBm, at tt on the extracted mixer and two fixed-seed
+mismatch samples (run T2). The DC change at the I output is a straight line in
+the code, with the code-32 figure within 5 uV of the line through codes 0 and
+63. At -10 dBm the step is 63.9 uV a code (sample 1) and 81.5 uV a code
+(sample 2), and the null lies at code 23.5 and code 35.1. At -16 dBm the null
+moves by 2.6 to 3.8 codes, because the code-independent part grows faster than
+the square law. A code found at -10 dBm is therefore a few codes from the null
+for weaker tones. The search has been checked only around the model with
+hand-made parameter sets, as described in cal_fsm calibration logic,
+section 5 Verification. The searched code on the transistor chain
+and the IIP2 it gives are not yet measured.
+
+6 Runs
+======
+
+The runs named in this datasheet are listed below. Runs A, M and X were made by
+``make test`` through the CI script on a clean clone of commit 526c1af, and runs
+S and G at commit 4b04545.
+
+===  ============================================================  ==========
+Run  Command and contents                                          Date
+===  ============================================================  ==========
+A    ``signoff run signoff/mikip2.toml``, every row of the chain   2026-12-22
+     on transistors at the four corners
+M    ``signoff run signoff/mixer.toml``, DRC, LVS and vth_span on  2026-12-22
+     the extracted mixer
+X    ``signoff run signoff/crossings.toml``, the short benches at  2026-12-22
+     the seven crossings
+C    ``make chain_crossings``, the whole chain at ff_hot_low and   not recorded
+     ss_cold_rlow
+L    ``make loop_steps`` at tt, with the LO drivers at their       not recorded
+     first size
+T2   ``make trim_step_seed``, blocker DC change at codes 0, 32     2026-12-22
+     and 63, tt, two fixed seeds
+D    ``signoff sim signoff/mikip2.toml model --corner              2026-12-22
+     tt,ss_cold,ss_hot,ff_cold``, model against one chain run
+F    ``signoff sim`` of the logic and flow benches                 2026-12-22
+S    ``signoff sim signoff/mikip2.toml s11 --corner                2026-12-22
+     tt,ss_cold,ss_hot,ff_cold --samples 0``, S11 sweeps
+G    ``make model_if`` with the parameter files of run D, model    2026-12-22
+     gain over the IF in Icarus
+===  ============================================================  ==========
+
+Run S gives the s11 and lnta_saturation figures of run A to every printed
+digit, and run G the gain and P1dB of run D at every corner.
+
+7 Open items
+============
+
+The items below are open.
+
+- The IIP2 after trim, the search's distance from the best code, the
+  untrimmed IIP2 and the IIP2 improvement are not yet measured. They need the
+  trim bench, which runs the model at 20 fixed seeds with an exhaustive code
+  sweep.
+- The model covers the gain path but not the IM2 term of the I path. The term
+  is to be derived from the blocker's DC change at codes 0, 32 and 63 at each
+  corner and compared with the transistors at one mismatch seed.
+- The planted circuit fault that must move a figure of the model is not
+  written.
+- Two plots of this datasheet cannot be drawn yet: the blocker's DC change
+  over the code, model against transistors, and the IIP2 before and after trim
+  over the 20 seeds.
+- The LNTA's common-mode loop is slow. A 50 mV supply step with the LO running
+  moves the LNTA's output common mode by 135 mV over 500 ns, and it settles in
+  about 1.2 us (run L, with the first LO driver sizes, not run again since).
+  The same loop delays the blocker of the trim_step bench to 900 ns.
+- The gate-to-body voltage of the I switches reaches about 2.0 V for about
+  10 ns after the LO starts, before the coupling capacitors settle. The
+  steady-state peaks stay under 1.7 V. This figure comes from the switches
+  bench at tt in a run that is not listed in section 6.
+- The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in
+  its design budget (runs A and S). S11 and gain are met.
+- LVS and KLayout DRC of the routed logic block are not run (section 4.2).

@@ -252,6 +252,8 @@ LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents
 
+- `doc/datasheet.rst`: the datasheet, with its plots under `doc/plots/` drawn by
+  `doc/plots/make_plots.py` (`make model_if` and `make plots`).
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/mixer_layout.png`: the drawn mixer, from `layout/mixer_layout.tcl`.

@@ -435,7 +435,10 @@ margin is the least drain-source voltage beyond saturation of its signal-path
 devices.
 
 The P1dB is the in-band input 1 dB compression point at a 4 MHz IF, in
-available power from the 100 ohm source. The IIP2 rows are defined for tones
+available power from the 100 ohm source. The model's figure is optimistic. At
+its tt input of -14.0 dBm the transistor chain is already 5.0 dB (I) and 3.5 dB
+(Q) below linear, against 0.09 dB at -20 dBm (run P), because the model's TIA
+takes its output swing from a DC sweep. The IIP2 rows are defined for tones
 at 2.542 and 2.546 GHz with the LO at 2.440 GHz, after a search at -10 dBm,
 over 20 fixed-seed mismatch instances.
 
@@ -637,6 +640,8 @@ S    ``signoff sim signoff/mikip2.toml s11 --corner                2026-12-22
      tt,ss_cold,ss_hot,ff_cold --samples 0``, S11 sweeps
 G    ``make model_if`` with the parameter files of run D, model    2026-12-22
      gain over the IF in Icarus
+P    ``make iq_p1db``, the iq bench at tt at -40, -20 and          2026-12-22
+     -14 dBm
 ===  ============================================================  ==========
 
 Run S gives the s11 and lnta_saturation figures of run A to every printed
@@ -656,6 +661,8 @@ The items below are open.
   corner and compared with the transistors at one mismatch seed.
 - The planted circuit fault that must move a figure of the model is not
   written.
+- The model's P1dB is optimistic by several dB against the transistor chain
+  (run P). Its TIA is to take its output swing from a 4 MHz transient.
 - Two plots of this datasheet cannot be drawn yet: the blocker's DC change
   over the code, model against transistors, and the IIP2 before and after trim
   over the 20 seeds.

@@ -55,7 +55,8 @@ The calibration logic and the real-number model are SystemVerilog.
 
 The drawn mixer is simulated from its extraction (capacitance only) in every bench
 of the chain, and the other blocks from their schematics with junction areas and
-estimated wire loads. No figure comes from the model, which is not built yet.
+estimated wire loads. The model rows come from the model bench, which runs its block
+decks and one whole-chain gain run at each corner (run D).
 signoff's tables say "met on the schematic" for these rows because only the mixer
 has a layout. The worst of the four locked corners (tt, ss_cold, ss_hot, ff_cold) is
 given, with the typical value beside it.

@@ -46,10 +46,14 @@ def run_deck(deck, name, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     lines = (ROOT / deck).read_text().splitlines()
     title, body = lines[0], lines[1:]
+    # Given parameters follow the deck's own defaults, so that they win
     extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
+    stop = next((n for n, line in enumerate(body)
+                 if line.lower().startswith((".control", ".end"))), len(body))
     text = "\n".join([title,
                       f".include {env['SIGNOFF_HEADER']}",
-                      f".include {env['SIGNOFF_NETLIST']}"] + extra + body) + "\n"
+                      f".include {env['SIGNOFF_NETLIST']}"] +
+                      body[:stop] + extra + body[stop:]) + "\n"
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     with open(folder / "run.log", "w") as log:

@@ -23,19 +23,19 @@ MODULES = ["model/lnta.sv", "model/mixer.sv", "model/tia.sv", "model/rx_chain.sv
 
 def block_parameters():
     """Runs the LNTA, switch and TIA decks and returns parameter lines."""
-    lnta = blockruns.run_deck("model/runs/lnta.sp", "lnta")
-    rout = blockruns.figure(lnta, "rout_ohm", "lnta")
-    large = blockruns.table(lnta, "large", "lnta")
+    lnta = blockruns.run_deck("model/runs/lnta_ac.sp", "lnta_ac")
+    rout = blockruns.figure(lnta, "rout_ohm", "lnta_ac")
+    large = blockruns.table(blockruns.run_deck("model/runs/lnta.sp", "lnta"), "large", "lnta")
     switches = blockruns.run_deck("bench/switches.sp", "switches")
     windows = [blockruns.figure(switches, f"window_{s}_pct", "switches") for s in "abcd"]
     rons = [blockruns.figure(switches, f"ron_{s}_ohm", "switches") for s in "abcd"]
     tia = blockruns.run_deck("model/runs/tia.sp", "tia", {"rsrc": f"{rout:.6g}"})
     transfer = blockruns.table(tia, "transfer", "tia")
     return [
-        params.real("LNTA_GM_S", blockruns.figure(lnta, "gm_s", "lnta"), "lnta run, .ac at 2.44 GHz"),
-        params.real("LNTA_RIN_OHM", blockruns.figure(lnta, "rin_ohm", "lnta"), "lnta run, .ac at 2.44 GHz"),
-        params.real("LNTA_XIN_OHM", blockruns.figure(lnta, "xin_ohm", "lnta"), "lnta run, .ac at 2.44 GHz"),
-        params.real("LNTA_ROUT_OHM", rout, "lnta run, .ac at 2.44 GHz"),
+        params.real("LNTA_GM_S", blockruns.figure(lnta, "gm_s", "lnta_ac"), "lnta_ac run"),
+        params.real("LNTA_RIN_OHM", blockruns.figure(lnta, "rin_ohm", "lnta_ac"), "lnta_ac run"),
+        params.real("LNTA_XIN_OHM", blockruns.figure(lnta, "xin_ohm", "lnta_ac"), "lnta_ac run"),
+        params.real("LNTA_ROUT_OHM", rout, "lnta_ac run"),
         params.table("lnta_table", ["vamp", "iamp"], large, "lnta run, RF transient"),
         params.real("SWITCH_WINDOW", sum(windows) / 400.0, "switches run, mean of the four I windows"),
         params.real("SWITCH_RON_OHM", sum(rons) / 4.0, "switches run, mean of the four I switches"),

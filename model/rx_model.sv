@@ -13,9 +13,10 @@ module rx_model (
 
   `include "model_params.svh"
 
-  // Blocker DC at the I output against the body code
-  function automatic real im2_dc_uv(input integer trial_code);
-    return IM2_STEP_UV * (trial_code - IM2_NULL_CODE);
+  im2_term im2 ();
+
+  function automatic real im2_dc_uv(input real trial_code);
+    return im2.im2_dc_uv(trial_code);
   endfunction
 
   // Bodies settle to each new code
@@ -24,7 +25,7 @@ module rx_model (
 
   always #(STEP_NS) begin
     body_code = body_code + (code - body_code) * STEP_NS / BODY_TAU_NS;
-    i_out_uv  = STATIC_OFFSET_UV + (blk_on ? IM2_STEP_UV * (body_code - IM2_NULL_CODE) : 0.0);
+    i_out_uv  = STATIC_OFFSET_UV + (blk_on ? im2_dc_uv(body_code) : 0.0);
   end
 
   im2_det #(

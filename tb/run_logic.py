@@ -21,7 +21,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ["rtl/cal_fsm.sv"]
-MODEL = ["model/im2_det.sv", "model/rx_model.sv"]
+MODEL = ["model/im2_term.sv", "model/im2_det.sv", "model/rx_model.sv"]
 SEARCH_BENCH = ["tb/cal_fsm_tb.sv"]
 RESET_BENCH = ["tb/cal_fsm_reset_tb.sv"]
 

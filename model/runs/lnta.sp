@@ -1,6 +1,6 @@
-lnta: LNTA transconductance, input and output impedance, large-signal transfer
+lnta: LNTA large-signal transfer at 2.44 GHz
 * ============================================================================
-* lnta.sp : LNTA into its mixer and TIA load, small and large signal
+* lnta.sp : LNTA into its mixer and TIA load, large signal
 * ============================================================================
 .include spice/rx_top.spice
 .include bench/rx_controls.spice
@@ -11,7 +11,7 @@ lnta: LNTA transconductance, input and output impedance, large-signal transfer
 
 * The receiver with its I switches held on at von, as in the s11 and nf
 * benches. Bramp adds an RF tone whose EMF ramps from 0 to amax over 40
-* periods; it is silent in .ac.
+* periods.
 * ----------------------------------------------------------------------------
 * Supply and controls at reset
 * ----------------------------------------------------------------------------
@@ -59,26 +59,6 @@ Cdet    det_out 0 10f
 .options klu
 
 .control
-* Small signal at 2.44 GHz
-ac lin 1 2.44e9 2.44e9
-let vpin = v(rfp) - v(rfn)
-let iout = (i(vpo) - i(vpn))/2
-let iin  = (v(sp) - v(rfp))/50
-let gm   = abs(iout/vpin)
-let zin  = v(rfp)/iin
-let rin  = real(zin)
-let xin  = imag(zin)
-echo "gm_s = $&gm"
-echo "rin_ohm = $&rin"
-echo "xin_ohm = $&xin"
-alter vemf acmag = 0
-alter izo acmag = 1
-ac lin 1 2.44e9 2.44e9
-let zout = (v(lop) - v(lon))/(1 - (i(vpo) - i(vpn))/2)
-let rout = abs(zout)
-echo "rout_ohm = $&rout"
-alter izo acmag = 0
-
 * Large signal: fundamental of the output current over each RF period
 save v(rfp) v(rfn) i(vpo) i(vpn)
 tran 2p 16.4n 0 2p

@@ -1,0 +1,45 @@
+# ============================================================================
+# im2_check.py : model blocker DC against the transistor chain at one code
+# ============================================================================
+"""Command of the im2_check bench. At the corner and code that signoff gives
+it builds the model from the trim bench's block runs, reads the model's DC
+change under the -10 dBm blocker at that code, runs the whole chain under
+the same blocker, and prints both and their difference."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns   # noqa: E402
+import params      # noqa: E402
+import trim_bench  # noqa: E402
+
+
+def main():
+    code_text = os.environ.get("SIGNOFF_CODE")
+    if code_text is None:
+        blockruns.fail("im2_check needs a code, given by the row's at = {code = [...]}")
+    code = int(round(float(code_text)))
+    if code not in (0, 63):
+        blockruns.fail(f"im2_check reads the model at codes 0 and 63, not {code}")
+    try:
+        env = blockruns.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        params.write(folder / "model_params.svh", trim_bench.block_parameters(),
+                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        printed = trim_bench.run_model(folder)
+        model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
+        chain = blockruns.run_deck("model/runs/chain_blocker.sp", "chain_blocker", {"code": code})
+        chain_uv = blockruns.figure(chain, "dc_change_uv", "chain_blocker")
+        drift_uv = blockruns.figure(chain, "on_drift_uv", "chain_blocker")
+    except (blockruns.RunError, ValueError) as error:
+        blockruns.fail(str(error))
+    print(f"model_dc_uv = {model_uv:.1f}")
+    print(f"chain_dc_uv = {chain_uv:.1f}")
+    print(f"chain_on_drift_uv = {drift_uv:.1f}")
+    print(f"error_uv = {abs(model_uv - chain_uv):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -7,10 +7,10 @@ VENV    := build/venv
 SIGNOFF := signoff
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model
+MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -106,6 +106,14 @@ trim_step_seed: tools layout
 # Supply step with the LO running, common-mode loops
 loop_steps: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml loop_steps --corner $(CORNER) --out build/bench/loop_steps-$(CORNER)
+
+# Model IM2 against the whole chain at the other corners
+im2_check_corners: tools layout
+	$(SIGNOFF) sim signoff/mikip2.toml im2_check --corner ss_cold,ss_hot,ff_cold -j 6 --out build/bench/im2_check_corners
+
+# Trim bench's 20 seeds at the corners other than typical
+trim_corners: tools layout
+	$(SIGNOFF) sim signoff/mikip2.toml trim --corner ss_cold,ss_hot,ff_cold -j 8 --out build/bench/trim_corners
 
 # Whole chain at the model's P1dB input, typical
 iq_p1db: tools layout

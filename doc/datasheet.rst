@@ -278,31 +278,45 @@ extracted parasitics. The runs are described in section 6.
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
-     - not yet measured
-     -
+     - 73.9 dBm (ss_cold)
+     - 78.4 dBm
      - model
-     -
+     - A, K3, K4
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
-     - not yet measured
-     -
+     - 1 LSB (every corner)
+     - 1 LSB
      - model
-     -
+     - A, K3, K4
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - not yet measured
-     -
+     - 54.9 dBm (ss_cold)
+     - 58.4 to 96.5 dBm
      - model
-     -
-   * - IIP2 improvement by the trim (stretch)
+     - A, K3, K4
+   * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
-     - not yet measured
-     -
+     - 11.6 dB (ss_cold), missed
+     - 12.9 dB, missed
      - model
-     -
+     - A, K3, K4
+   * - Model DC under the blocker against the chain, codes 0 and 63
+     - model_im2
+     - <= 300 uV
+     - 404 uV (tt, code 63), missed
+     - 37 uV (tt, code 0)
+     - model against schematic with extracted mixer
+     - A
+   * - Model DC step per code under the blocker
+     - code_step
+     - >= 10 uV
+     - 58.4 uV (ff_cold)
+     - 75.2 uV
+     - model
+     - A
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
@@ -606,10 +620,8 @@ the code, with the code-32 figure within 5 uV of the line through codes 0 and
 (sample 2), and the null lies at code 23.5 and code 35.1. At -16 dBm the null
 moves by 2.6 to 3.8 codes, because the code-independent part grows faster than
 the square law. A code found at -10 dBm is therefore a few codes from the null
-for weaker tones. The search has been checked only around the model with
-hand-made parameter sets, as described in cal_fsm calibration logic,
-section 5 Verification. The searched code on the transistor chain
-and the IIP2 it gives are not yet measured.
+for weaker tones. The search runs around the model at 20 seeds at every
+corner (runs A, K3 and K4). It has not been run on the transistor chain.
 
 6 Runs
 ======
@@ -642,6 +654,15 @@ G    ``make model_if`` with the parameter files of run D, model    2026-12-22
      gain over the IF in Icarus
 P    ``make iq_p1db``, the iq bench at tt at -40, -20 and          2026-12-22
      -14 dBm
+K3   ``signoff sim signoff/mikip2.toml trim --corner ss_cold``,    2026-12-22
+     20 seeds
+K4   ``make trim_corners`` at ss_hot and ff_cold, 20 seeds each    2026-12-22
+I2   ``make im2_check_corners``, model against the chain under     2026-12-22
+     the blocker at codes 0 and 63, ss_cold, ss_hot, ff_cold
+N    ``signoff sim bench/outside_ci.toml trim_step --samples 0``   2026-12-22
+     at tt, ss_hot and ff_cold, codes 0 and 63
+T    ``signoff sim signoff/mikip2.toml trim --corner tt            2026-12-22
+     --samples 2``, the model at seeds 1 and 2
 ===  ============================================================  ==========
 
 Run S gives the s11 and lnta_saturation figures of run A to every printed
@@ -652,20 +673,21 @@ digit, and run G the gain and P1dB of run D at every corner.
 
 The items below are open.
 
-- The IIP2 after trim, the search's distance from the best code, the
-  untrimmed IIP2 and the IIP2 improvement are not yet measured. They need the
-  trim bench, which runs the model at 20 fixed seeds with an exhaustive code
-  sweep.
-- The model covers the gain path but not the IM2 term of the I path. The term
-  is to be derived from the blocker's DC change at codes 0, 32 and 63 at each
-  corner and compared with the transistors at one mismatch seed.
-- The planted circuit fault that must move a figure of the model is not
-  written.
+- The model's IM2 term agrees with the whole transistor chain at tt (75.2
+  against 69.3 uV a code) but its step is about half the chain's at ss_hot
+  and over twice it at ff_cold, it leaves out a blocker DC that does not
+  depend on the code (about -220 uV at tt), and at fixed seed 1 its null lies
+  6.8 codes from the chain's (runs A, I2, N, T and T2). The model_im2 row
+  misses at code 63 at tt (404 uV against 300 uV). The IIP2 figures of
+  section 4 are the model's, with that fault.
+- The IIP2 improvement of the trim is 11.6 to 12.9 dB on the model, mean of
+  20 seeds, against the 20 dB stretch row.
+- One trim sample takes about 55 s on one core, against the 30 s aimed at.
 - The model's P1dB is optimistic by several dB against the transistor chain
   (run P). Its TIA is to take its output swing from a 4 MHz transient.
-- Two plots of this datasheet cannot be drawn yet: the blocker's DC change
+- Two plots of this datasheet are not drawn yet: the blocker's DC change
   over the code, model against transistors, and the IIP2 before and after trim
-  over the 20 seeds.
+  over the 20 seeds. Their figures are in section 4 and in the README.
 - The LNTA's common-mode loop is slow. A 50 mV supply step with the LO running
   moves the LNTA's output common mode by 135 mV over 500 ns, and it settles in
   about 1.2 us (run L, with the first LO driver sizes, not run again since).

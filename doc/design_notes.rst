@@ -257,6 +257,33 @@ its fix, in the order in which it was met.
      - Open (model_p1db). The TIA's large-signal transfer is to be read
        from a 4 MHz transient of the TIA at rising input, as the LNTA's is
        read from an RF transient.
+   * - N25
+     - model
+     - The IM2 term weighs each switch's threshold by the curvature of its
+       gate edge at the crossing. Fitted as time against voltage with a
+       cubic over 0.15 V either side of the crossing, the curvature at
+       ss_cold came out 17 times the typical one, and the model's step to
+       1307 uV a code, because the window reached the rounded top of the
+       pulse. The step-based estimate before it was noisy at 5 ps samples.
+     - The gate edges are sampled at 1 ps and v(t) is fitted with a
+       quadratic over 3 ps either side of each crossing, which gives the
+       weight v''/|v'|^3 directly. The curvature then rises smoothly with
+       the level at every corner, and the typical value lies within 1% of
+       the one from a settled 100 ns run.
+   * - N26
+     - model
+     - The IM2 term's step per code under the -10 dBm blocker matches the
+       chain at tt (75 against 69.3 uV, the chain without mismatch at
+       codes 0 and 63, run N) but is half the chain's at ss_hot (82 against
+       160) and over twice it at ff_cold (58 against 24). At seed 2 it
+       matches the fixed-seed chain (82 against 82 uV a code, null at
+       code 33.6 against 35.1), at seed 1 it does not (84 against 64, null
+       30.3 against 23.5). The chain also carries a DC change that does not
+       depend on the code (about -220 uV at tt), which the model leaves out.
+     - Open (rx_model, model_im2). The edge mechanism alone does not follow
+       the corners. A term from the switches' conductance while on, which
+       grows as their overdrive falls, and the static offset scaled by the
+       chain's compression under the blocker are the next candidates.
 
 2 Kit and simulator observations
 ================================

@@ -221,10 +221,13 @@ the trim bench are not built yet.
      - The model bench keeps only the gain run. The blocker check at codes
        0 and 63 is a bench of its own at typical in CI, one job a code, and
        the model fault sits on a short code-law row.
-     - model bench (run D in the README). Status: The model bench runs the
-       LNTA, switch and TIA block decks and one chain gain run, 7 to 9
-       minutes a corner. The blocker check bench, the code-law row and the
-       model fault are not built yet (rx_model, fault_model).
+     - model, im2_check and code_law benches (run A in the README).
+       Status: The model bench runs the LNTA, switch and TIA block decks and
+       one chain gain run a corner. im2_check runs at tt in CI, one job a
+       code, and misses its 300 uV bound at code 63 (404 uV); the other
+       corners ran outside CI (run I2). The code_law row takes about 40 s a
+       corner, and the planted model fault (trim_dac's output trees
+       crossed) is caught by it in CI. The whole .ci/run took RUN_TIME.
    * - R21
      - At -25 dBm in band the TIA must give about 0.56 V peak differential,
        so a model whose only large-signal element is the LNTA prints a
@@ -244,7 +247,13 @@ the trim bench are not built yet.
      - The trim bench's per-seed block runs instantiate rx_top itself, RF
        quiet, in the order of the whole-chain decks, and read ports and
        labelled nets.
-     - trim bench. Status: Not built yet (rx_model).
+     - trim bench. Status: Built. The per-seed switch probe instantiates
+       the bias cell, trim_dac, LNTA and I mixer first and in rx_top's order,
+       and reads the switches at their ports and labelled gate nets. The
+       model then agrees with the fixed-seed chain at seed 2 and not at
+       seed 1 (runs T and T2 in the README). The detector's block run is a
+       deck of its own and draws other mismatch than rx_top's detector,
+       which is open (rx_model).
    * - R23
      - The uniform code step, 47 uV at ff_cold to 297 uV at ss_hot a code,
        is coarse against the seeds' spread of about six codes rms at tt.
@@ -252,5 +261,10 @@ the trim bench are not built yet.
      - A monotonic non-uniform tap law in trim_dac that keeps codes 0 and
        63 and halves or quarters the step over the central codes, unless
        the model shows iip2 at least 5 dB above its limit without it.
-     - trim bench with the analysis printed. Status: Not built yet; the
-       model's IM2 term that must decide it is open (rx_model).
+     - trim bench with the analysis printed. Status: Not taken. The model's
+       worst IIP2 after trim is 73.9 dBm (ss_cold) to 78.4 dBm (tt) over the
+       four corners, 20 seeds each (runs A, K3 and K4), at least 13.9 dB
+       above the limit, and its residual is at most one code. The mean
+       improvement is 11.6 to 14.7 dB against the 20 dB stretch row.
+       The model's step is off by a factor of about two at ss_hot and
+       ff_cold (rx_model), which would cost about 6 dB at worst.

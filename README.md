@@ -55,9 +55,9 @@ The calibration logic and the real-number model are SystemVerilog.
 
 The drawn mixer is simulated from its extraction (capacitance only) in every bench
 of the chain, and the other blocks from their schematics with junction areas and
-estimated wire loads. The model rows come from the model bench, which runs its block
-decks and one whole-chain gain run at each corner (run D).
-signoff's tables say "met on the schematic" for these rows because only the mixer
+estimated wire loads. The model rows come from the model, trim, code_law and
+im2_check benches, which run their own block decks at the corner and sample and, for
+model and im2_check, whole-chain transistor runs to compare with. signoff's tables say "met on the schematic" for these rows because only the mixer
 has a layout. The worst of the four locked corners (tt, ss_cold, ss_hot, ff_cold) is
 given, with the typical value beside it.
 
@@ -74,6 +74,16 @@ given, with the typical value beside it.
 | tia_stability | >= 45 deg | 62.3 deg (ff_cold) | 65.8 deg | A |
 | startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | A |
 | vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | M |
+| model_agreement | <= 1 dB | 0.56 dB (ss_hot) | 0.39 dB | A |
+| iip2, model, 20 seeds at tt | >= 60 dBm | 78.4 dBm | | A |
+| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB (12 of 20 seeds) | | A |
+| iip2_untrimmed (stretch) | printed | 58.4 to 96.5 dBm | | A |
+| iip2_improvement (stretch) | >= 20 dB mean | 12.9 dB, missed | | A |
+| p1db (stretch, model) | >= -25 dBm | -15.25 dBm (ss_cold) | -13.9 dBm | A, optimistic (run P) |
+| logic | 0 failures | 0 | | A |
+| setup_slack | >= 0 ns | 21.753 ns (slow library) | | A |
+| hold_slack | >= 0 ns | 0.295 ns (fast library) | | A |
+| route | 0 violations | 0 | | A |
 
 The project adds rows of its own, with the plan's budgets as limits. They are listed
 below from the same runs.
@@ -88,6 +98,8 @@ below from the same runs.
 | lnta_stability_mismatch, 20 seeds | >= 45 deg | 67.6 deg | | A |
 | tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | A |
 | startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | A |
+| code_step, model | >= 10 uV a code | 58.4 uV (ff_cold) | 75.2 uV | A |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 404 uV at code 63, missed | 37 uV at code 0 | A |
 
 The detector's offset after auto-zero stays within 2.3 uV of zero over all 80 runs of
 run A. The chain bench also reads its phase flip as a step of the TIA loops. The
@@ -98,7 +110,64 @@ offsets, printed by the same bench, are 15.7 mV at I and -2.7 mV at Q at tt and 
 by the s11 bench, is 31 to 36 ohm a side (runs A and X), below the plan's 40 to
 60 ohm, while s11 and gain are met.
 
-### 2.1 Crossings
+### 2.1 Model and trim
+
+The model's gain path follows the transistor chain within 0.56 dB at every corner
+(run A). Its IM2 term reads each I switch's threshold at codes 0 and 63, the
+curvature of the gate edges at the thresholds with the LO running, and the product
+of the blocker's current and voltage at the mixer's RF pins (design notes N25 and
+N26). Those are block runs of each sample, in the order of rx_top so that a seed draws
+the same mismatch in the I mixer as the whole-chain decks. cal_fsm then searches
+around the model in Icarus, and the searched code is compared with an exhaustive
+sweep of the model's DC over the 64 codes. IIP2 is taken for two tones of -30 dBm
+each, from the model's product at that level, and referred to the input through the
+in-band gain at 4 MHz.
+
+The locked rows draw their 20 seeds at the typical corner. The trim bench at the
+other three corners, 20 seeds each, ran outside CI (runs K3 and K4).
+
+| Corner | iip2, worst of 20 | iip2 before trim | Improvement, mean | Search misses of 1 LSB | Run |
+|---|---|---|---|---|---|
+| tt | 78.4 dBm | 58.4 to 96.5 dBm | 12.9 dB | 12 of 20 | A |
+| ss_cold | 73.9 dBm | 54.9 to 91.1 dBm | 11.6 dB | 12 of 20 | K3 |
+| ss_hot | 77.0 dBm | 58.6 to 94.1 dBm | 14.7 dB | 9 of 20 | K4 |
+| ff_cold | 79.3 dBm | 59.3 to 111.4 dBm | 12.2 dB | 11 of 20 | K4 |
+
+The search lands on the last code below the model's null, so it is one code from the
+best code whenever the null lies in the upper half of a code. The improvement misses
+the 20 dB stretch row because the seeds' untrimmed IIP2 at mid code is often already
+high and the searched code can leave up to one step.
+
+The non-uniform tap law for trim_dac (review item R23) was not taken. The model puts
+the worst IIP2 after trim 13.9 dB or more above the 60 dBm limit at every corner,
+more than the 5 dB that would call for it, and its worst residual is one code step.
+That analysis leans on the model, whose IM2 step is off at ss_hot and ff_cold (below),
+and a step twice the model's would lower the worst IIP2 by about 6 dB, still above
+65 dBm.
+
+The model's IM2 term is checked against the whole transistor chain under the
+-10 dBm blocker at codes 0 and 63 without mismatch (im2_check in run A at tt, run I2
+at the other corners, where run N gave the same chain figures). At tt the step per code is 75.2 uV against the
+chain's 69.3 uV, and the DC changes are -2368 and +2368 uV against -2405 and
++1964 uV, so the model_im2 row misses at code 63 by 104 uV over its 300 uV limit.
+The chain carries a DC change of about -220 uV that does not depend on the code,
+which the model leaves out. The other corners are listed below.
+
+| Corner | Model step | Chain step | Model DC at 0 and 63 | Chain DC at 0 and 63 | Runs |
+|---|---|---|---|---|---|
+| tt | 75.2 uV | 69.3 uV | -2368, +2368 uV | -2405, +1964 uV | A |
+| ss_cold | 113.9 uV | 106.1 uV | -3589, +3589 uV | -4021, +2657 uV | A (code_law), I2 |
+| ss_hot | 82.4 uV | 159.7 uV | -2596, +2596 uV | -5850, +4208 uV | A (code_law), I2 |
+| ff_cold | 58.4 uV | 24.1 uV | -1840, +1840 uV | -746, +773 uV | A (code_law), I2 |
+
+At fixed seeds 1 and 2 at tt the model gives 83.7 and 82.2 uV a code with nulls at
+codes 30.3 and 33.6 (run T), against the fixed-seed chain's 63.9 and 81.5 uV with
+nulls at 23.5 and 35.1 (run T2). Seed 2 agrees, and seed 1 does not. The I switch
+thresholds alone balance at codes 30.8 and 33.7 at those seeds (run W), so the chain's
+seed-1 null is set by something the model does not carry. These misses are open
+(model_im2, rx_model in `signoff/pending`).
+
+### 2.2 Crossings
 
 The short benches also run at the crossings of the specification's ranges, all at
 1.71 V: ff at 85 C with low and with high passives, ss at -40 C with low passives, and
@@ -123,7 +192,7 @@ below.
 The detector's offset after auto-zero stays within 3.6 uV of zero over those 140 runs
 (run X).
 
-### 2.2 Runs
+### 2.3 Runs
 
 The runs named in the tables are these:
 
@@ -142,7 +211,7 @@ That `.ci/run` took 573 s (9.6 minutes) on 8 cores and exited 0: run A's rows to
 changes to the short benches (note N23) save about 800 core-seconds, so most of that
 difference was other load on the machine; run A had the machine to itself.
 
-### 2.3 Blocker step (trim_step)
+### 2.4 Blocker step (trim_step)
 
 The trim_step bench (outside CI) runs the whole chain with a blocker at 2.544 GHz,
 off from 0 to 900 ns and on after, and prints the change of the I output's DC
@@ -183,7 +252,7 @@ first bus order and first driver sizes, -10 dBm only) gave -5564, -1915 and
 ratios of 4.24, 1.88 and 4.71. The bench's former 50 ns windows gave -3984, -1024
 and +1845 uV. The final design was not run without mismatch.
 
-### 2.4 Other runs outside CI
+### 2.5 Other runs outside CI
 
 - Chain at the crossings (`make chain_crossings`, run C, final design):
 

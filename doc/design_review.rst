@@ -165,7 +165,7 @@ the trim bench are not built yet.
        (900 ns, note N11), the change printed at -10 and -16 dBm with their
        ratio and with the drift of each window.
      - trim_step at tt (runs T0 and T1 in the README) and at two fixed seeds.
-       Status: Done on the final design at tt on the extracted mixer at fixed seeds 1 and 2 (run T2 in the README): -1502, +538 and +2521 uV at codes 0, 32 and 63 for seed 1 at -10 dBm, with level ratios of 4.16 to 5.36 at codes 0 and 63, so the ratio does not fall short of 4; it exceeds it, and the null moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to 630 uV. Earlier records (runs T0 and T1, earlier designs) are kept in the README. The final design was not run without mismatch.
+       Status: Done on the final design at tt on the extracted mixer at fixed seeds 1 and 2 (run T2 in the README): -1502, +538 and +2521 uV at codes 0, 32 and 63 for seed 1 at -10 dBm, with level ratios of 4.16 to 5.36 at codes 0 and 63, so the ratio does not fall short of 4; it exceeds it, and the null moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to 630 uV. Earlier records (runs T0 and T1, earlier designs) are kept in the README. Without mismatch the final design gives -2405 and +1964 uV at codes 0 and 63 at tt (run N).
    * - R15
      - nf was 12.31 dB at ss_hot and 11.5 to 12.1 dB at every hot crossing.
        The TIA's input noise current rose from 7.5 to 11.5 pA/rtHz hot.

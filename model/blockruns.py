@@ -87,6 +87,23 @@ def table(log_text, prefix, run, columns=2):
     return [row for _, row in rows]
 
 
+def run_icarus(folder, modules, name):
+    """Compiles modules with the parameter file in folder, runs them, and
+    returns what they printed. Any compile or run error, or a printed
+    'error:', stops the bench."""
+    binary = Path(folder) / f"{name}.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)] +
+                           [str(ROOT / module) for module in modules],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        fail(f"{name} does not compile:\n" + built.stderr)
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "error:" in ran.stdout:
+        fail(f"{name} run failed, see " + str(Path(folder) / f"{name}.log"))
+    return ran.stdout
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -6,7 +6,6 @@ signoff's corner and prints the model's DC change per code under the -10 dBm
 blocker, which the search needs positive."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,6 @@ import blockruns   # noqa: E402
 import params      # noqa: E402
 import trim_bench  # noqa: E402
 
-ROOT = blockruns.ROOT
 MODULES = ["model/im2_term.sv", "model/tb/code_law_tb.sv"]
 
 
@@ -27,17 +25,9 @@ def main():
                      os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
-    binary = folder / "code_law.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)] +
-                           [str(ROOT / module) for module in MODULES],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        blockruns.fail("code law model does not compile:\n" + built.stderr)
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    if ran.returncode != 0:
-        blockruns.fail("code law model run failed:\n" + ran.stdout + ran.stderr)
+    printed = blockruns.run_icarus(folder, MODULES, "code_law")
     for name in ("dc_code0_uv", "dc_code63_uv", "step_uv"):
-        print(f"{name} = {blockruns.figure(ran.stdout, name, 'code law model'):.4g}")
+        print(f"{name} = {blockruns.figure(printed, name, 'code law model'):.4g}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
         params.write(folder / "model_params.svh", trim_bench.block_parameters(),
                      os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
-        printed = trim_bench.run_model(folder)
+        printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
         model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
         chain = blockruns.run_deck("model/runs/chain_blocker.sp", "chain_blocker", {"code": code})
         chain_uv = blockruns.figure(chain, "dc_change_uv", "chain_blocker")

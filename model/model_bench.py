@@ -5,10 +5,7 @@
 deck at signoff's corner, builds the model's parameters from the blocks,
 runs the model in Icarus and prints model.gain_error_db and model.p1db_dbm."""
 
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns  # noqa: E402
 import params     # noqa: E402
 
-ROOT = blockruns.ROOT
 MODULES = ["model/lnta.sv", "model/mixer.sv", "model/tia.sv", "model/rx_chain.sv",
            "model/tb/model_tb.sv"]
 
@@ -45,22 +41,6 @@ def block_parameters():
     ]
 
 
-def run_model(folder):
-    """Compiles and runs the model; returns its printed figures."""
-    binary = folder / "model.vvp"
-    compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)] +
-        [str(ROOT / module) for module in MODULES],
-        capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        blockruns.fail("model does not compile:\n" + compile_run.stderr)
-    model_run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / "model.log").write_text(model_run.stdout + model_run.stderr)
-    if model_run.returncode != 0 or "error:" in model_run.stdout:
-        blockruns.fail("model run failed, see " + str(folder / "model.log"))
-    return model_run.stdout
-
-
 def main():
     try:
         env = blockruns.environment()
@@ -72,7 +52,7 @@ def main():
         chain_gain = blockruns.figure(chain, "gain_db", "chain")
     except blockruns.RunError as error:
         blockruns.fail(str(error))
-    printed = run_model(folder)
+    printed = blockruns.run_icarus(folder, MODULES, "model")
     model_gain = blockruns.figure(printed, "gain_db", "model")
     p1db = blockruns.figure(printed, "p1db_dbm", "model")
     print(f"chain_gain_db = {chain_gain:.4f}")

@@ -7,7 +7,6 @@ model in Icarus and prints the trim figures."""
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,6 @@ import blockruns  # noqa: E402
 import edges      # noqa: E402
 import params     # noqa: E402
 
-ROOT = blockruns.ROOT
 MODULES = ["rtl/cal_fsm.sv", "model/im2_term.sv", "model/im2_det.sv", "model/rx_model.sv",
            "model/tb/trim_tb.sv"]
 BLOCKER_DBM = -10.0
@@ -86,20 +84,6 @@ def block_parameters():
     ]
 
 
-def run_model(folder):
-    binary = folder / "trim.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)] +
-                           [str(ROOT / module) for module in MODULES],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        blockruns.fail("trim model does not compile:\n" + built.stderr)
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    (folder / "trim.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "error:" in ran.stdout:
-        blockruns.fail("trim model run failed, see " + str(folder / "trim.log"))
-    return ran.stdout
-
-
 def main():
     try:
         env = blockruns.environment()
@@ -107,7 +91,7 @@ def main():
         lines = block_parameters()
         params.write(folder / "model_params.svh", lines,
                      os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
-        printed = run_model(folder)
+        printed = blockruns.run_icarus(folder, MODULES, "trim")
         figures = {name: blockruns.figure(printed, name, "trim model")
                    for name in ("searched_code", "best_code", "search_miss_lsb", "step_uv",
                                 "dc_code0_uv", "dc_code63_uv", "dc_searched_uv", "iip2_dbm",

@@ -197,19 +197,32 @@ The detector's offset after auto-zero stays within 3.6 uV of zero over those 140
 The runs named in the tables are these:
 
 - A: `signoff run signoff/mikip2.toml` in `make test`, through `.ci/run` on a clean
-  clone of commit 526c1af beside the shared lock, with an empty HOME, on 2026-12-22.
-  The lock check passed.
+  clone of commit af43af2 beside the shared lock, with an empty HOME, on 2026-12-22.
+  The lock check passed, and the three planted faults of this configuration
+  (start-up, logic, model) were caught.
 - M: `signoff run signoff/mixer.toml` in the same `make test`. DRC is clean in
   KLayout and Magic, LVS matches, and vth_span is taken on the extracted cell at the
   four corners. The planted layout fault is caught by LVS.
 - X: `signoff run signoff/crossings.toml` in the same `make test`.
+- K3 and K4: the trim bench's 20 seeds at ss_cold (`signoff sim signoff/mikip2.toml
+  trim --corner ss_cold`) and at ss_hot and ff_cold (the same with `--corner
+  ss_hot,ff_cold`), on commit 0b4605d with the edge fit of design note N25.
+- I2: `make im2_check_corners`, the model against the whole chain under the blocker
+  at codes 0 and 63 at ss_cold, ss_hot and ff_cold.
+- N: `signoff sim bench/outside_ci.toml trim_step --corner tt,ss_hot,ff_cold
+  --samples 0 --at code=0,63`, the whole chain without mismatch under the blocker.
+- T: `signoff sim signoff/mikip2.toml trim --corner tt --samples 2`, the model at
+  the seeds of run T2.
+- W: `signoff sim bench/outside_ci.toml switch_probe --corner tt --samples 2`, the
+  I switch thresholds at codes 0 and 63 at seeds 1 and 2.
 
-That `.ci/run` took 573 s (9.6 minutes) on 8 cores and exited 0: run A's rows took
-315 s, run X's 198 s and run M's simulations 49 s. A clean-clone run of commit
-0ac3b9f had taken 1937 s. Timed in run A, each whole-chain run takes 3.5 minutes
-(chain) or 2.7 minutes (iq) with the smooth LO and KLU of note N20, and this commit's
-changes to the short benches (note N23) save about 800 core-seconds, so most of that
-difference was other load on the machine; run A had the machine to itself.
+That `.ci/run` took CI_TIME on 8 cores and exited 0: run A's rows took
+A_TIME, run X's X_TIME and run M's simulations M_TIME. Most of run A is the trim
+bench's 20 seeds (about 55 s each), the model bench's whole-chain gain run at each
+corner and the two whole-chain blocker runs of im2_check (about 8 minutes each),
+which stand first among the rows so that they start first. The run of commit
+a6577a9, with those rows last, took 1482 s. A clean-clone run of commit 526c1af,
+before the model and the logic, took 573 s.
 
 ### 2.4 Blocker step (trim_step)
 
@@ -250,7 +263,9 @@ Earlier records, from designs before this one: run T1 (tt, extracted mixer with 
 first bus order and first driver sizes, -10 dBm only) gave -5564, -1915 and
 +1567 uV at codes 0, 32 and 63. Run T0 (schematic mixer, earlier blocks) gave
 ratios of 4.24, 1.88 and 4.71. The bench's former 50 ns windows gave -3984, -1024
-and +1845 uV. The final design was not run without mismatch.
+and +1845 uV. Without mismatch the final design gives -2405 and +1964 uV at codes 0
+and 63 at tt, -5850 and +4208 uV at ss_hot and -746 and +773 uV at ff_cold, at
+-10 dBm (run N).
 
 ### 2.5 Other runs outside CI
 
@@ -323,18 +338,21 @@ corners and samples), except trim_step, from run T1 before the smooth LO and KLU
 | startup | under 1 s |
 | switches | 35 to 67 s |
 | vth_span | 8 to 48 s |
-| model | 7 to 9 min a corner, a whole-chain gain run included (run D) |
+| model | 5 to 9 min a corner, a whole-chain gain run included (runs D and A) |
+| trim | about 55 s a seed (run A) |
+| code_law | about 40 s (run A) |
+| im2_check | about 8.5 min a code (run A) |
 | logic | about 1 s (run F) |
 | flow | about 106 s (run F) |
 | trim_step | about 40 min a blocker level |
 
 ## 4 Open items
 
-`signoff/pending` lists every part not built and every finding left open: the
-model's IM2 term with its per-seed block runs and check bench, and with it the trim
-and search rows, the planted model fault, the datasheet's missing parts, the model's
-optimistic P1dB, the LNTA's common-mode speed, the switch gate stress at LO start
-and the LNTA's input resistance. `make test` prints it last.
+`signoff/pending` lists every row not met and every finding left open: the model's
+IM2 term, which misses the model_im2 row at tt and does not follow the chain at
+ss_hot, ff_cold or seed 1, the trim sample's time, the datasheet's two missing plots,
+the model's optimistic P1dB, the LNTA's common-mode speed, the switch gate stress at
+LO start and the LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents
 

@@ -627,7 +627,7 @@ corner (runs A, K3 and K4). It has not been run on the transistor chain.
 ======
 
 The runs named in this datasheet are listed below. Runs A, M and X were made by
-``make test`` through the CI script on a clean clone of commit 526c1af, and runs
+``make test`` through the CI script on a clean clone of commit 20fb5f7, and runs
 S and G at commit 4b04545.
 
 ===  ============================================================  ==========

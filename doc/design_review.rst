@@ -117,7 +117,7 @@ A status names the run that produced it.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: The last clean-clone .ci/run took 573 s (9.6 minutes) on 8 cores (run A in the README); each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer.
+     - bench times recorded in the README. Status: The last clean-clone .ci/run took 1372 s (22.9 minutes) on 8 cores (run A in the README), with the model, trim and im2_check benches; each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer, and one trim seed about 55 s.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
@@ -227,7 +227,7 @@ the trim bench are not built yet.
        code, and misses its 300 uV bound at code 63 (404 uV); the other
        corners ran outside CI (run I2). The code_law row takes about 40 s a
        corner, and the planted model fault (trim_dac's output trees
-       crossed) is caught by it in CI. The whole .ci/run took RUN_TIME.
+       crossed) is caught by it in CI. The whole .ci/run took 1372 s (run A).
    * - R21
      - At -25 dBm in band the TIA must give about 0.56 V peak differential,
        so a model whose only large-signal element is the LNTA prints a

@@ -197,7 +197,7 @@ The detector's offset after auto-zero stays within 3.6 uV of zero over those 140
 The runs named in the tables are these:
 
 - A: `signoff run signoff/mikip2.toml` in `make test`, through `.ci/run` on a clean
-  clone of commit af43af2 beside the shared lock, with an empty HOME, on 2026-12-22.
+  clone of commit 20fb5f7 beside the shared lock, with an empty HOME, on 2026-12-22.
   The lock check passed, and the three planted faults of this configuration
   (start-up, logic, model) were caught.
 - M: `signoff run signoff/mixer.toml` in the same `make test`. DRC is clean in
@@ -216,8 +216,8 @@ The runs named in the tables are these:
 - W: `signoff sim bench/outside_ci.toml switch_probe --corner tt --samples 2`, the
   I switch thresholds at codes 0 and 63 at seeds 1 and 2.
 
-That `.ci/run` took CI_TIME on 8 cores and exited 0: run A's rows took
-A_TIME, run X's X_TIME and run M's simulations M_TIME. Most of run A is the trim
+That `.ci/run` took 1372 s (22.9 minutes) on 8 cores and exited 0: run A's rows
+took 1046 s and its faults 78 s, run X's rows 185 s and run M's simulations 48 s. Most of run A is the trim
 bench's 20 seeds (about 55 s each), the model bench's whole-chain gain run at each
 corner and the two whole-chain blocker runs of im2_check (about 8 minutes each),
 which stand first among the rows so that they start first. The run of commit

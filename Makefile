@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -114,6 +114,10 @@ im2_check_corners: tools layout
 # Trim bench's 20 seeds at the corners other than typical
 trim_corners: tools layout
 	$(SIGNOFF) sim signoff/mikip2.toml trim --corner ss_cold,ss_hot,ff_cold -j 8 --out build/bench/trim_corners
+
+# IIP2 of the first two seeds with the tones 6 dB lower
+trim_tone: tools layout
+	$(SIGNOFF) sim signoff/mikip2.toml trim --corner tt --samples 2 --at tone=-36 -j 2 --out build/bench/trim_tone36
 
 # Whole chain at the model's P1dB input, typical
 iq_p1db: tools layout

@@ -121,7 +121,9 @@ the same mismatch in the I mixer as the whole-chain decks. cal_fsm then searches
 around the model in Icarus, and the searched code is compared with an exhaustive
 sweep of the model's DC over the 64 codes. IIP2 is taken for two tones of -30 dBm
 each, from the model's product at that level, and referred to the input through the
-in-band gain at 4 MHz.
+in-band gain at 4 MHz. With the tones 6 dB lower, at -36 dBm each, the IIP2 of
+seeds 1 and 2 moves from 78.37 and 79.99 dBm (run A) to 78.43 and 80.04 dBm
+(`make trim_tone`, run U), under the 0.5 dB allowed.
 
 The locked rows draw their 20 seeds at the typical corner. The trim bench at the
 other three corners, 20 seeds each, ran outside CI (runs K3 and K4).
@@ -213,6 +215,7 @@ The runs named in the tables are these:
   --samples 0 --at code=0,63`, the whole chain without mismatch under the blocker.
 - T: `signoff sim signoff/mikip2.toml trim --corner tt --samples 2`, the model at
   the seeds of run T2.
+- U: `make trim_tone`, the trim bench at seeds 1 and 2 with -36 dBm tones.
 - W: `signoff sim bench/outside_ci.toml switch_probe --corner tt --samples 2`, the
   I switch thresholds at codes 0 and 63 at seeds 1 and 2.
 

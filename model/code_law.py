@@ -5,7 +5,6 @@
 signoff's corner and prints the model's DC change per code under the -10 dBm
 blocker, which the search needs positive."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,10 +18,8 @@ MODULES = ["model/im2_term.sv", "model/tb/code_law_tb.sv"]
 
 def main():
     try:
-        env = blockruns.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        params.write(folder / "model_params.svh", trim_bench.im2_parameters(),
-                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        blockruns.environment()
+        folder = params.write_run(trim_bench.im2_parameters())
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
     printed = blockruns.run_icarus(folder, MODULES, "code_law")

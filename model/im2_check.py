@@ -24,10 +24,8 @@ def main():
     if code not in (0, 63):
         blockruns.fail(f"im2_check reads the model at codes 0 and 63, not {code}")
     try:
-        env = blockruns.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        params.write(folder / "model_params.svh", trim_bench.block_parameters(),
-                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        blockruns.environment()
+        folder = params.write_run(trim_bench.block_parameters())
         printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
         model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
         chain = blockruns.run_deck("model/runs/chain_blocker.sp", "chain_blocker", {"code": code})

@@ -5,7 +5,6 @@
 deck at signoff's corner, builds the model's parameters from the blocks,
 runs the model in Icarus and prints model.gain_error_db and model.p1db_dbm."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -43,11 +42,8 @@ def block_parameters():
 
 def main():
     try:
-        env = blockruns.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        lines = block_parameters()
-        params.write(folder / "model_params.svh", lines,
-                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        blockruns.environment()
+        folder = params.write_run(block_parameters())
         chain = blockruns.run_deck("bench/chain.sp", "chain")
         chain_gain = blockruns.figure(chain, "gain_db", "chain")
     except blockruns.RunError as error:

@@ -4,6 +4,9 @@
 """Writes model_params.svh, the one file through which the model reads its
 block figures. Every value names the run it came from."""
 
+import os
+from pathlib import Path
+
 
 def real(name, value, run):
     return f"localparam real {name:<18} = {value:.6e};  // {run}\n"
@@ -19,6 +22,15 @@ def table(name, columns, rows, run):
             text += f"    {number}: return {values[index]:.6e};\n"
         text += "    default: return 0.0;\n  endcase\nendfunction\n"
     return text
+
+
+def write_run(lines):
+    """Writes the parameter file into the folder of this signoff run and
+    returns that folder."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    write(folder / "model_params.svh", lines,
+          os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+    return folder
 
 
 def write(path, lines, corner, folder):

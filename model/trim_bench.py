@@ -86,11 +86,8 @@ def block_parameters():
 
 def main():
     try:
-        env = blockruns.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        lines = block_parameters()
-        params.write(folder / "model_params.svh", lines,
-                     os.environ.get("SIGNOFF_CORNER", "?"), folder / "blocks")
+        blockruns.environment()
+        folder = params.write_run(block_parameters())
         printed = blockruns.run_icarus(folder, MODULES, "trim")
         figures = {name: blockruns.figure(printed, name, "trim model")
                    for name in ("searched_code", "best_code", "search_miss_lsb", "step_uv",

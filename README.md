@@ -224,7 +224,9 @@ took 1046 s and its faults 78 s, run X's rows 185 s and run M's simulations 48 s
 bench's 20 seeds (about 55 s each), the model bench's whole-chain gain run at each
 corner and the two whole-chain blocker runs of im2_check (about 8 minutes each),
 which stand first among the rows so that they start first. The run of commit
-a6577a9, with those rows last, took 1482 s. A clean-clone run of commit 526c1af,
+a6577a9, with those rows last, took 1482 s. A last clean-clone run of commit 132ea6f,
+which only moves the model commands' shared steps into one helper each, took 1411 s,
+exited 0 and gave the same verdicts. A clean-clone run of commit 526c1af,
 before the model and the logic, took 573 s.
 
 ### 2.4 Blocker step (trim_step)

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -60,6 +60,12 @@ $(MIXER_BENCHES): tools layout
 # ----------------------------------------------------------------------------
 logic: tools logic_tools
 	$(SIGNOFF) sim signoff/mikip2.toml logic --corner tt --out build/bench/logic
+
+# Parameter sets of the logic bench from the 20 samples of a trim run
+# (TRIM_RUN=<run>/spec/trim)
+model_seeds:
+	@test -n "$(TRIM_RUN)" || { echo "error: set TRIM_RUN to the spec/trim folder of a trim run" >&2; exit 1; }
+	$(PYTHON) tests/cases/make_model_seeds.py $(TRIM_RUN)
 
 flow: tools logic_tools
 	$(SIGNOFF) sim signoff/mikip2.toml flow --corner tt --out build/bench/flow

@@ -191,9 +191,19 @@ on any unknown output at any clock edge after reset is released. It checks the
 reset values at power-up, after release, before START, and under a reset
 asserted between clock edges in mid-search.
 
-The searches on the parameter sets are listed below. Sets other than the
-first are hand-made test inputs. The search lands one code below the best one
-where the null lies in the upper half of a code, which the specification allows.
+The bench runs on three groups of parameter sets. model_stub holds block
+figures typed from the tt block runs, and the null_* sets are hand-made test
+inputs that place the null across the code range. The seed_01 to seed_20 sets
+are the parameter files that the trim bench wrote for its 20 fixed-seed samples
+at tt, copied whole by ``tests/cases/make_model_seeds.py`` (``make model_seeds
+TRIM_RUN=<run>/spec/trim``). Each copy names its trim run and sample on its
+first line, so a new trim run regenerates them.
+
+The search lands one code below the best one where the null lies in the upper
+half of a code, which the specification allows. Such a search is printed as a
+miss and counted in the bench's search_misses figure, and is not a failed check.
+
+The searches on the hand-made sets are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +233,7 @@ where the null lies in the upper half of a code, which the specification allows.
      - 32.5
      - 120.0
      - 32
-     - 32
+     - 33
    * - null_47p6
      - 47.6
      - 8.0
@@ -234,6 +244,142 @@ where the null lies in the upper half of a code, which the specification allows.
      - 40.0
      - 62
      - 63
+
+The searches on the seed sets are listed below, with the codes that the trim
+bench found for the same sample in the clean-clone run of commit 132ea6f. The
+step is the trim bench's mean DC change per code. The two benches agree at
+every seed, and 12 of the 20 searches land one code below the best one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 17 17
+
+   * - Set
+     - Step (uV)
+     - Searched code
+     - Best code
+     - Trim bench searched code
+     - Trim bench best code
+   * - seed_01
+     - 80.4
+     - 30
+     - 31
+     - 30
+     - 31
+   * - seed_02
+     - 78.4
+     - 33
+     - 34
+     - 33
+     - 34
+   * - seed_03
+     - 66.6
+     - 34
+     - 35
+     - 34
+     - 35
+   * - seed_04
+     - 77.7
+     - 26
+     - 26
+     - 26
+     - 26
+   * - seed_05
+     - 80.1
+     - 33
+     - 33
+     - 33
+     - 33
+   * - seed_06
+     - 80.0
+     - 32
+     - 33
+     - 32
+     - 33
+   * - seed_07
+     - 74.2
+     - 34
+     - 34
+     - 34
+     - 34
+   * - seed_08
+     - 68.1
+     - 30
+     - 31
+     - 30
+     - 31
+   * - seed_09
+     - 74.1
+     - 23
+     - 23
+     - 23
+     - 23
+   * - seed_10
+     - 73.1
+     - 37
+     - 38
+     - 37
+     - 38
+   * - seed_11
+     - 83.9
+     - 28
+     - 29
+     - 28
+     - 29
+   * - seed_12
+     - 75.4
+     - 33
+     - 34
+     - 33
+     - 34
+   * - seed_13
+     - 69.2
+     - 31
+     - 32
+     - 31
+     - 32
+   * - seed_14
+     - 68.6
+     - 27
+     - 28
+     - 27
+     - 28
+   * - seed_15
+     - 73.5
+     - 35
+     - 35
+     - 35
+     - 35
+   * - seed_16
+     - 74.4
+     - 37
+     - 37
+     - 37
+     - 37
+   * - seed_17
+     - 75.9
+     - 25
+     - 26
+     - 25
+     - 26
+   * - seed_18
+     - 76.7
+     - 32
+     - 32
+     - 32
+     - 32
+   * - seed_19
+     - 72.0
+     - 34
+     - 35
+     - 34
+     - 35
+   * - seed_20
+     - 75.0
+     - 31
+     - 31
+     - 31
+     - 31
 
 The results of the logic and flow benches are given below. The flow is the
 stock OpenROAD flow on sky130hd with a 5% derate, and the slack is the worst of
@@ -249,7 +395,10 @@ block with its extracted parasitics.
      - Conditions
    * - failed checks
      - 0
-     - six parameter sets and the reset test
+     - 26 parameter sets and the reset test
+   * - search misses
+     - 30
+     - searches one code from the best, of 52
    * - setup slack
      - 21.753 ns
      - slow library, 31.25 ns period

@@ -265,6 +265,8 @@ module cal_fsm_tb;
              search_number, code, cycles, best_code, model.im2_dc_uv(best_code), model.im2_dc_uv(code));
     if (code > best_code + 1 || code + 1 < best_code)
       fail(CHECK_SEARCH, $sformatf("code %0d, best code %0d", code, best_code));
+    else if (code != best_code)
+      $display("miss: search %0d, code %0d, best code %0d, one LSB, within the limit", search_number, code, best_code);
 
     held_code = code;
     repeat (HOLD_CYCLES) begin

@@ -3,7 +3,8 @@
 # run_logic.py : calibration logic benches in Icarus
 # ============================================================================
 """Runs the search bench once for each model parameter set, then the reset
-test, and prints the total of failed checks as 'failures = N'.
+test, and prints the searches that landed one LSB from the best code as
+'search_misses = N' and the total of failed checks as 'failures = N'.
 
     python3 tb/run_logic.py SET [SET ...]
 
@@ -27,6 +28,7 @@ RESET_BENCH = ["tb/cal_fsm_reset_tb.sv"]
 
 SUMMARY = re.compile(r"^failed checks: (\d+)$")
 FAILURE = re.compile(r"^FAIL \w+: ")
+MISS = re.compile(r"^miss: search \d+, code \d+, best code \d+, one LSB")
 
 
 class BenchError(Exception):
@@ -46,6 +48,10 @@ def failed_checks(output):
     if listed != total:
         raise BenchError(f"the bench counts {total} failed checks but lists {listed}")
     return total
+
+
+def search_misses(output):
+    return sum(1 for line in output.splitlines() if MISS.match(line.strip()))
 
 
 def parameter_sets(patterns):
@@ -83,7 +89,7 @@ def bench(label, work, sources, include=None):
     for line in output.splitlines():
         if "$finish called" not in line:
             print(f"{label:<40} {line}")
-    return failed_checks(output)
+    return failed_checks(output), search_misses(output)
 
 
 def main(arguments):
@@ -91,15 +97,20 @@ def main(arguments):
         raise BenchError("usage: run_logic.py SET [SET ...]")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     total = 0
+    misses = 0
 
     # Search around the model
     for folder in parameter_sets(arguments):
         label = str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder)
-        total += bench(label, work / folder.parent.name / folder.name, DESIGN + MODEL + SEARCH_BENCH, folder)
+        failed, missed = bench(label, work / folder.parent.name / folder.name, DESIGN + MODEL + SEARCH_BENCH, folder)
+        total += failed
+        misses += missed
 
     # Reset test
-    total += bench("reset", work / "reset", DESIGN + RESET_BENCH)
+    failed, _ = bench("reset", work / "reset", DESIGN + RESET_BENCH)
+    total += failed
 
+    print(f"search_misses = {misses}")
     print(f"failures = {total}")
 
 

@@ -67,3 +67,21 @@ def test_stub_set_passes(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     run_logic.main([str(tmp_path / "stub")])
     assert capsys.readouterr().out.splitlines()[-1] == "failures = 0"
+
+
+# Searches one LSB off
+def test_miss_lines_are_counted():
+    output = ("search 1: code 32 after 1735 cycles, best code 33\n"
+              "miss: search 1, code 32, best code 33, one LSB, within the limit\n"
+              "failed checks: 0\n")
+    assert run_logic.search_misses(output) == 1
+    assert run_logic.failed_checks(output) == 0
+
+
+def test_set_one_lsb_off_is_printed_and_passes(tmp_path, monkeypatch, capsys):
+    shutil.copytree(STUB.parent / "model_logic_sets" / "null_32p5", tmp_path / "null_32p5")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    run_logic.main([str(tmp_path / "null_32p5")])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["search_misses = 2", "failures = 0"]
+    assert any("miss: search 1, code 32, best code 33" in line for line in lines)

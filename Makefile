@@ -87,10 +87,14 @@ model_if:
 	done
 
 # S11_RUN from `signoff sim signoff/mikip2.toml s11` at the four corners,
-# CORNERS_RUN and CROSSINGS_RUN from the sign-off runs of mikip2 and crossings
+# CORNERS_RUN and CROSSINGS_RUN from the sign-off runs of mikip2 and crossings,
+# IM2_RUN from `make im2_check_corners`. CODE_LAW_RUN holds the code_law bench
+# at the four corners and defaults to CORNERS_RUN.
+CODE_LAW_RUN ?= $(CORNERS_RUN)
+
 plots: $(VENV)/.matplotlib
-	@test -n "$(S11_RUN)" && test -n "$(CORNERS_RUN)" && test -n "$(CROSSINGS_RUN)" || { echo "error: set S11_RUN, CORNERS_RUN and CROSSINGS_RUN" >&2; exit 1; }
-	$(VENV)/bin/python doc/plots/make_plots.py --s11 $(S11_RUN) --model-if build/bench/model_if --corners $(CORNERS_RUN) --crossings $(CROSSINGS_RUN) --out doc/plots
+	@test -n "$(S11_RUN)" && test -n "$(CORNERS_RUN)" && test -n "$(CROSSINGS_RUN)" && test -n "$(IM2_RUN)" || { echo "error: set S11_RUN, CORNERS_RUN, CROSSINGS_RUN and IM2_RUN" >&2; exit 1; }
+	$(VENV)/bin/python doc/plots/make_plots.py --s11 $(S11_RUN) --model-if build/bench/model_if --corners $(CORNERS_RUN) --crossings $(CROSSINGS_RUN) --im2-corners $(IM2_RUN) --code-law $(CODE_LAW_RUN) --out doc/plots
 
 # ----------------------------------------------------------------------------
 # Outside CI

@@ -419,7 +419,7 @@ The conversion gain is the I and Q magnitude for a -40 dBm tone at the LO
 frequency (2.44 GHz), read after 400 ns, over the differential RF amplitude at
 the pins. The power is drawn from VDD at tt in the same run. At the 4 MHz IF
 the TIA's roll-off lowers the gain. The model puts it at 27.19 dB at tt and
-26.06 dB at ss_hot for 3.98 MHz (run G, Figure 3), with the TIA pole between
+26.06 dB at ss_hot for 3.98 MHz (run G, Figure 4), with the TIA pole between
 4.5 MHz (ss_hot) and 8.6 MHz (ff_cold) in the block runs of run D.
 
 The noise figure is referred to the 100 ohm differential source at 290 K. The
@@ -500,6 +500,22 @@ ss_hot     28.012       28.597       0.585       -13.75
 ff_cold    28.291       28.526       0.235       -14.80
 =========  ===========  ===========  ==========  ==========
 
+The model's IM2 term is held against the whole chain under the -10 dBm
+blocker at 2.544 GHz with the LO at 2.44 GHz, without mismatch. Figure 2 shows
+the model's DC change at the I output at every code with the chain's figures
+at codes 0 and 63. The model's lines cross zero between codes 31 and 32 at
+every corner, because the model carries no blocker DC that is independent of
+the code. The chain's step is 69.3 uV a code at tt against the model's
+75.2 uV, about twice the model's at ss_hot and under half of it at ff_cold.
+
+.. figure:: plots/im2_code_law.png
+   :width: 80%
+
+   Figure 2. DC change at the I output under the -10 dBm blocker over the body
+   code, without mismatch. The lines are the model (code_law bench, run A) and
+   the points the whole chain with the extracted mixer at codes 0 and 63
+   (im2_check bench, tt in run A, the other corners in run I2).
+
 4.4 Crossings
 -------------
 
@@ -534,37 +550,37 @@ within 3.6 uV of zero over the 140 runs of run X.
 4.5 Plots
 ---------
 
-S11 over the band at the four corners is shown in Figure 2. The worst corner,
+S11 over the band at the four corners is shown in Figure 3. The worst corner,
 ss_hot, rises from -8.36 dB at 2.40 GHz to -8.16 dB at 2.48 GHz.
 
 .. figure:: plots/s11_corners.png
    :width: 80%
 
-   Figure 2. S11 from 2.40 to 2.48 GHz at the four corners, extracted mixer
+   Figure 3. S11 from 2.40 to 2.48 GHz at the four corners, extracted mixer
    (run S). The dashed line is the limit.
 
-The model's conversion gain over the IF is shown in Figure 3. It follows the
+The model's conversion gain over the IF is shown in Figure 4. It follows the
 TIA's first-order pole and stays within 0.25 dB of its value at the LO
 frequency up to 1 MHz.
 
 .. figure:: plots/model_if_gain.png
    :width: 80%
 
-   Figure 3. Conversion gain of the model over the IF frequency at the four
+   Figure 4. Conversion gain of the model over the IF frequency at the four
    corners (run G, with the block figures of run D). The dotted line marks
    4 MHz.
 
 The noise figure at the four corners and the seven crossings is shown in
-Figure 4.
+Figure 5.
 
 .. figure:: plots/nf_corners.png
    :width: 80%
 
-   Figure 4. Noise figure estimate at the four corners (blue, run A) and the
+   Figure 5. Noise figure estimate at the four corners (blue, run A) and the
    seven crossings (orange, run X). The dashed line is the limit.
 
-The plots are drawn from the runs' outputs by the plot script beside them
-(``make model_if`` and ``make plots``).
+The plots of this datasheet are drawn from the runs' outputs by the plot
+script beside them (``make model_if`` and ``make plots``).
 
 5 Calibration
 =============
@@ -622,6 +638,25 @@ moves by 2.6 to 3.8 codes, because the code-independent part grows faster than
 the square law. A code found at -10 dBm is therefore a few codes from the null
 for weaker tones. The search runs around the model at 20 seeds at every
 corner (runs A, K3 and K4). It has not been run on the transistor chain.
+
+5.4 IIP2 after trim
+-------------------
+
+The I-path IIP2 of the model at mid code and after the search is shown in
+Figure 6 for the 20 fixed-seed samples at tt. After trim every sample meets
+the 60 dBm limit, the worst at 78.4 dBm (sample 1), and the mean improvement
+is 12.9 dB. Before trim sample 9 lies below the limit at 58.4 dBm. At samples 6
+and 18 the search ends at mid code. At sample 13 the code nearest the null is
+mid code and the search ends one code below it, within the 1 LSB of the search
+row, so the trim lowers the IIP2 from 96.5 to 78.6 dBm. These figures are the
+model's, with the fault of its IM2 term given in section 7.
+
+.. figure:: plots/iip2_trim.png
+   :width: 80%
+
+   Figure 6. I-path IIP2 of the model at mid code (code 32) and after the
+   search for the 20 fixed-seed samples at tt (trim bench, run A). The dashed
+   line is the limit.
 
 6 Runs
 ======
@@ -685,9 +720,6 @@ The items below are open.
 - One trim sample takes about 55 s on one core, against the 30 s aimed at.
 - The model's P1dB is optimistic by several dB against the transistor chain
   (run P). Its TIA is to take its output swing from a 4 MHz transient.
-- Two plots of this datasheet are not drawn yet: the blocker's DC change
-  over the code, model against transistors, and the IIP2 before and after trim
-  over the 20 seeds. Their figures are in section 4 and in the README.
 - The LNTA's common-mode loop is slow. A 50 mV supply step with the LO running
   moves the LNTA's output common mode by 135 mV over 500 ns, and it settles in
   about 1.2 us (run L, with the first LO driver sizes, not run again since).

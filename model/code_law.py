@@ -1,9 +1,9 @@
 # ============================================================================
-# code_law.py : the model's blocker DC step per code from block runs
+# code_law.py : the model's blocker DC over the code from block runs
 # ============================================================================
 """Command of the code_law bench. Runs the switch and blocker block decks at
-signoff's corner and prints the model's DC change per code under the -10 dBm
-blocker, which the search needs positive."""
+signoff's corner and prints the model's DC change under the -10 dBm blocker
+at every code, and its step per code, which the search needs positive."""
 
 import sys
 from pathlib import Path
@@ -23,7 +23,7 @@ def main():
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
     printed = blockruns.run_icarus(folder, MODULES, "code_law")
-    for name in ("dc_code0_uv", "dc_code63_uv", "step_uv"):
+    for name in [f"dc_code{code}_uv" for code in range(64)] + ["step_uv"]:
         print(f"{name} = {blockruns.figure(printed, name, 'code law model'):.4g}")
 
 

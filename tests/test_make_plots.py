@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "doc" / "plots" / "make_plots.py"
+CASES = Path(__file__).resolve().parent / "cases"
 spec = importlib.util.spec_from_file_location("make_plots", SCRIPT)
 make_plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(make_plots)
@@ -45,6 +46,23 @@ def test_row_values_follow_the_asked_order(tmp_path):
     assert make_plots.row_values(path, "nf", ("ss_hot", "tt")) == [9.3, 7.6]
 
 
+def test_code_law_line_reads_every_code_in_order():
+    line = make_plots.code_law_line(CASES / "code_law_line.log")
+    assert len(line) == 64
+    assert line[0] == pytest.approx(-2520.0)
+    assert line[31] == pytest.approx(-40.0)
+    assert line[32] == pytest.approx(40.0)
+    assert line[63] == pytest.approx(2520.0)
+
+
+def test_chain_dc_reads_the_chain_not_the_model():
+    assert make_plots.chain_dc(CASES / "im2_check_code63.log") == pytest.approx(1963.7)
+
+
+def test_trim_iip2_gives_mid_code_then_trimmed():
+    assert make_plots.trim_iip2(CASES / "trim_sample.log") == pytest.approx((58.4, 88.06))
+
+
 # Missing or garbled inputs
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(PlotError, match="missing"):
@@ -72,10 +90,45 @@ def test_absent_corner_fails(tmp_path):
         make_plots.row_values(path, "nf", ("tt", "ss_hot"))
 
 
+def test_code_law_with_code_ends_only_fails():
+    with pytest.raises(PlotError, match="prints no dc_code1_uv"):
+        make_plots.code_law_line(CASES / "code_law_ends.log")
+
+
+def test_garbled_code_law_fails():
+    with pytest.raises(PlotError, match="dc_code17_uv = -1160 uV.*no number"):
+        make_plots.code_law_line(CASES / "code_law_garbled.log")
+
+
+def test_missing_im2_check_log_fails(tmp_path):
+    with pytest.raises(PlotError, match="missing"):
+        make_plots.chain_dc(tmp_path / "command.log")
+
+
+def test_trim_log_without_finite_iip2_fails():
+    with pytest.raises(PlotError, match="no finite number"):
+        make_plots.trim_iip2(CASES / "trim_garbled.log")
+
+
+def test_trim_log_printing_iip2_twice_fails():
+    with pytest.raises(PlotError, match="iip2_dbm is printed twice"):
+        make_plots.trim_iip2(CASES / "trim_twice.log")
+
+
 def test_main_stops_before_drawing(tmp_path, capsys):
     status = make_plots.main(["--s11", str(tmp_path), "--model-if", str(tmp_path),
                               "--corners", str(tmp_path), "--crossings", str(tmp_path),
-                              "--out", str(tmp_path / "plots")])
+                              "--im2-corners", str(tmp_path), "--out", str(tmp_path / "plots")])
     assert status == 1
     assert "missing" in capsys.readouterr().err
+    assert not (tmp_path / "plots").exists()
+
+
+def test_main_names_a_missing_run_folder(tmp_path, capsys):
+    status = make_plots.main(["--s11", str(tmp_path), "--model-if", str(tmp_path),
+                              "--corners", str(tmp_path), "--crossings", str(tmp_path),
+                              "--im2-corners", str(tmp_path / "im2_check_corners"),
+                              "--out", str(tmp_path / "plots")])
+    assert status == 1
+    assert "run folder" in capsys.readouterr().err
     assert not (tmp_path / "plots").exists()

@@ -22,6 +22,12 @@ BAND_HZ = (2.40e9, 2.48e9)
 S11_LIMIT_DB = -7.0
 NF_LIMIT_DB = 11.0
 IF_HZ = 4.0e6
+CODES = tuple(range(64))
+CHAIN_CODES = (0, 63)
+IM2_RUN_CORNERS = ("ss_cold", "ss_hot", "ff_cold")
+TRIM_SAMPLES = 20
+UNTRIMMED_CODE = 32
+IIP2_LIMIT_DBM = 60.0
 SIZE_INCH = (6.4, 3.6)
 DPI = 100
 
@@ -89,6 +95,41 @@ def model_if_gain(path):
     if not frequencies[0] <= IF_HZ <= frequencies[-1]:
         raise PlotError(f"{path}: the sweep does not reach 4 MHz")
     return points
+
+
+def printed_figures(path, names):
+    """Figures printed once each as 'name = number' in a command log."""
+    wanted = set(names)
+    found = {}
+    for line in text_lines(path):
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in wanted:
+            continue
+        if name in found:
+            raise PlotError(f"{path}: {name} is printed twice")
+        found[name] = finite(value.strip(), path, line)
+    absent = [name for name in names if name not in found]
+    if absent:
+        shown = ", ".join(absent[:3]) + (" and more" if len(absent) > 3 else "")
+        raise PlotError(f"{path} prints no {shown}")
+    return [found[name] for name in names]
+
+
+def code_law_line(path):
+    """The model's blocker DC in uV at every code, from a code_law log."""
+    return printed_figures(path, [f"dc_code{code}_uv" for code in CODES])
+
+
+def chain_dc(path):
+    """The chain's blocker DC in uV from an im2_check log."""
+    return printed_figures(path, ["chain_dc_uv"])[0]
+
+
+def trim_iip2(path):
+    """IIP2 in dBm at the mid code and after the search, from a trim log."""
+    trimmed, untrimmed = printed_figures(path, ["iip2_dbm", "iip2_untrimmed_dbm"])
+    return untrimmed, trimmed
 
 
 def row_values(path, row, places):
@@ -174,6 +215,52 @@ def plot_nf(corner_values, crossing_values, path):
     save(plt, figure, path)
 
 
+def plot_code_law(lines, chain, path):
+    plt = pyplot()
+    from matplotlib.lines import Line2D
+    figure, axes = plt.subplots(figsize=SIZE_INCH)
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        axes.plot(CODES, [dc / 1e3 for dc in lines[corner]], color=colour, label=corner)
+        axes.plot(CHAIN_CODES, [dc / 1e3 for dc in chain[corner]], color=colour,
+                  marker="o", linestyle="none")
+    axes.axhline(0.0, color="grey", linewidth=0.6)
+    handles, _ = axes.get_legend_handles_labels()
+    handles += [Line2D([], [], color="grey", label="model"),
+                Line2D([], [], color="grey", marker="o", linestyle="none", label="chain")]
+    axes.set_xlim(-2, 65)
+    axes.set_xticks([0, 8, 16, 24, 32, 40, 48, 56, 63])
+    axes.set_xlabel("Body code")
+    axes.set_ylabel("DC change at the I output (mV)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(handles=handles, fontsize=8, ncol=6, loc="lower center", bbox_to_anchor=(0.5, 1.0),
+                frameon=False)
+    save(plt, figure, path)
+
+
+def plot_trim(samples, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE_INCH)
+    numbers = range(1, len(samples) + 1)
+    untrimmed = [before for before, _ in samples]
+    trimmed = [after for _, after in samples]
+    axes.vlines(numbers, untrimmed, trimmed, color="lightgrey", linewidth=1.5)
+    axes.plot(numbers, untrimmed, marker="o", markerfacecolor="none", linestyle="none",
+              color="tab:orange", label=f"before trim (code {UNTRIMMED_CODE})")
+    axes.plot(numbers, trimmed, marker="o", linestyle="none", color="tab:blue",
+              label="after trim")
+    axes.axhline(IIP2_LIMIT_DBM, color="black", linestyle="--", linewidth=1, label="limit")
+    low = min(untrimmed + trimmed + [IIP2_LIMIT_DBM])
+    high = max(untrimmed + trimmed)
+    axes.set_ylim(10 * math.floor(low / 10 - 0.5), 10 * math.ceil(high / 10))
+    axes.set_xticks(list(numbers))
+    axes.set_xlabel("Mismatch sample")
+    axes.set_ylabel("I-path IIP2 (dBm)")
+    axes.grid(True, axis="y", linewidth=0.4)
+    axes.legend(fontsize=8, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
+    save(plt, figure, path)
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -184,18 +271,40 @@ def main(argv=None):
     parser.add_argument("--model-if", required=True, type=Path,
                         help="folder of model runs, one <corner>.log with if_gain lines each")
     parser.add_argument("--corners", required=True, type=Path,
-                        help="sign-off run of mikip2, with spec/values.csv")
+                        help="sign-off run of mikip2, with spec/values.csv and the trim "
+                             "and tt im2_check folders under spec/")
     parser.add_argument("--crossings", required=True, type=Path,
                         help="sign-off run of the crossings, with spec/values.csv")
+    parser.add_argument("--im2-corners", required=True, type=Path,
+                        help="im2_check run at ss_cold, ss_hot and ff_cold, with "
+                             "spec/im2_check/<corner>_code_<code>/command.log")
+    parser.add_argument("--code-law", type=Path,
+                        help="code_law run at the four corners, with "
+                             "spec/code_law/<corner>/command.log (default: the --corners run)")
     parser.add_argument("--out", required=True, type=Path, help="folder for the PNG files")
     arguments = parser.parse_args(argv)
+    if arguments.code_law is None:
+        arguments.code_law = arguments.corners
 
     # Read everything before drawing anything
     try:
+        for run in (arguments.s11, arguments.model_if, arguments.corners, arguments.crossings,
+                    arguments.im2_corners, arguments.code_law):
+            if not run.is_dir():
+                raise PlotError(f"run folder {run} is missing")
         sweeps = {c: s11_sweep(arguments.s11 / "spec" / "s11" / c / "s11.txt") for c in CORNERS}
         curves = {c: model_if_gain(arguments.model_if / f"{c}.log") for c in CORNERS}
         nf_corners = row_values(arguments.corners / "spec" / "values.csv", "nf", CORNERS)
         nf_crossings = row_values(arguments.crossings / "spec" / "values.csv", "nf", CROSSINGS)
+        lines = {c: code_law_line(arguments.code_law / "spec" / "code_law" / c / "command.log")
+                 for c in CORNERS}
+        chain = {}
+        for corner in CORNERS:
+            run = arguments.im2_corners if corner in IM2_RUN_CORNERS else arguments.corners
+            chain[corner] = [chain_dc(run / "spec" / "im2_check" / f"{corner}_code_{code}" /
+                                      "command.log") for code in CHAIN_CODES]
+        samples = [trim_iip2(arguments.corners / "spec" / "trim" / f"tt_sample_{n}" /
+                             "command.log") for n in range(1, TRIM_SAMPLES + 1)]
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -204,6 +313,8 @@ def main(argv=None):
     plot_s11(sweeps, arguments.out / "s11_corners.png")
     plot_model_if(curves, arguments.out / "model_if_gain.png")
     plot_nf(nf_corners, nf_crossings, arguments.out / "nf_corners.png")
+    plot_code_law(lines, chain, arguments.out / "im2_code_law.png")
+    plot_trim(samples, arguments.out / "iip2_trim.png")
     return 0
 
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// code_law_tb.sv : model's blocker DC at the code ends and its step
+// code_law_tb.sv : model's blocker DC at every code and its step
 // ============================================================================
 `timescale 1ns/1ps
 
@@ -9,8 +9,8 @@ module code_law_tb;
 
   initial begin
     #1;
-    $display("dc_code0_uv = %.3f", im2.im2_dc_uv(0));
-    $display("dc_code63_uv = %.3f", im2.im2_dc_uv(63));
+    for (int code = 0; code < 64; code++)
+      $display("dc_code%0d_uv = %.3f", code, im2.im2_dc_uv(code));
     $display("step_uv = %.4f", (im2.im2_dc_uv(63) - im2.im2_dc_uv(0)) / 63.0);
     $finish;
   end

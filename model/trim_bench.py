@@ -30,11 +30,8 @@ def im2_parameters():
     source = (gates["rfp"].mean() + gates["rfn"].mean()) / 2
     level_p = source + (thresholds["a_0"] + thresholds["a_63"] + 2 * thresholds["c_0"]) / 4
     level_n = source + (thresholds["b_0"] + thresholds["b_63"] + 2 * thresholds["d_0"]) / 4
-    # Six nanoseconds after the LO starts, the two gates' curvatures still
-    # differ by a third while their mean is within 1% of the settled one
-    # (tt), so both gates take the mean.
-    curvature = (edges.curvature(gates["time"], gates["gate_p"], level_p) +
-                 edges.curvature(gates["time"], gates["gate_n"], level_n)) / 2
+    curvature_p = edges.curvature(gates["time"], gates["gate_p"], level_p)
+    curvature_n = edges.curvature(gates["time"], gates["gate_n"], level_n)
     blocker = blockruns.run_deck("model/runs/blocker_node.sp", "blocker_node",
                                  {"pblk": f"{BLOCKER_DBM:g}"})
     lnta = blockruns.run_deck("model/runs/lnta_ac.sp", "lnta_ac")
@@ -49,8 +46,8 @@ def im2_parameters():
         params.real("VTH_B_63", thresholds["b_63"], run),
         params.real("VTH_C", (thresholds["c_0"] + thresholds["c_63"]) / 2, run),
         params.real("VTH_D", (thresholds["d_0"] + thresholds["d_63"]) / 2, run),
-        params.real("EDGE_CURVATURE_P", curvature, run + ", mean of both gates"),
-        params.real("EDGE_CURVATURE_N", curvature, run + ", mean of both gates"),
+        params.real("EDGE_CURVATURE_P", curvature_p, run + ", gate_p"),
+        params.real("EDGE_CURVATURE_N", curvature_n, run + ", gate_n"),
         params.real("BLOCKER_PRODUCT_W", blockruns.figure(blocker, "product_differential_w", "blocker_node"),
                     f"blocker_node run, {BLOCKER_DBM:g} dBm"),
         params.real("LNTA_GM_S", blockruns.figure(lnta, "gm_s", "lnta_ac"), "lnta_ac run"),

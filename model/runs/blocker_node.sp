@@ -53,14 +53,22 @@ Cdet    det_out 0 10f
 
 
 .nodeset v(xdet.q)=0 v(xdet.qb)={vdd}
+
+* The LO coupling capacitors start charged as they run. Started from the
+* op point, they pump VG down by about 120 mV and the gates' DC takes over
+* 100 ns to return, which lifts the blocker voltage at the mixer by half.
+* With the drivers' outputs started at their running mean, about 0.265 VDD,
+* the product at 30 ns lies within 4% of its value at 100 ns (tt).
+.ic v(xmixi.lop2)={0.265*vdd} v(xmixi.lon2)={0.265*vdd}
+.ic v(xmixq.lop2)={0.265*vdd} v(xmixq.lon2)={0.265*vdd}
 .options klu
 .save v(rfop) v(rfon) i(vpo) i(vpn)
-.tran 0.5n 40n 0 10p
+.tran 0.5n 30n 0 10p
 
 .control
 run
-let from = 40n - 2/104e6
-let span = 40n - from
+let from = 30n - 2/104e6
+let span = 30n - from
 let wc = cos(2*pi*2.544e9*time)
 let ws = sin(2*pi*2.544e9*time)
 let current = (i(vpo) - i(vpn))/2
@@ -68,8 +76,8 @@ let differential = (v(rfop) - v(rfon))/2
 foreach name current differential
   let xc = {$name}*wc
   let xs = {$name}*ws
-  meas tran c_$name integ xc from=$&from to=40n
-  meas tran s_$name integ xs from=$&from to=40n
+  meas tran c_$name integ xc from=$&from to=30n
+  meas tran s_$name integ xs from=$&from to=30n
 end
 let ic = 2*c_current/span
 let is = 2*s_current/span

@@ -64,6 +64,9 @@ Cw_rfn  rfn 0 25f
 Cbbp    bbp 0 10p
 Cbbn    bbn 0 10p
 
+* LO coupling capacitors start charged as they run, so that VG and the
+* gates' DC hold their running levels from the first LO period
+.ic v(xmix.lop2)={0.265*vdd} v(xmix.lon2)={0.265*vdd}
 .options klu
 
 .control
@@ -91,7 +94,7 @@ foreach code 0 63
   end
   alter vbbp dc = 0.01
   alter vbbn dc = 0
-  dc vstep 0.55 0.95 20m
+  dc vstep 0.55 0.95 40m
   let lga = ln(abs(i(vrfp))/abs(v(bbp) - v(rfp)) + 1e-15)
   let lgd = ln(abs(i(vrfn))/abs(v(bbp) - v(rfn)) + 1e-15)
   let vgs_a = v(xmix.gate_p) - v(rfp)
@@ -106,7 +109,7 @@ foreach code 0 63
   echo "body_a_$code = $&body_a"
   alter vbbp dc = 0
   alter vbbn dc = 0.01
-  dc vstep 0.55 0.95 20m
+  dc vstep 0.55 0.95 40m
   let lgb = ln(abs(i(vrfp))/abs(v(bbn) - v(rfp)) + 1e-15)
   let lgc = ln(abs(i(vrfn))/abs(v(bbn) - v(rfn)) + 1e-15)
   let vgs_b = v(xmix.gate_n) - v(rfp)
@@ -134,14 +137,14 @@ foreach port rrfp2 rrfn2 rbbp rbbn
   alter $port resistance = 100
 end
 
-* Gate edges with the LO running at mid code. The gates' DC takes 16 ns to
-* settle, but their edges repeat from the second period on, so two periods
-* are taken at 1 ps from 6 ns. The settled gate averages to VG.
+* Gate edges with the LO running at mid code, two periods at 1 ps from 4 ns.
+* With the coupling capacitors started as they run, the curvature at 4 ns
+* lies within 1% of that at 6 ns (tt). The settled gate averages to VG.
 alter vcode5 dc = $high
 foreach bit vcode4 vcode3 vcode2 vcode1 vcode0
   alter $bit dc = 0
 end
-tran 1p 6.8197n 6n 1p
+tran 1p 4.8197n 4n 1p
 wrdata gates.txt v(xmix.gate_p) v(xmix.gate_n) v(rfp) v(rfn) v(vgmix) v(bbn)
 .endc
 .end

@@ -78,13 +78,30 @@ def figure(log_text, name, run):
 
 
 def table(log_text, prefix, run, columns=2):
-    """Rows printed as 'prefix_k = x y', in order of k."""
-    pattern = rf"^{re.escape(prefix)}_(\d+)\s*=" + rf"\s+({NUMBER})" * columns + r"\s*$"
-    rows = sorted((int(m[0]), tuple(float(v) for v in m[1:]))
-                  for m in re.findall(pattern, log_text, re.M))
+    """Rows printed as 'prefix_k = x y', in order of k. Every row must hold
+    exactly its numbers, and k must run on without a gap or a repeat."""
+    rows = {}
+    for index, text in re.findall(rf"^{re.escape(prefix)}_(\d+)\s*=(.*)$", log_text, re.M):
+        values = text.split()
+        if len(values) != columns or not all(re.fullmatch(NUMBER, value) for value in values):
+            raise RunError(f"{run}: row {prefix}_{index} reads '{text.strip()}'")
+        if int(index) in rows:
+            raise RunError(f"{run}: row {prefix}_{index} is printed twice")
+        rows[int(index)] = tuple(float(value) for value in values)
     if len(rows) < 3:
         raise RunError(f"{run}: table '{prefix}' has {len(rows)} rows")
-    return [row for _, row in rows]
+    first = min(rows)
+    if sorted(rows) != list(range(first, first + len(rows))):
+        raise RunError(f"{run}: table '{prefix}' skips a row")
+    return [rows[index] for index in sorted(rows)]
+
+
+def rising(rows, run):
+    """Checks that the first column of a table rises strictly from above zero."""
+    amplitudes = [row[0] for row in rows]
+    if amplitudes[0] <= 0 or any(later <= earlier for earlier, later in zip(amplitudes, amplitudes[1:])):
+        raise RunError(f"{run}: the table's first column does not rise from above zero")
+    return rows
 
 
 def run_icarus(folder, modules, name):

@@ -25,7 +25,7 @@ def block_parameters():
     windows = [blockruns.figure(switches, f"window_{s}_pct", "switches") for s in "abcd"]
     rons = [blockruns.figure(switches, f"ron_{s}_ohm", "switches") for s in "abcd"]
     tia = blockruns.run_deck("model/runs/tia.sp", "tia", {"rsrc": f"{rout:.6g}"})
-    transfer = blockruns.table(tia, "transfer", "tia")
+    swing = blockruns.rising(blockruns.table(tia, "swing", "tia", columns=3), "tia")
     return [
         params.real("LNTA_GM_S", blockruns.figure(lnta, "gm_s", "lnta_ac"), "lnta_ac run"),
         params.real("LNTA_RIN_OHM", blockruns.figure(lnta, "rin_ohm", "lnta_ac"), "lnta_ac run"),
@@ -36,7 +36,7 @@ def block_parameters():
         params.real("SWITCH_RON_OHM", sum(rons) / 4.0, "switches run, mean of the four I switches"),
         params.real("TIA_ZT_OHM", blockruns.figure(tia, "zt_ohm", "tia"), "tia run, .ac"),
         params.real("TIA_POLE_HZ", blockruns.figure(tia, "pole_hz", "tia"), "tia run, .ac"),
-        params.table("tia_table", ["iin", "vout"], transfer, "tia run, DC sweep"),
+        params.table("tia_table", ["iamp", "vout_re", "vout_im"], swing, "tia run, 4 MHz transient"),
     ]
 
 

@@ -3,8 +3,11 @@
 // ============================================================================
 `timescale 1ns/1ps
 
-// Transimpedance with one pole, and the output swing of a DC sweep of the
-// transistor TIA taken as a describing function for the IF tone.
+// vout = Zt(f) S(|iin|) iin. Zt(f) is the transimpedance with one pole. S(a)
+// is Z(a) / Z(0), where Z(a) is the output fundamental over the input
+// amplitude a in a 4 MHz transient of the transistor TIA, in magnitude and
+// phase, and its first row stands for Z(0). S is read at 4 MHz and applied
+// at every IF.
 module tia (
   input  real iin_re,
   input  real iin_im,
@@ -15,49 +18,54 @@ module tia (
 
   `include "model_params.svh"
 
-  localparam real PI = 3.14159265358979;
+  // Output fundamental of a table row, in phase or in quadrature
+  function automatic real table_vout(input integer row, input bit quadrature);
+    return quadrature ? tia_table_vout_im(row) : tia_table_vout_re(row);
+  endfunction
 
-  // Static transfer, output against input current
-  function automatic real transfer(input real current);
+  // Transimpedance at the IF for an input amplitude, one part of it
+  function automatic real large_signal_z(input real amplitude, input bit quadrature);
     integer k;
     real    fraction;
-    if (current <= tia_table_iin(0))
-      return tia_table_vout(0);
+    if (amplitude <= tia_table_iamp(0))
+      return table_vout(0, quadrature) / tia_table_iamp(0);
     for (k = 1; k < TIA_TABLE_ROWS; k++)
-      if (current <= tia_table_iin(k)) begin
-        fraction = (current - tia_table_iin(k-1)) /
-                   (tia_table_iin(k) - tia_table_iin(k-1));
-        return tia_table_vout(k-1) + fraction *
-               (tia_table_vout(k) - tia_table_vout(k-1));
+      if (amplitude <= tia_table_iamp(k)) begin
+        fraction = (amplitude - tia_table_iamp(k-1)) /
+                   (tia_table_iamp(k) - tia_table_iamp(k-1));
+        return (table_vout(k-1, quadrature) + fraction *
+                (table_vout(k, quadrature) - table_vout(k-1, quadrature))) / amplitude;
       end
-    return tia_table_vout(TIA_TABLE_ROWS-1);
+    // beyond the table: output held at its last value
+    return table_vout(TIA_TABLE_ROWS-1, quadrature) / amplitude;
   endfunction
 
-  // Fundamental of the transfer for a sine of this amplitude, over its slope
-  function automatic real compression(input real amplitude);
-    integer step;
-    real    phase, sum, slope;
-    slope = (transfer(1e-6) - transfer(-1e-6)) / 2e-6;
-    if (amplitude < 1e-9)
-      return 1.0;
-    sum = 0.0;
-    for (step = 0; step < 256; step++) begin
-      phase = 2.0 * PI * (step + 0.5) / 256.0;
-      sum   = sum + transfer(amplitude * $sin(phase)) * $sin(phase);
-    end
-    return (2.0 * sum / 256.0) / (slope * amplitude);
-  endfunction
-
-  real amplitude, gain_re, gain_im, pole_ratio, squeeze;
+  real amplitude, pole_ratio, gain_re, gain_im;
+  real z_re, z_im, small_re, small_im, small_mag2, squeeze_re, squeeze_im;
+  real total_re, total_im;
 
   always @* begin
     amplitude  = $sqrt(iin_re * iin_re + iin_im * iin_im);
+
+    // Small-signal transimpedance
     pole_ratio = f_if_hz / TIA_POLE_HZ;
     gain_re    =  TIA_ZT_OHM / (1.0 + pole_ratio * pole_ratio);
     gain_im    = -TIA_ZT_OHM * pole_ratio / (1.0 + pole_ratio * pole_ratio);
-    squeeze    = compression(amplitude * $sqrt(gain_re * gain_re + gain_im * gain_im) / TIA_ZT_OHM);
-    vout_re    = squeeze * (gain_re * iin_re - gain_im * iin_im);
-    vout_im    = squeeze * (gain_re * iin_im + gain_im * iin_re);
+
+    // Large-signal ratio S
+    z_re       = large_signal_z(amplitude, 1'b0);
+    z_im       = large_signal_z(amplitude, 1'b1);
+    small_re   = large_signal_z(0.0, 1'b0);
+    small_im   = large_signal_z(0.0, 1'b1);
+    small_mag2 = small_re * small_re + small_im * small_im;
+    squeeze_re = (z_re * small_re + z_im * small_im) / small_mag2;
+    squeeze_im = (z_im * small_re - z_re * small_im) / small_mag2;
+
+    // Output
+    total_re   = gain_re * squeeze_re - gain_im * squeeze_im;
+    total_im   = gain_re * squeeze_im + gain_im * squeeze_re;
+    vout_re    = total_re * iin_re - total_im * iin_im;
+    vout_im    = total_re * iin_im + total_im * iin_re;
   end
 
 endmodule

@@ -131,7 +131,7 @@ trim_tone: tools layout
 
 # Whole chain at the model's P1dB input, typical
 iq_p1db: tools layout
-	$(SIGNOFF) sim signoff/mikip2.toml iq --corner tt --at prf=-40,-20,-14 -j 3 --out build/bench/iq_p1db
+	$(SIGNOFF) sim signoff/mikip2.toml iq --corner tt --at prf=-40,-20,-18 -j 3 --out build/bench/iq_p1db
 
 # Whole chain at the two crossings that bound the gain
 chain_crossings: tools layout

@@ -254,9 +254,15 @@ its fix, in the order in which it was met.
        peak differential against 2.06 V linear. The model's TIA takes its
        swing from a DC sweep, which still gives 1.5 V at 400 uA, while the
        op-amp at 4 MHz swings less.
-     - Open (model_p1db). The TIA's large-signal transfer is to be read
-       from a 4 MHz transient of the TIA at rising input, as the LNTA's is
-       read from an RF transient.
+     - The TIA's large-signal transfer is read from a 4 MHz transient of
+       the I TIA with its loads, whose input rises from 20 to 600 uA in
+       20 uA steps every two IF periods. The output fundamental is taken in
+       phase and in quadrature, and the model scales its one-pole
+       transimpedance by that transfer over its small-signal value. At tt
+       the output levels off near 1.12 V peak at 4 MHz and its phase turns
+       from -49 to -90 deg. The model's P1dB is then -18.0 dBm at tt and
+       -21.7 dBm at ss_cold, and at -18 dBm the transistor chain is 1.26 dB
+       (I) and 0.24 dB (Q) below linear (run P2).
    * - N25
      - model
      - The IM2 term weighs each switch's threshold by the curvature of its
@@ -280,10 +286,47 @@ its fix, in the order in which it was met.
        code 33.6 against 35.1), at seed 1 it does not (84 against 64, null
        30.3 against 23.5). The chain also carries a DC change that does not
        depend on the code (about -220 uV at tt), which the model leaves out.
-     - Open (rx_model, model_im2). The edge mechanism alone does not follow
-       the corners. A term from the switches' conductance while on, which
-       grows as their overdrive falls, and the static offset scaled by the
-       chain's compression under the blocker are the next candidates.
+     - Partly mended by note N27, which moved these figures. Open
+       (rx_model, model_im2), with the attempts of note N28.
+   * - N27
+     - model
+     - The block runs with the LO running started it from the operating
+       point, so the LO coupling capacitors began with the wrong charge.
+       The gates' DC then pumped VG down from 818 to 700 mV, and it was
+       still 723 mV at 40 ns, where blocker_node read the blocker's product
+       (71 uW against 55 uW once settled, tt) and switch_probe read the
+       gate edges at 6 ns. The earlier agreement of the step at tt was
+       partly this error.
+     - The decks start the LO drivers' outputs at their running mean,
+       0.265 VDD, by .ic, so the capacitors hold their running charge from
+       the first period. The product at 30 ns then lies within 4% of its
+       100 ns value, the two gates' curvatures agree within 1% at 4 ns (a
+       third apart before), and each gate keeps its own curvature. The
+       probe's sweeps step 40 mV, which moves the thresholds by under
+       0.2 mV. The step per code is now 51.8, 84.5, 77.4 and 31.4 uV at tt,
+       ss_cold, ss_hot and ff_cold against the chain's 69.3, 106.1, 159.7
+       and 24.1 uV (runs L2 and I2).
+   * - N28
+     - model
+     - After note N27 the model's step is 25% under the chain's at tt and
+       half of it at ss_hot, and the chain's code-independent part is
+       still missing (model_im2). Three mechanisms were tried. The edge
+       curvature at the threshold crossing (note N25) gives the steps
+       above. The on-state conductance term, taken as the time mean of
+       dg/dVgs over each gate waveform from DC sweeps of every switch up to
+       1.3 V, gives 38.6 uV a code at tt (prototype outside the benches,
+       its sign not yet checked against the chain). The static offset scaled by the
+       chain's compression does not fit either: the chain's static I offset
+       is 9.9, 15.8 and 21.5 mV at codes 0, 32 and 63 without mismatch
+       (tt), and no single factor takes it to the code-independent part at
+       both code ends. The code-independent part keeps its sign with the
+       blocker 104 MHz below the LO (-193 against -96 uV settled, code 32),
+       so it is not an I/Q rotation term, and it is not the LNTA's
+       common-mode shift, which decays over 1.5 us while the I output
+       holds (run D2).
+     - Open (model_im2, rx_model). The chain's window 200 to 325 ns after
+       the blocker starts still holds 90 uV of its start (-193 against
+       -105 uV settled at code 32), within the row's 300 uV.
 
 2 Kit and simulator observations
 ================================

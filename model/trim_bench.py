@@ -65,6 +65,7 @@ def block_parameters():
     lowpass = blockruns.figure(blockruns.run_deck("model/runs/det_filter.sp", "det_filter"),
                                "lowpass_hz", "det_filter")
     detector = blockruns.run_deck("bench/detector.sp", "detector")
+    body = blockruns.run_deck("model/runs/dac_step.sp", "dac_step")
     # two equal real poles put the -3 dB point at 0.6436 of each pole
     section_ns = 1e9 * 0.6436 / (2 * math.pi * lowpass)
     return im2_parameters() + [
@@ -73,7 +74,7 @@ def block_parameters():
         params.real("TONE_DBM", TONE_DBM, "level of each IIP2 tone"),
         params.real("STEP_NS", 10.0, "model time step"),
         params.real("STATIC_OFFSET_UV", 0.0, "static offset, removed by auto-zero"),
-        params.real("BODY_TAU_NS", 100.0, "trim_dac settling, under the 1 us settle step"),
+        params.real("BODY_TAU_NS", blockruns.figure(body, "body_tau_ns", "dac_step"), "dac_step run, code 0 to 63"),
         params.real("DET_TAU1_NS", section_ns, "det_filter run"),
         params.real("DET_TAU2_NS", section_ns, "det_filter run"),
         params.real("DET_GAIN", blockruns.figure(detector, "detector_gain", "detector"), "detector run"),

@@ -246,9 +246,9 @@ The searches on the hand-made sets are listed below.
      - 63
 
 The searches on the seed sets are listed below, with the codes that the trim
-bench found for the same sample in the clean-clone run of commit 132ea6f. The
-step is the trim bench's mean DC change per code. The two benches agree at
-every seed, and 12 of the 20 searches land one code below the best one.
+bench found for the same sample in run L3 of the README, from which the sets were
+written. The step is the trim bench's mean DC change per code. The two benches agree
+at every seed, and 12 of the 20 searches land one code below the best one.
 
 .. list-table::
    :header-rows: 1
@@ -261,121 +261,121 @@ every seed, and 12 of the 20 searches land one code below the best one.
      - Trim bench searched code
      - Trim bench best code
    * - seed_01
-     - 80.4
+     - 54.9
      - 30
      - 31
      - 30
      - 31
    * - seed_02
-     - 78.4
+     - 53.5
      - 33
      - 34
      - 33
      - 34
    * - seed_03
-     - 66.6
+     - 44.6
      - 34
      - 35
      - 34
      - 35
    * - seed_04
-     - 77.7
+     - 52.6
+     - 25
      - 26
-     - 26
-     - 26
+     - 25
      - 26
    * - seed_05
-     - 80.1
+     - 52.9
      - 33
      - 33
      - 33
      - 33
    * - seed_06
-     - 80.0
+     - 53.5
      - 32
      - 33
      - 32
      - 33
    * - seed_07
-     - 74.2
+     - 52.5
      - 34
      - 34
      - 34
      - 34
    * - seed_08
-     - 68.1
+     - 45.1
      - 30
      - 31
      - 30
      - 31
    * - seed_09
-     - 74.1
+     - 50.8
      - 23
      - 23
      - 23
      - 23
    * - seed_10
-     - 73.1
+     - 49.0
      - 37
      - 38
      - 37
      - 38
    * - seed_11
-     - 83.9
+     - 57.4
      - 28
      - 29
      - 28
      - 29
    * - seed_12
-     - 75.4
+     - 50.1
      - 33
-     - 34
      - 33
-     - 34
+     - 33
+     - 33
    * - seed_13
-     - 69.2
+     - 45.6
      - 31
      - 32
      - 31
      - 32
    * - seed_14
-     - 68.6
+     - 46.5
      - 27
      - 28
      - 27
      - 28
    * - seed_15
-     - 73.5
+     - 50.1
      - 35
      - 35
      - 35
      - 35
    * - seed_16
-     - 74.4
+     - 50.2
      - 37
      - 37
      - 37
      - 37
    * - seed_17
-     - 75.9
+     - 51.7
      - 25
      - 26
      - 25
      - 26
    * - seed_18
-     - 76.7
+     - 53.1
      - 32
      - 32
      - 32
      - 32
    * - seed_19
-     - 72.0
+     - 49.9
      - 34
      - 35
      - 34
      - 35
    * - seed_20
-     - 75.0
+     - 50.4
      - 31
      - 31
      - 31

@@ -271,59 +271,59 @@ extracted parasitics. The runs are described in section 6.
    * - Model gain against transistors
      - model_agreement
      - <= 1 dB
-     - 0.585 dB (ss_hot)
-     - 0.402 dB
+     - 0.563 dB (ss_hot)
+     - 0.392 dB
      - model
-     - D
+     - A
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
-     - 73.9 dBm (ss_cold)
-     - 78.4 dBm
+     - 76.7 dBm (ss_cold)
+     - 81.1 dBm
      - model
-     - A, K3, K4
+     - A, K5
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
      - 1 LSB (every corner)
      - 1 LSB
      - model
-     - A, K3, K4
+     - A, K5
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - 54.9 dBm (ss_cold)
-     - 58.4 to 96.5 dBm
+     - 58.4 dBm (ss_cold)
+     - 62.4 to 99.3 dBm
      - model
-     - A, K3, K4
+     - A, K5
    * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
-     - 11.6 dB (ss_cold), missed
-     - 12.9 dB, missed
+     - 11.8 dB (tt), missed
+     - 11.8 dB, missed
      - model
-     - A, K3, K4
+     - A, K5
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 404 uV (tt, code 63), missed
-     - 37 uV (tt, code 0)
+     - 774 uV (tt, code 0), missed
+     - 332 uV (tt, code 63)
      - model against schematic with extracted mixer
      - A
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
-     - 58.4 uV (ff_cold)
-     - 75.2 uV
+     - 31.4 uV (ff_cold)
+     - 51.8 uV
      - model
      - A
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
-     - -15.45 dBm (ss_cold)
-     - -14.00 dBm
+     - -21.65 dBm (ss_cold)
+     - -18.00 dBm
      - model
-     - D
+     - A
    * - Failed checks of the logic benches
      - logic
      - 0
@@ -418,9 +418,9 @@ term and the trim bench, which are not built yet (section 7).
 The conversion gain is the I and Q magnitude for a -40 dBm tone at the LO
 frequency (2.44 GHz), read after 400 ns, over the differential RF amplitude at
 the pins. The power is drawn from VDD at tt in the same run. At the 4 MHz IF
-the TIA's roll-off lowers the gain. The model puts it at 27.19 dB at tt and
-26.06 dB at ss_hot for 3.98 MHz (run G, Figure 4), with the TIA pole between
-4.5 MHz (ss_hot) and 8.6 MHz (ff_cold) in the block runs of run D.
+the TIA's roll-off lowers the gain. The model puts it at 27.07 dB at tt and
+25.72 dB at ss_hot for 3.98 MHz (run G, Figure 4), with the TIA pole between
+4.1 MHz (ss_hot) and 8.5 MHz (ff_cold) in the block runs of run A.
 
 The noise figure is referred to the 100 ohm differential source at 290 K. The
 source's noise counts in both sidebands, and the figure is that of the
@@ -449,12 +449,11 @@ margin is the least drain-source voltage beyond saturation of its signal-path
 devices.
 
 The P1dB is the in-band input 1 dB compression point at a 4 MHz IF, in
-available power from the 100 ohm source. The model's figure is optimistic. At
-its tt input of -14.0 dBm the transistor chain is already 5.0 dB (I) and 3.5 dB
-(Q) below linear, against 0.09 dB at -20 dBm (run P), because the model's TIA
-takes its output swing from a DC sweep. The IIP2 rows are defined for tones
-at 2.542 and 2.546 GHz with the LO at 2.440 GHz, after a search at -10 dBm,
-over 20 fixed-seed mismatch instances.
+available power from the 100 ohm source. The model's TIA takes its swing from a
+4 MHz transient of the transistor TIA. At the model's tt P1dB of -18.0 dBm the
+transistor chain is 1.26 dB (I) and 0.24 dB (Q) below linear (run P2). The IIP2
+rows are defined for tones at 2.542 and 2.546 GHz with the LO at 2.440 GHz,
+after a search at -10 dBm, over 20 fixed-seed mismatch instances.
 
 The logic row counts failed checks of the search bench around the model and of
 the reset test in Icarus, where any unknown output counts. The slack rows come
@@ -486,7 +485,7 @@ offset divided by the preamplifier gain of about 186.
 4.3 Model against transistors
 -----------------------------
 
-The model's gain and P1dB are listed below for each corner (run D). The chain
+The model's gain and P1dB are listed below for each corner (run A). The chain
 gain comes from one whole-chain transistor run at the same corner inside the
 model bench, and equals the gain row of run A to the digits shown. The model
 reads high at every corner.
@@ -494,10 +493,10 @@ reads high at every corner.
 =========  ===========  ===========  ==========  ==========
 Corner     Chain (dB)   Model (dB)   Error (dB)  P1dB (dBm)
 =========  ===========  ===========  ==========  ==========
-tt         28.329       28.731       0.402       -14.00
-ss_cold    28.799       28.814       0.015       -15.45
-ss_hot     28.012       28.597       0.585       -13.75
-ff_cold    28.291       28.526       0.235       -14.80
+tt         28.329       28.721       0.392       -18.00
+ss_cold    28.799       28.805       0.006       -21.65
+ss_hot     28.012       28.575       0.563       -16.90
+ff_cold    28.291       28.523       0.231       -19.00
 =========  ===========  ===========  ==========  ==========
 
 The model's IM2 term is held against the whole chain under the -10 dBm
@@ -506,7 +505,8 @@ the model's DC change at the I output at every code with the chain's figures
 at codes 0 and 63. The model's lines cross zero between codes 31 and 32 at
 every corner, because the model carries no blocker DC that is independent of
 the code. The chain's step is 69.3 uV a code at tt against the model's
-75.2 uV, about twice the model's at ss_hot and under half of it at ff_cold.
+51.8 uV, about twice the model's at ss_hot and three quarters of it at
+ff_cold, so the model_im2 row misses at tt (774 uV at code 0).
 
 .. figure:: plots/im2_code_law.png
    :width: 80%
@@ -567,7 +567,7 @@ frequency up to 1 MHz.
    :width: 80%
 
    Figure 4. Conversion gain of the model over the IF frequency at the four
-   corners (run G, with the block figures of run D). The dotted line marks
+   corners (run G, with the block figures of run A). The dotted line marks
    4 MHz.
 
 The noise figure at the four corners and the seven crossings is shown in
@@ -637,19 +637,20 @@ the code, with the code-32 figure within 5 uV of the line through codes 0 and
 moves by 2.6 to 3.8 codes, because the code-independent part grows faster than
 the square law. A code found at -10 dBm is therefore a few codes from the null
 for weaker tones. The search runs around the model at 20 seeds at every
-corner (runs A, K3 and K4). It has not been run on the transistor chain.
+corner (runs A and K5). It has not been run on the transistor chain.
 
 5.4 IIP2 after trim
 -------------------
 
 The I-path IIP2 of the model at mid code and after the search is shown in
 Figure 6 for the 20 fixed-seed samples at tt. After trim every sample meets
-the 60 dBm limit, the worst at 78.4 dBm (sample 1), and the mean improvement
-is 12.9 dB. Before trim sample 9 lies below the limit at 58.4 dBm. At samples 6
-and 18 the search ends at mid code. At sample 13 the code nearest the null is
-mid code and the search ends one code below it, within the 1 LSB of the search
-row, so the trim lowers the IIP2 from 96.5 to 78.6 dBm. These figures are the
-model's, with the fault of its IM2 term given in section 7.
+the 60 dBm limit, the worst at 81.1 dBm (sample 4), and the mean improvement
+is 11.8 dB. Before trim every sample lies above the limit, the lowest at
+62.4 dBm (sample 9). At eight samples the search ends on the best code and at
+the other 12 one code below it, within the 1 LSB of the search row. At sample
+13 mid code is near the null, so the trim lowers the IIP2 from 99.3 to
+83.0 dBm. These figures are the model's, with the fault of its IM2 term given
+in section 7.
 
 .. figure:: plots/iip2_trim.png
    :width: 80%
@@ -662,14 +663,14 @@ model's, with the fault of its IM2 term given in section 7.
 ======
 
 The runs named in this datasheet are listed below. Runs A, M and X were made by
-``make test`` through the CI script on a clean clone of commit 20fb5f7, and runs
-S and G at commit 4b04545.
+``make test`` through the CI script on a clean clone of commit 3c7837b, run G
+from run A's parameter files, and run S at commit 4b04545.
 
 ===  ============================================================  ==========
 Run  Command and contents                                          Date
 ===  ============================================================  ==========
 A    ``signoff run signoff/mikip2.toml``, every row of the chain   2026-12-22
-     on transistors at the four corners
+     on transistors and of the model at the four corners
 M    ``signoff run signoff/mixer.toml``, DRC, LVS and vth_span on  2026-12-22
      the extracted mixer
 X    ``signoff run signoff/crossings.toml``, the short benches at  2026-12-22
@@ -680,46 +681,44 @@ L    ``make loop_steps`` at tt, with the LO drivers at their       not recorded
      first size
 T2   ``make trim_step_seed``, blocker DC change at codes 0, 32     2026-12-22
      and 63, tt, two fixed seeds
-D    ``signoff sim signoff/mikip2.toml model --corner              2026-12-22
-     tt,ss_cold,ss_hot,ff_cold``, model against one chain run
 F    ``signoff sim`` of the logic and flow benches                 2026-12-22
 S    ``signoff sim signoff/mikip2.toml s11 --corner                2026-12-22
      tt,ss_cold,ss_hot,ff_cold --samples 0``, S11 sweeps
-G    ``make model_if`` with the parameter files of run D, model    2026-12-22
+G    ``make model_if`` with the parameter files of run A, model    2026-12-22
      gain over the IF in Icarus
-P    ``make iq_p1db``, the iq bench at tt at -40, -20 and          2026-12-22
-     -14 dBm
-K3   ``signoff sim signoff/mikip2.toml trim --corner ss_cold``,    2026-12-22
-     20 seeds
-K4   ``make trim_corners`` at ss_hot and ff_cold, 20 seeds each    2026-12-22
+P2   the iq bench at tt at -18 dBm, the model's P1dB input         2026-12-22
+K5   ``make trim_corners``, 20 seeds at ss_cold, ss_hot and        2026-12-22
+     ff_cold
+L2   ``signoff sim signoff/mikip2.toml code_law``, the model's     2026-12-22
+     code law at the four corners
+L3   ``signoff sim signoff/mikip2.toml trim --corner tt``, the     2026-12-22
+     20 seeds at tt, source of the logic bench's seed files
 I2   ``make im2_check_corners``, model against the chain under     2026-12-22
      the blocker at codes 0 and 63, ss_cold, ss_hot, ff_cold
 N    ``signoff sim bench/outside_ci.toml trim_step --samples 0``   2026-12-22
      at tt, ss_hot and ff_cold, codes 0 and 63
-T    ``signoff sim signoff/mikip2.toml trim --corner tt            2026-12-22
-     --samples 2``, the model at seeds 1 and 2
 ===  ============================================================  ==========
 
 Run S gives the s11 and lnta_saturation figures of run A to every printed
-digit, and run G the gain and P1dB of run D at every corner.
+digit, and run G the model gain of run A at every corner.
 
 7 Open items
 ============
 
 The items below are open.
 
-- The model's IM2 term agrees with the whole transistor chain at tt (75.2
-  against 69.3 uV a code) but its step is about half the chain's at ss_hot
-  and over twice it at ff_cold, it leaves out a blocker DC that does not
-  depend on the code (about -220 uV at tt), and at fixed seed 1 its null lies
-  6.8 codes from the chain's (runs A, I2, N, T and T2). The model_im2 row
-  misses at code 63 at tt (404 uV against 300 uV). The IIP2 figures of
-  section 4 are the model's, with that fault.
-- The IIP2 improvement of the trim is 11.6 to 12.9 dB on the model, mean of
+- The model's IM2 term gives a step per code a quarter under the whole
+  transistor chain's at tt (51.8 against 69.3 uV), half of it at ss_hot and a
+  third over it at ff_cold, it leaves out a blocker DC that does not depend on
+  the code (about -190 uV at tt), and at fixed seed 1 its null lies 7.3 codes
+  from the chain's (runs A, I2, L2, L3 and T2). The model_im2 row misses at
+  tt (774 uV at code 0 against 300 uV). The IIP2 figures of sections 4 and 5
+  are the model's, with that fault.
+- The IIP2 improvement of the trim is 11.8 to 16.2 dB on the model, mean of
   20 seeds, against the 20 dB stretch row.
-- One trim sample takes about 55 s on one core, against the 30 s aimed at.
-- The model's P1dB is optimistic by several dB against the transistor chain
-  (run P). Its TIA is to take its output swing from a 4 MHz transient.
+- One trim sample takes about 49 s on one core, against the 30 s aimed at.
+- The detector's block run in the trim bench is a deck of its own, so it draws
+  other mismatch than the detector in rx_top at the same seed.
 - The LNTA's common-mode loop is slow. A 50 mV supply step with the LO running
   moves the LNTA's output common mode by 135 mV over 500 ns, and it settles in
   about 1.2 us (run L, with the first LO driver sizes, not run again since).

@@ -248,8 +248,8 @@ its fix, in the order in which it was met.
    * - N24
      - model
      - The model's in-band P1dB is optimistic. At tt it gives -14.0 dBm, but
-       the transistor chain (the iq bench at -40, -20 and -14 dBm, run P)
-       is 0.09 dB below linear at -20 dBm and already 5.0 dB (I) and
+       the transistor chain (the iq bench at -40, -20 and -14 dBm, as
+       ``make iq_p1db`` then ran) is 0.09 dB below linear at -20 dBm and already 5.0 dB (I) and
        3.5 dB (Q) below it at -14 dBm, where it gives 1.15 and 1.37 V
        peak differential against 2.06 V linear. The model's TIA takes its
        swing from a DC sweep, which still gives 1.5 V at 400 uA, while the
@@ -324,7 +324,12 @@ its fix, in the order in which it was met.
        so it is not an I/Q rotation term, and it is not the LNTA's
        common-mode shift, which decays over 1.5 us while the I output
        holds (run D2).
-     - Open (model_im2, rx_model). The chain's window 200 to 325 ns after
+     - Open (model_im2, rx_model). The block runs are not the cause: the
+       blocker deck run as the chain runs, with 900 ns of LO before the
+       blocker, gives the chain's DC change to 0.5% and a product within 3%
+       of the 30 ns block run at tt, ss_hot and ff_cold (run D3). The gap
+       therefore lies in the edge coefficient, which needs a further
+       mechanism that grows at ss_hot. The chain's window 200 to 325 ns after
        the blocker starts still holds 90 uV of its start (-193 against
        -105 uV settled at code 32), within the row's 300 uV.
 

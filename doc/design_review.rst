@@ -117,7 +117,7 @@ A status names the run that produced it.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: The last clean-clone .ci/run took 1372 s (22.9 minutes) on 8 cores (run A in the README), with the model, trim and im2_check benches; each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer, and one trim seed about 55 s.
+     - bench times recorded in the README. Status: The last clean-clone .ci/run took 1229 s (20.5 minutes) on 8 cores (run A in the README), with the model, trim and im2_check benches; each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer, and one trim seed about 49 s.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
@@ -142,8 +142,7 @@ A status names the run that produced it.
 The landed chain was read as netlists and benches and run at typical, at the
 crossing corners and at fixed seeds. The cases below were found that way and
 are fixed at their cause. No limit was eased. R19 and R21 to R23 concern the
-model and the trim search, whose gain path and logic are built; the IM2 term and
-the trim bench are not built yet.
+model and the trim search.
 
 .. list-table::
    :header-rows: 1
@@ -224,10 +223,10 @@ the trim bench are not built yet.
      - model, im2_check and code_law benches (run A in the README).
        Status: The model bench runs the LNTA, switch and TIA block decks and
        one chain gain run a corner. im2_check runs at tt in CI, one job a
-       code, and misses its 300 uV bound at code 63 (404 uV); the other
-       corners ran outside CI (run I2). The code_law row takes about 40 s a
+       code, and misses its 300 uV bound at code 0 (774 uV, design notes
+       N27 and N28); the other corners ran outside CI (run I2). The code_law row takes about 40 s a
        corner, and the planted model fault (trim_dac's output trees
-       crossed) is caught by it in CI. The whole .ci/run took 1372 s (run A).
+       crossed) is caught by it in CI. The whole .ci/run took 1229 s (run A).
    * - R21
      - At -25 dBm in band the TIA must give about 0.56 V peak differential,
        so a model whose only large-signal element is the LNTA prints a
@@ -235,10 +234,10 @@ the trim bench are not built yet.
      - stretch row and datasheet wrong by 7 to 17 dB
      - The model's TIA carries its large-signal output transfer, and one
        transistor chain run is made at the model's P1dB input.
-     - p1db row (run D), iq at tt at -40, -20 and -14 dBm (run P). Status:
-       Open. The model's TIA takes its swing from a DC sweep and gives
-       -14.0 dBm at tt, while the transistor chain at -14 dBm is 5.0 dB (I)
-       and 3.5 dB (Q) below linear (design note N24, model_p1db).
+     - p1db row (run A), iq at tt at the model's P1dB input (run P2).
+       Status: Done. The model's TIA takes its swing from a 4 MHz transient
+       of the transistor TIA and gives -18.0 dBm at tt, where the transistor
+       chain is 1.26 dB (I) and 0.24 dB (Q) below linear (design note N24).
    * - R22
      - The kit draws mismatch per instance in the order the netlist
        expands, so a mixer-only deck at seed k is another chip than rx_top
@@ -250,8 +249,8 @@ the trim bench are not built yet.
      - trim bench. Status: Built. The per-seed switch probe instantiates
        the bias cell, trim_dac, LNTA and I mixer first and in rx_top's order,
        and reads the switches at their ports and labelled gate nets. The
-       model then agrees with the fixed-seed chain at seed 2 and not at
-       seed 1 (runs T and T2 in the README). The detector's block run is a
+       model's null then lies 1.5 codes from the fixed-seed chain's at seed
+       2 and 7.3 codes at seed 1 (runs L3 and T2 in the README). The detector's block run is a
        deck of its own and draws other mismatch than rx_top's detector,
        which is open (rx_model).
    * - R23
@@ -262,9 +261,9 @@ the trim bench are not built yet.
        63 and halves or quarters the step over the central codes, unless
        the model shows iip2 at least 5 dB above its limit without it.
      - trim bench with the analysis printed. Status: Not taken. The model's
-       worst IIP2 after trim is 73.9 dBm (ss_cold) to 78.4 dBm (tt) over the
-       four corners, 20 seeds each (runs A, K3 and K4), at least 13.9 dB
+       worst IIP2 after trim is 76.7 dBm (ss_cold) to 85.1 dBm (ff_cold) over the
+       four corners, 20 seeds each (runs A and K5), at least 16.7 dB
        above the limit, and its residual is at most one code. The mean
-       improvement is 11.6 to 14.7 dB against the 20 dB stretch row.
-       The model's step is off by a factor of about two at ss_hot and
-       ff_cold (rx_model), which would cost about 6 dB at worst.
+       improvement is 11.8 to 16.2 dB against the 20 dB stretch row.
+       The model's step is half the chain's at ss_hot (rx_model), which
+       would cost about 6 dB at worst.

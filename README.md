@@ -75,11 +75,11 @@ given, with the typical value beside it.
 | startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | A |
 | vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | M |
 | model_agreement | <= 1 dB | 0.56 dB (ss_hot) | 0.39 dB | A |
-| iip2, model, 20 seeds at tt | >= 60 dBm | 78.4 dBm | | A |
+| iip2, model, 20 seeds at tt | >= 60 dBm | 81.1 dBm | | A |
 | search, model, 20 seeds at tt | <= 1 LSB | 1 LSB (12 of 20 seeds) | | A |
-| iip2_untrimmed (stretch) | printed | 58.4 to 96.5 dBm | | A |
-| iip2_improvement (stretch) | >= 20 dB mean | 12.9 dB, missed | | A |
-| p1db (stretch, model) | >= -25 dBm | -15.25 dBm (ss_cold) | -13.9 dBm | A, optimistic (run P) |
+| iip2_untrimmed (stretch) | printed | 62.4 to 99.3 dBm | | A |
+| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | A |
+| p1db (stretch, model) | >= -25 dBm | -21.65 dBm (ss_cold) | -18.0 dBm | A, chain at -18 dBm in run P2 |
 | logic | 0 failures | 0 | | A |
 | setup_slack | >= 0 ns | 21.753 ns (slow library) | | A |
 | hold_slack | >= 0 ns | 0.295 ns (fast library) | | A |
@@ -98,8 +98,8 @@ below from the same runs.
 | lnta_stability_mismatch, 20 seeds | >= 45 deg | 67.6 deg | | A |
 | tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | A |
 | startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | A |
-| code_step, model | >= 10 uV a code | 58.4 uV (ff_cold) | 75.2 uV | A |
-| model_im2, codes 0 and 63 at tt | <= 300 uV | 404 uV at code 63, missed | 37 uV at code 0 | A |
+| code_step, model | >= 10 uV a code | 31.4 uV (ff_cold) | 51.8 uV | A |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 774 uV at code 0, missed | 332 uV at code 63 | A |
 
 The detector's offset after auto-zero stays within 2.3 uV of zero over all 80 runs of
 run A. The chain bench also reads its phase flip as a step of the TIA loops. The
@@ -113,61 +113,72 @@ by the s11 bench, is 31 to 36 ohm a side (runs A and X), below the plan's 40 to
 ### 2.1 Model and trim
 
 The model's gain path follows the transistor chain within 0.56 dB at every corner
-(run A). Its IM2 term reads each I switch's threshold at codes 0 and 63, the
-curvature of the gate edges at the thresholds with the LO running, and the product
-of the blocker's current and voltage at the mixer's RF pins (design notes N25 and
-N26). Those are block runs of each sample, in the order of rx_top so that a seed draws
-the same mismatch in the I mixer as the whole-chain decks. cal_fsm then searches
-around the model in Icarus, and the searched code is compared with an exhaustive
-sweep of the model's DC over the 64 codes. IIP2 is taken for two tones of -30 dBm
-each, from the model's product at that level, and referred to the input through the
-in-band gain at 4 MHz. With the tones 6 dB lower, at -36 dBm each, the IIP2 of
-seeds 1 and 2 moves from 78.37 and 79.99 dBm (run A) to 78.43 and 80.04 dBm
-(`make trim_tone`, run U), under the 0.5 dB allowed.
+(run A). Its TIA carries the large-signal transfer of a 4 MHz transient of the
+transistor TIA, and at the model's tt P1dB input of -18 dBm the transistor chain is
+1.26 dB (I) and 0.24 dB (Q) below linear (run P2, design note N24). Its IM2 term
+reads each I switch's threshold at codes 0 and 63, the curvature of each gate's edges
+at the thresholds with the LO running, and the product of the blocker's current and
+voltage at the mixer's RF pins (design notes N25 to N28). Those are block runs of
+each sample, in the order of rx_top so that a seed draws the same mismatch in the I
+mixer as the whole-chain decks, and every deck with the LO running starts its
+coupling capacitors at their running charge (note N27). trim_dac's settling comes
+from a code step into the mixer wells (49 ns at tt). cal_fsm then searches around the
+model in Icarus, and the searched code is compared with an exhaustive sweep of the
+model's DC over the 64 codes. IIP2 is taken for two tones of -30 dBm each, from the
+model's product at that level, and referred to the input through the in-band gain at
+4 MHz. With the tones 6 dB lower, at -36 dBm each, the IIP2 of seeds 1 and 2 moves
+from 82.39 and 85.01 dBm (run A) to 82.43 and 85.04 dBm (`make trim_tone`, run U),
+under the 0.5 dB allowed.
 
 The locked rows draw their 20 seeds at the typical corner. The trim bench at the
-other three corners, 20 seeds each, ran outside CI (runs K3 and K4).
+other three corners, 20 seeds each, ran outside CI (run K5).
 
 | Corner | iip2, worst of 20 | iip2 before trim | Improvement, mean | Search misses of 1 LSB | Run |
 |---|---|---|---|---|---|
-| tt | 78.4 dBm | 58.4 to 96.5 dBm | 12.9 dB | 12 of 20 | A |
-| ss_cold | 73.9 dBm | 54.9 to 91.1 dBm | 11.6 dB | 12 of 20 | K3 |
-| ss_hot | 77.0 dBm | 58.6 to 94.1 dBm | 14.7 dB | 9 of 20 | K4 |
-| ff_cold | 79.3 dBm | 59.3 to 111.4 dBm | 12.2 dB | 11 of 20 | K4 |
+| tt | 81.1 dBm | 62.4 to 99.3 dBm | 11.8 dB | 12 of 20 | A |
+| ss_cold | 76.7 dBm | 58.4 to 90.2 dBm | 13.7 dB | 12 of 20 | K5 |
+| ss_hot | 78.6 dBm | 59.9 to 94.1 dBm | 16.2 dB | 9 of 20 | K5 |
+| ff_cold | 85.1 dBm | 65.0 to 108.6 dBm | 14.3 dB | 9 of 20 | K5 |
 
 The search lands on the last code below the model's null, so it is one code from the
 best code whenever the null lies in the upper half of a code. The improvement misses
 the 20 dB stretch row because the seeds' untrimmed IIP2 at mid code is often already
-high and the searched code can leave up to one step.
+high and the searched code can leave up to one step. The logic bench searches the
+same 20 seeds' parameter files (`tests/cases/model_seeds`, written by `make
+model_seeds` from run L3) and agrees with the trim bench's codes.
 
 The non-uniform tap law for trim_dac (review item R23) was not taken. The model puts
-the worst IIP2 after trim 13.9 dB or more above the 60 dBm limit at every corner,
+the worst IIP2 after trim 16.7 dB or more above the 60 dBm limit at every corner,
 more than the 5 dB that would call for it, and its worst residual is one code step.
-That analysis leans on the model, whose IM2 step is off at ss_hot and ff_cold (below),
-and a step twice the model's would lower the worst IIP2 by about 6 dB, still above
-65 dBm.
+That analysis leans on the model, whose IM2 step is a quarter under the chain's at
+tt and half of it at ss_hot (below). A step twice the model's would lower the worst
+IIP2 by about 6 dB, still above 70 dBm.
 
 The model's IM2 term is checked against the whole transistor chain under the
 -10 dBm blocker at codes 0 and 63 without mismatch (im2_check in run A at tt, run I2
-at the other corners, where run N gave the same chain figures). At tt the step per code is 75.2 uV against the
-chain's 69.3 uV, and the DC changes are -2368 and +2368 uV against -2405 and
-+1964 uV, so the model_im2 row misses at code 63 by 104 uV over its 300 uV limit.
-The chain carries a DC change of about -220 uV that does not depend on the code,
-which the model leaves out. The other corners are listed below.
+at the other corners, whose chain figures are unchanged since). At tt the step per
+code is 51.8 uV against the chain's 69.3 uV, and the DC changes are -1631 and
++1632 uV against -2405 and +1964 uV, so the model_im2 row misses by 774 uV at code 0
+against its 300 uV limit. The chain also carries a DC change of about -190 uV that
+does not depend on the code, which the model leaves out. Before note N27 the model
+gave 75.2 uV a code at tt and missed by 404 uV, but its block runs then read the
+blocker's product while VG was still pumped down at LO start. The blocker deck run
+as the chain runs gives the chain's DC change to 0.5% and a product within 3% of the
+block run (run D3), so the remaining gap is in the IM2 coefficient (note N28).
 
 | Corner | Model step | Chain step | Model DC at 0 and 63 | Chain DC at 0 and 63 | Runs |
 |---|---|---|---|---|---|
-| tt | 75.2 uV | 69.3 uV | -2368, +2368 uV | -2405, +1964 uV | A |
-| ss_cold | 113.9 uV | 106.1 uV | -3589, +3589 uV | -4021, +2657 uV | A (code_law), I2 |
-| ss_hot | 82.4 uV | 159.7 uV | -2596, +2596 uV | -5850, +4208 uV | A (code_law), I2 |
-| ff_cold | 58.4 uV | 24.1 uV | -1840, +1840 uV | -746, +773 uV | A (code_law), I2 |
+| tt | 51.8 uV | 69.3 uV | -1631, +1632 uV | -2405, +1964 uV | A |
+| ss_cold | 84.5 uV | 106.1 uV | -2662, +2663 uV | -4021, +2657 uV | A (code_law), I2 |
+| ss_hot | 77.4 uV | 159.7 uV | -2436, +2437 uV | -5850, +4208 uV | A (code_law), I2 |
+| ff_cold | 31.4 uV | 24.1 uV | -989, +989 uV | -746, +773 uV | A (code_law), I2 |
 
-At fixed seeds 1 and 2 at tt the model gives 83.7 and 82.2 uV a code with nulls at
-codes 30.3 and 33.6 (run T), against the fixed-seed chain's 63.9 and 81.5 uV with
-nulls at 23.5 and 35.1 (run T2). Seed 2 agrees, and seed 1 does not. The I switch
-thresholds alone balance at codes 30.8 and 33.7 at those seeds (run W), so the chain's
-seed-1 null is set by something the model does not carry. These misses are open
-(model_im2, rx_model in `signoff/pending`).
+At fixed seeds 1 and 2 at tt the model gives 54.9 and 53.5 uV a code with nulls at
+codes 30.8 and 33.6 (run L3), against the fixed-seed chain's 63.9 and 81.5 uV with
+nulls at 23.5 and 35.1 (run T2). Seed 2's null agrees within 1.5 codes, and seed 1's
+does not. The I switch thresholds alone balance at codes 30.8 and 33.7 at those seeds
+(run W), so the chain's seed-1 null is set by something the model does not carry.
+These misses are open (model_im2, rx_model in `signoff/pending`).
 
 ### 2.2 Crossings
 
@@ -199,35 +210,44 @@ The detector's offset after auto-zero stays within 3.6 uV of zero over those 140
 The runs named in the tables are these:
 
 - A: `signoff run signoff/mikip2.toml` in `make test`, through `.ci/run` on a clean
-  clone of commit 20fb5f7 beside the shared lock, with an empty HOME, on 2026-12-22.
+  clone of commit 3c7837b beside the shared lock, with an empty HOME, on 2026-12-22.
   The lock check passed, and the three planted faults of this configuration
   (start-up, logic, model) were caught.
 - M: `signoff run signoff/mixer.toml` in the same `make test`. DRC is clean in
   KLayout and Magic, LVS matches, and vth_span is taken on the extracted cell at the
   four corners. The planted layout fault is caught by LVS.
 - X: `signoff run signoff/crossings.toml` in the same `make test`.
-- K3 and K4: the trim bench's 20 seeds at ss_cold (`signoff sim signoff/mikip2.toml
-  trim --corner ss_cold`) and at ss_hot and ff_cold (the same with `--corner
-  ss_hot,ff_cold`), on commit 0b4605d with the edge fit of design note N25.
+- K5: `make trim_corners`, the trim bench's 20 seeds at ss_cold, ss_hot and ff_cold,
+  on commit 26c47b4 (after note N27, before trim_dac's settling run, when the model
+  took a typed 100 ns; run L3 gives the same figures at tt with either).
+- L2: `signoff sim signoff/mikip2.toml code_law --corner tt,ss_cold,ss_hot,ff_cold`,
+  the model's code law after note N27.
+- L3: `signoff sim signoff/mikip2.toml trim --corner tt`, the 20 seeds at tt on
+  commit 3c7837b, from which `make model_seeds` wrote the logic bench's seed files.
+  One sample alone takes about 49 s (`--samples 2 -j 1`).
+- D3: the blocker_node deck of the model with the blocker switched on at 900 ns and
+  the run taken to 1225 ns at code 0, at tt, ss_hot and ff_cold, outside the benches,
+  to compare the block run's product with the chain's own (note N28).
+- D2: copies of the chain_blocker deck outside the benches at tt and code 32: one run
+  to 2.6 us with the receiver's nodes saved, and one with the blocker at 2.336 GHz,
+  104 MHz below the LO (note N28).
+- P2: `signoff sim signoff/mikip2.toml iq --corner tt --at prf=-18`, the chain at the
+  model's P1dB input; `make iq_p1db` now runs -40, -20 and -18 dBm.
 - I2: `make im2_check_corners`, the model against the whole chain under the blocker
   at codes 0 and 63 at ss_cold, ss_hot and ff_cold.
 - N: `signoff sim bench/outside_ci.toml trim_step --corner tt,ss_hot,ff_cold
   --samples 0 --at code=0,63`, the whole chain without mismatch under the blocker.
-- T: `signoff sim signoff/mikip2.toml trim --corner tt --samples 2`, the model at
-  the seeds of run T2.
 - U: `make trim_tone`, the trim bench at seeds 1 and 2 with -36 dBm tones.
 - W: `signoff sim bench/outside_ci.toml switch_probe --corner tt --samples 2`, the
   I switch thresholds at codes 0 and 63 at seeds 1 and 2.
 
-That `.ci/run` took 1372 s (22.9 minutes) on 8 cores and exited 0: run A's rows
-took 1046 s and its faults 78 s, run X's rows 185 s and run M's simulations 48 s. Most of run A is the trim
-bench's 20 seeds (about 55 s each), the model bench's whole-chain gain run at each
-corner and the two whole-chain blocker runs of im2_check (about 8 minutes each),
-which stand first among the rows so that they start first. The run of commit
-a6577a9, with those rows last, took 1482 s. A last clean-clone run of commit 132ea6f,
-which only moves the model commands' shared steps into one helper each, took 1411 s,
-exited 0 and gave the same verdicts. A clean-clone run of commit 526c1af,
-before the model and the logic, took 573 s.
+That `.ci/run` took 1229 s (20.5 minutes) on 8 cores and exited 0: run A's rows took
+926 s and its faults 60 s, run X's rows 183 s and run M's simulations 49 s. Most of
+run A is the trim bench's 20 seeds (about 49 s each), the model bench's whole-chain
+gain run at each corner and the two whole-chain blocker runs of im2_check (about
+8 minutes each), which stand first among the rows so that they start first. Earlier
+clean-clone runs took 1372 s (commit 20fb5f7) and 1411 s (commit 132ea6f) with the
+first model, and 573 s (commit 526c1af) before the model and the logic.
 
 ### 2.4 Blocker step (trim_step)
 
@@ -295,10 +315,12 @@ and 63 at tt, -5850 and +4208 uV at ss_hot and -746 and +773 uV at ff_cold, at
   65.8148 deg from the 200 us fallback transient. In run A the fallback still ran in
   11 of the 20 tia_loops mismatch samples and at ss_hot; in run X in tia_loops at
   four crossings, nf at sf_cold and ss_cold_rlow, and lnta_loops at sf_cold.
-- Whole chain at the model's P1dB input (`make iq_p1db`, run P, tt): the I output is
-  103.3 mV at -40 dBm, 1022 mV at -20 dBm (0.09 dB below linear) and 1154 mV at
-  -14 dBm, 5.0 dB below linear (Q 3.5 dB), where the model gives its 1 dB point
-  (run D). The model's P1dB is therefore optimistic (design note N24).
+- Whole chain at the model's P1dB input (run P2, tt): the I output is 1125.8 mV and
+  the Q output 1277.5 mV at -18 dBm, 1.26 dB (I) and 0.24 dB (Q) below the linear
+  extension of the -40 dBm outputs (103.3 and 104.3 mV), where the model gives its
+  1 dB point (run A, design note N24). Before the model's TIA took a 4 MHz transient
+  the model gave -14 dBm, where the chain was already 5.0 dB (I) and 3.5 dB (Q)
+  below linear.
 - loop_steps at tt (`make loop_steps`, run L, with the LO drivers at their first
   size, not run again since): a 50 mV supply step with the LO running moves the
   LNTA's output common mode from 891 mV to a peak of 1025 mV at 500 ns, with no
@@ -321,7 +343,9 @@ make test    # unit tests, the three sign-off runs, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: chain, iq, s11,
 nf, detector, lnta_loops, tia_loops, startup, switches, model, vth_span), and
-`make logic` and `make flow` run the calibration logic's bench and its flow. `make layout` draws
+`make logic` and `make flow` run the calibration logic's bench and its flow. `make
+model_seeds TRIM_RUN=<run>/spec/trim` copies the 20 tt parameter files of a trim run into
+`tests/cases/model_seeds`, where the logic bench searches them as well as the hand-made sets. `make layout` draws
 the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make trim_step`,
 `make trim_step_seed`, `make loop_steps` and `make chain_crossings` run the longer
 records, and `make crossings` the crossing configuration alone. The tests install
@@ -343,11 +367,11 @@ corners and samples), except trim_step, from run T1 before the smooth LO and KLU
 | startup | under 1 s |
 | switches | 35 to 67 s |
 | vth_span | 8 to 48 s |
-| model | 5 to 9 min a corner, a whole-chain gain run included (runs D and A) |
-| trim | about 55 s a seed (run A) |
+| model | 5 to 9 min a corner, a whole-chain gain run included (run A) |
+| trim | about 49 s a seed (run L3) |
 | code_law | about 40 s (run A) |
 | im2_check | about 8.5 min a code (run A) |
-| logic | about 1 s (run F) |
+| logic | about 3 s, 26 parameter sets (run L3 sets) |
 | flow | about 106 s (run F) |
 | trim_step | about 40 min a blocker level |
 
@@ -355,14 +379,16 @@ corners and samples), except trim_step, from run T1 before the smooth LO and KLU
 
 `signoff/pending` lists every row not met and every finding left open: the model's
 IM2 term, which misses the model_im2 row at tt and does not follow the chain at
-ss_hot, ff_cold or seed 1, the trim sample's time, the datasheet's two missing plots,
-the model's optimistic P1dB, the LNTA's common-mode speed, the switch gate stress at
-LO start and the LNTA's input resistance. `make test` prints it last.
+ss_hot or seed 1, the detector's block run drawn apart from rx_top, the trim sample's
+time, the LNTA's common-mode speed, the switch gate stress at LO start and the LNTA's
+input resistance. `make test` prints it last.
 
 ## 5 Documents
 
 - `doc/datasheet.rst`: the datasheet, with its plots under `doc/plots/` drawn by
-  `doc/plots/make_plots.py` (`make model_if` and `make plots`).
+  `doc/plots/make_plots.py` (`make model_if` and `make plots`). `make plots` takes `S11_RUN`,
+  `CORNERS_RUN`, `CROSSINGS_RUN` and `IM2_RUN` (the `make im2_check_corners` run), and
+  `CODE_LAW_RUN`, which defaults to `CORNERS_RUN`.
 - `doc/design_review.rst`: findings of the review of the plan and what covers each.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/mixer_layout.png`: the drawn mixer, from `layout/mixer_layout.tcl`.

@@ -310,20 +310,28 @@ its fix, in the order in which it was met.
      - model
      - After note N27 the model's step is 25% under the chain's at tt and
        half of it at ss_hot, and the chain's code-independent part is
-       still missing (model_im2). Three mechanisms were tried. The edge
-       curvature at the threshold crossing (note N25) gives the steps
-       above. The on-state conductance term, taken as the time mean of
-       dg/dVgs over each gate waveform from DC sweeps of every switch up to
-       1.3 V, gives 38.6 uV a code at tt (prototype outside the benches,
-       its sign not yet checked against the chain). The static offset scaled by the
-       chain's compression does not fit either: the chain's static I offset
-       is 9.9, 15.8 and 21.5 mV at codes 0, 32 and 63 without mismatch
-       (tt), and no single factor takes it to the code-independent part at
-       both code ends. The code-independent part keeps its sign with the
-       blocker 104 MHz below the LO (-193 against -96 uV settled, code 32),
-       so it is not an I/Q rotation term, and it is not the LNTA's
-       common-mode shift, which decays over 1.5 us while the I output
-       holds (run D2).
+       still missing (model_im2). Three mechanisms were tried, the last two
+       as prototypes outside the benches from the block runs' data. The
+       edge curvature at the threshold crossing (note N25) gives the steps
+       above. The curvature taken 60 mV above the threshold would match tt,
+       but ss_cold then wants 45 mV, ss_hot over 100 mV and ff_cold -60 mV.
+       A quasi-static commutation model, in which the LNTA's blocker
+       current feeds each RF node's capacitance (299 fF at tt, from the
+       blocker run's admittance) and the four I and four Q switches, each
+       with its conductance from DC sweeps up to 1.3 V and its gate
+       waveform from the probe, averaged over 125 ns of whole LO and
+       blocker periods, gives 91.7, 142.6, 171.0 and 55.0 uV a code, 1.07
+       to 2.28 times the chain's (run D5). The static offset scaled by the
+       chain's compression does not fit either: the chain's static I
+       offset is 9.9, 15.8 and 21.5 mV at codes 0, 32 and 63 without
+       mismatch (tt), and no single factor takes it to the code-independent
+       part at both code ends. The code-independent part keeps its sign
+       with the blocker 104 MHz below the LO (-193 against -96 uV settled,
+       code 32), so it is not an I/Q rotation term, and it is not the
+       LNTA's common-mode shift, which decays over 1.5 us while the I
+       output holds (run D2). Holding the wells with 1 nF each moves the
+       chain's DC change by under 1% at codes 0, 32 and 63 (run D4), so it
+       is not the blocker's coupling into the wells.
      - Open (model_im2, rx_model). The block runs are not the cause: the
        blocker deck run as the chain runs, with 900 ns of LO before the
        blocker, gives the chain's DC change to 0.5% and a product within 3%

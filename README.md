@@ -231,6 +231,11 @@ The runs named in the tables are these:
 - D2: copies of the chain_blocker deck outside the benches at tt and code 32: one run
   to 2.6 us with the receiver's nodes saved, and one with the blocker at 2.336 GHz,
   104 MHz below the LO (note N28).
+- D4: run D3's deck at tt at codes 0, 32 and 63 with 1 nF from each well node to
+  ground (note N28).
+- D5: a quasi-static commutation model of the RF nodes in Python, outside the
+  project, from the probe's gate waveforms and switch conductances (swept to 1.3 V)
+  and the blocker run's admittance, at the four corners (note N28).
 - P2: `signoff sim signoff/mikip2.toml iq --corner tt --at prf=-18`, the chain at the
   model's P1dB input; `make iq_p1db` now runs -40, -20 and -18 dBm.
 - I2: `make im2_check_corners`, the model against the whole chain under the blocker

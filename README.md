@@ -250,8 +250,10 @@ That `.ci/run` took 1229 s (20.5 minutes) on 8 cores and exited 0: run A's rows 
 926 s and its faults 60 s, run X's rows 183 s and run M's simulations 49 s. Most of
 run A is the trim bench's 20 seeds (about 49 s each), the model bench's whole-chain
 gain run at each corner and the two whole-chain blocker runs of im2_check (about
-8 minutes each), which stand first among the rows so that they start first. Earlier
-clean-clone runs took 1372 s (commit 20fb5f7) and 1411 s (commit 132ea6f) with the
+8 minutes each), which stand first among the rows so that they start first. A second
+clean-clone run, of commit aad56ca, which changes only documents and the wording of
+open items after 3c7837b, took 1260 s, exited 0 and gave the same verdicts and
+figures. Earlier clean-clone runs took 1372 s (commit 20fb5f7) and 1411 s (commit 132ea6f) with the
 first model, and 573 s (commit 526c1af) before the model and the logic.
 
 ### 2.4 Blocker step (trim_step)

@@ -178,7 +178,7 @@ with junction areas and estimated wire loads, and extracted mixer means the
 same with the mixer extracted from its layout (capacitance only), as in every
 bench that contains the mixer. Model means the real-number model, RTL the
 calibration logic in Icarus, and routed the routed logic block with its
-extracted parasitics. The runs are described in section 6.
+extracted parasitics. The runs are described in the records, section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -662,45 +662,8 @@ in section 7.
 6 Runs
 ======
 
-The runs named in this datasheet are listed below. Runs A, M and X were made by
-``make test`` through the CI script on a clean clone of commit 3c7837b, run G
-from run A's parameter files, and run S at commit 4b04545.
-
-===  ============================================================  ==========
-Run  Command and contents                                          Date
-===  ============================================================  ==========
-A    ``signoff run signoff/mikip2.toml``, every row of the chain   2026-12-22
-     on transistors and of the model at the four corners
-M    ``signoff run signoff/mixer.toml``, DRC, LVS and vth_span on  2026-12-22
-     the extracted mixer
-X    ``signoff run signoff/crossings.toml``, the short benches at  2026-12-22
-     the seven crossings
-C    ``make chain_crossings``, the whole chain at ff_hot_low and   not recorded
-     ss_cold_rlow
-L    ``make loop_steps`` at tt, with the LO drivers at their       not recorded
-     first size
-T2   ``make trim_step_seed``, blocker DC change at codes 0, 32     2026-12-22
-     and 63, tt, two fixed seeds
-F    ``signoff sim`` of the logic and flow benches                 2026-12-22
-S    ``signoff sim signoff/mikip2.toml s11 --corner                2026-12-22
-     tt,ss_cold,ss_hot,ff_cold --samples 0``, S11 sweeps
-G    ``make model_if`` with the parameter files of run A, model    2026-12-22
-     gain over the IF in Icarus
-P2   the iq bench at tt at -18 dBm, the model's P1dB input         2026-12-22
-K5   ``make trim_corners``, 20 seeds at ss_cold, ss_hot and        2026-12-22
-     ff_cold
-L2   ``signoff sim signoff/mikip2.toml code_law``, the model's     2026-12-22
-     code law at the four corners
-L3   ``signoff sim signoff/mikip2.toml trim --corner tt``, the     2026-12-22
-     20 seeds at tt, source of the logic bench's seed files
-I2   ``make im2_check_corners``, model against the chain under     2026-12-22
-     the blocker at codes 0 and 63, ss_cold, ss_hot, ff_cold
-N    ``signoff sim bench/outside_ci.toml trim_step --samples 0``   2026-12-22
-     at tt, ss_hot and ff_cold, codes 0 and 63
-===  ============================================================  ==========
-
-Run S gives the s11 and lnta_saturation figures of run A to every printed
-digit, and run G the model gain of run A at every corner.
+The runs named in this datasheet are listed with their commands, contents,
+commits and dates in the records, section 6.1.
 
 7 Open items
 ============
@@ -726,7 +689,8 @@ The items below are open.
 - The gate-to-body voltage of the I switches reaches about 2.0 V for about
   10 ns after the LO starts, before the coupling capacitors settle. The
   steady-state peaks stay under 1.7 V. This figure comes from the switches
-  bench at tt in a run that is not listed in section 6.
+  bench at tt in a run that is not in the list of runs of the records,
+  section 6.1.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in
   its design budget (runs A and S). S11 and gain are met.
 - LVS and KLayout DRC of the routed logic block are not run (section 4.2).

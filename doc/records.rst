@@ -1,0 +1,466 @@
+.. ===========================================================================
+.. records.rst : mikip2 characterisation records and runs
+.. ===========================================================================
+
+=================================
+mikip2 characterisation records
+=================================
+
+1 Locked corners
+================
+
+The worst and typical figure of every row at the four locked corners (tt,
+ss_cold, ss_hot and ff_cold) is given in the datasheet, section 4.1. The
+benches of run A also print the figures below.
+
+The detector's offset after auto-zero stays within 2.3 uV of zero over all 80
+runs of run A. The chain bench also reads its phase flip as a step of the TIA
+loops. The overshoot is 4.2% at tt and at most 12.2% (ss_cold, on the Q
+output, whose step there is 82 mV), and every output settles to 2% within
+175 ns (run A). The static output offsets, printed by the same bench, are
+15.7 mV at I and -2.7 mV at Q at tt and at most 17.3 mV (I, ss_hot) and
+-4.7 mV (Q, ss_cold). The input resistance of the LNTA, printed by the s11
+bench, is 31 to 36 ohm a side (runs A and X), below the plan's 40 to 60 ohm,
+while s11 and gain are met.
+
+2 Model and trim
+================
+
+2.1 Model
+---------
+
+The model's gain path follows the transistor chain within 0.56 dB at every
+corner (run A). Its TIA carries the large-signal transfer of a 4 MHz transient
+of the transistor TIA, and at the model's tt P1dB input of -18 dBm the
+transistor chain is 1.26 dB (I) and 0.24 dB (Q) below linear (run P2, design
+note N24).
+
+Its IM2 term reads each I switch's threshold at codes 0 and 63, the curvature
+of each gate's edges at the thresholds with the LO running, and the product of
+the blocker's current and voltage at the mixer's RF pins (design notes N25 to
+N28). Those are block runs of each sample, in the order of rx_top, so that a
+seed draws the same mismatch in the I mixer as the whole-chain decks. Every
+deck with the LO running starts its coupling capacitors at their running
+charge (note N27). trim_dac's settling comes from a code step into the mixer
+wells (49 ns at tt).
+
+cal_fsm then searches around the model in Icarus, and the searched code is
+compared with an exhaustive sweep of the model's DC over the 64 codes. IIP2 is
+taken for two tones of -30 dBm each, from the model's product at that level,
+and referred to the input through the in-band gain at 4 MHz. With the tones
+6 dB lower, at -36 dBm each, the IIP2 of seeds 1 and 2 moves from 82.39 and
+85.01 dBm (run A) to 82.43 and 85.04 dBm (``make trim_tone``, run U), under
+the 0.5 dB allowed.
+
+2.2 Trim at every corner
+------------------------
+
+The locked rows draw their 20 seeds at the typical corner. The trim bench at
+the other three corners, 20 seeds each, ran outside CI (run K5). The results
+are listed below.
+
+=========  ============  =================  ============  ============  ===
+Corner     iip2, worst   iip2 before trim   Improvement,  Search        Run
+           of 20                            mean          misses of
+                                                          1 LSB
+=========  ============  =================  ============  ============  ===
+tt         81.1 dBm      62.4 to 99.3 dBm   11.8 dB       12 of 20      A
+ss_cold    76.7 dBm      58.4 to 90.2 dBm   13.7 dB       12 of 20      K5
+ss_hot     78.6 dBm      59.9 to 94.1 dBm   16.2 dB       9 of 20       K5
+ff_cold    85.1 dBm      65.0 to 108.6 dBm  14.3 dB       9 of 20       K5
+=========  ============  =================  ============  ============  ===
+
+The search lands on the last code below the model's null, so it is one code
+from the best code whenever the null lies in the upper half of a code. The
+improvement misses the 20 dB stretch row because the seeds' untrimmed IIP2 at
+mid code is often already high and the searched code can leave up to one step.
+The logic bench searches the same 20 seeds' parameter files
+(``tests/cases/model_seeds``, written by ``make model_seeds`` from run L3) and
+agrees with the trim bench's codes.
+
+The non-uniform tap law for trim_dac (design review, item R23) was not taken.
+The model puts the worst IIP2 after trim 16.7 dB or more above the 60 dBm
+limit at every corner, more than the 5 dB that would call for it, and its
+worst residual is one code step. That analysis leans on the model, whose IM2
+step is a quarter under the chain's at tt and half of it at ss_hot
+(section 2.3). A step twice the model's would lower the worst IIP2 by about
+6 dB, still above 70 dBm.
+
+2.3 IM2 term against the chain
+------------------------------
+
+The model's IM2 term is checked against the whole transistor chain under the
+-10 dBm blocker at codes 0 and 63 without mismatch (im2_check in run A at tt,
+run I2 at the other corners, whose chain figures are unchanged since). At tt
+the step per code is 51.8 uV against the chain's 69.3 uV, and the DC changes
+are -1631 and +1632 uV against -2405 and +1964 uV, so the model_im2 row misses
+by 774 uV at code 0 against its 300 uV limit. The chain also carries a DC
+change of about -190 uV that does not depend on the code, which the model
+leaves out.
+
+Before note N27 the model gave 75.2 uV a code at tt and missed by 404 uV, but
+its block runs then read the blocker's product while VG was still pumped down
+at LO start. The blocker deck run as the chain runs gives the chain's DC
+change to 0.5% and a product within 3% of the block run (run D3), so the
+remaining gap is in the IM2 coefficient (note N28). The figures at every
+corner are listed below.
+
+=========  ==========  ==========  ================  ================  ================
+Corner     Model step  Chain step  Model DC at 0     Chain DC at 0     Runs
+                                   and 63            and 63
+=========  ==========  ==========  ================  ================  ================
+tt         51.8 uV     69.3 uV     -1631, +1632 uV   -2405, +1964 uV   A
+ss_cold    84.5 uV     106.1 uV    -2662, +2663 uV   -4021, +2657 uV   A (code_law), I2
+ss_hot     77.4 uV     159.7 uV    -2436, +2437 uV   -5850, +4208 uV   A (code_law), I2
+ff_cold    31.4 uV     24.1 uV     -989, +989 uV     -746, +773 uV     A (code_law), I2
+=========  ==========  ==========  ================  ================  ================
+
+At fixed seeds 1 and 2 at tt the model gives 54.9 and 53.5 uV a code with
+nulls at codes 30.8 and 33.6 (run L3), against the fixed-seed chain's 63.9 and
+81.5 uV with nulls at 23.5 and 35.1 (run T2). Seed 2's null agrees within 1.5
+codes, and seed 1's does not. The I switch thresholds alone balance at codes
+30.8 and 33.7 at those seeds (run W), so the chain's seed-1 null is set by
+something the model does not carry. These misses are open (model_im2 and
+rx_model in ``signoff/pending``).
+
+3 Crossings
+===========
+
+The short benches also run at the crossings of the specification's ranges,
+all at 1.71 V. These are ff at 85 C with low and with high passives, ss at
+-40 C with low passives, and sf and fs at -40 C and 85 C with typical
+passives. Every row of ``signoff/crossings.toml`` is met (run X). The worst
+and best crossing of each row are listed below.
+
+===================================  =============  =======================  =======================
+Row                                  Limit          Worst (crossing)         Best (crossing)
+===================================  =============  =======================  =======================
+s11                                  <= -7 dB       -8.11 dB (fs_hot)        -9.81 dB (sf_cold)
+nf                                   <= 11 dB       9.10 dB (ff_hot_rhigh)   6.40 dB (ss_cold_rlow)
+lnta_saturation                      >= 50 mV       65.8 mV (fs_hot)         207.2 mV (sf_cold)
+lnta_stability                       >= 45 deg      68.9 deg (fs_cold)       75.3 deg (sf_cold)
+tia_stability                        >= 45 deg      61.0 deg (ss_cold_rlow)  66.5 deg (ff_hot_rhigh)
+startup                              >= 1 uA        7.12 uA (sf_cold)        14.8 uA (ff_hot_low)
+vth_span, schematic                  >= 25 mV       40.3 mV (ff_hot_rhigh)   48.8 mV (ss_cold_rlow)
+switch_window_min                    >= 23%         23.94% (sf_cold)         25.67% (ff_hot_low)
+switch_window_max                    <= 27%         25.70% (ff_hot_low)      23.97% (sf_cold)
+switch_ron                           <= 110 ohm     59.4 ohm (sf_hot)        42.2 ohm (fs_cold)
+detector, 20 seeds at each crossing  0 wrong signs  0 in all 140 runs
+===================================  =============  =======================  =======================
+
+The detector's offset after auto-zero stays within 3.6 uV of zero over those
+140 runs (run X).
+
+4 Blocker step
+==============
+
+The trim_step bench (outside CI) runs the whole chain with a blocker at
+2.544 GHz, off from 0 to 900 ns and on after. It prints the change of the I
+output's DC between 125 ns windows at 775 to 900 ns and 1100 to 1225 ns, at
+-10 and at -16 dBm. Each window holds 13 periods of the 104 MHz blocker-to-LO
+beat and whole LO and blocker periods. Run T2 (``make trim_step_seed``, on
+2026-12-22) is the final design at tt on the extracted mixer, at the
+fixed-seed mismatch samples 1 and 2. It ran before the deck took KLU, which
+gave the chain's figures to 7 digits. Its results are listed below.
+
+======  ====  ========  ========  =====  ==============
+Sample  Code  -10 dBm   -16 dBm   Ratio  Blocker-on
+                                         drift at
+                                         -10 dBm
+======  ====  ========  ========  =====  ==============
+1       0     -1502 uV  -361 uV   4.16   +628 uV
+1       32    +538 uV   +60 uV    8.96   +568 uV
+1       63    +2521 uV  +471 uV   5.36   +508 uV
+2       0     -2858 uV  -665 uV   4.30   +506 uV
+2       32    -252 uV   -102 uV   2.48   +456 uV
+2       63    +2275 uV  +446 uV   5.10   +406 uV
+======  ====  ========  ========  =====  ==============
+
+The change is a straight line in the code. At both levels and both samples
+the code-32 figure lies within 5 uV of the line through codes 0 and 63. At
+-10 dBm the step is 63.9 uV a code (sample 1) and 81.5 uV a code (sample 2),
+and the line crosses zero at codes 23.5 and 35.1. At -16 dBm the steps are
+13.2 and 17.6 uV a code and the zero moves to codes 27.3 and 37.7.
+
+The ratio of the two levels does not fall short of 4 at codes 0 and 63. It is
+4.16 to 5.36, and the slope per code scales by 4.84 and 4.63 between the
+levels. The code-independent part grows faster than the square law, so the
+zero moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on
+windows still move by 400 to 630 uV between 75 to 200 ns and 200 to 325 ns
+after the blocker starts, at every code, so part of the excess may be chain
+that has not settled under the blocker. The runs do not separate the two. The
+code found at -10 dBm is therefore a few codes from the null for weaker tones,
+and the model must carry the level dependence of both parts rather than a
+square law.
+
+Earlier records come from designs before this one. Run T1 (tt, extracted
+mixer with the first bus order and first driver sizes, -10 dBm only) gave
+-5564, -1915 and +1567 uV at codes 0, 32 and 63. Run T0 (schematic mixer,
+earlier blocks) gave ratios of 4.24, 1.88 and 4.71. The bench's former 50 ns
+windows gave -3984, -1024 and +1845 uV. Without mismatch the final design
+gives -2405 and +1964 uV at codes 0 and 63 at tt, -5850 and +4208 uV at
+ss_hot and -746 and +773 uV at ff_cold, at -10 dBm (run N).
+
+5 Other runs outside CI
+=======================
+
+The whole chain at two crossings (``make chain_crossings``, run C, final
+design) gives the figures below.
+
+============  ========  ========  ==============  ===============
+Crossing      Gain      Power     Step overshoot  Settling to 2%
+============  ========  ========  ==============  ===============
+ff_hot_low    27.24 dB  18.84 mW  2.9%            100 ns
+ss_cold_rlow  27.65 dB  15.32 mW  16.2%           125 ns
+============  ========  ========  ==============  ===============
+
+The power limit holds at typical only. At ff, 1.71 V, 85 C with low passives
+the chain draws 18.84 mW.
+
+The chain at tt on the schematic mixer (``signoff sim signoff/mikip2.toml
+chain --corner tt --schematic``, final design) gives 28.62 dB and 14.25 mW,
+against 28.33 dB and 16.83 mW on the extracted mixer (``make chain``, run C).
+The static output offsets printed by the chain bench are 15.7 mV at I and
+-2.7 mV at Q at tt (run C), from 178 and 25 mV before the mixer's buses were
+reordered (design note N19).
+
+The operating points of the loop benches are described in design note N23. At
+tt, tia_loops and nf converge by gmin stepping once the detectors are held in
+auto-zero and the bias cells start from their running state. The margin of
+tia_loops is then 65.8143 deg against 65.8148 deg from the 200 us fallback
+transient. In run A the fallback still ran in 11 of the 20 tia_loops mismatch
+samples and at ss_hot. In run X it ran in tia_loops at four crossings, in nf
+at sf_cold and ss_cold_rlow, and in lnta_loops at sf_cold.
+
+The whole chain was run at the model's P1dB input (run P2, tt). At -18 dBm the
+I output is 1125.8 mV and the Q output 1277.5 mV, 1.26 dB (I) and 0.24 dB (Q)
+below the linear extension of the -40 dBm outputs (103.3 and 104.3 mV), where
+the model gives its 1 dB point (run A, design note N24). Before the model's
+TIA took a 4 MHz transient the model gave -14 dBm, where the chain was already
+5.0 dB (I) and 3.5 dB (Q) below linear.
+
+loop_steps was run at tt (``make loop_steps``, run L, with the LO drivers at
+their first size, not run again since). A 50 mV supply step with the LO
+running moves the LNTA's output common mode from 891 mV to a peak of 1025 mV
+at 500 ns, with no ringing, and it settles to 2% in 1185 ns. The TIA common
+modes overshoot by 14% and settle in 940 ns, following the LNTA.
+
+6 Runs
+======
+
+6.1 Run list
+------------
+
+Every run named in the README, the datasheet, the design review, the design
+notes, the calibration logic document, the open items and these records is
+listed below with its command, contents, commit and date. Runs A, M and X were made together by
+``make test`` through ``.ci/run``. A commit or date that was not recorded is
+marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 40 11 11
+
+   * - Run
+     - Command
+     - Contents
+     - Commit
+     - Date
+   * - A
+     - ``signoff run signoff/mikip2.toml`` in ``make test``, through
+       ``.ci/run`` on a clean clone beside the shared lock, with an empty
+       HOME
+     - Every row of the chain on transistors and of the model at the four
+       corners. The lock check passed, and the three planted faults of this
+       configuration (start-up, logic, model) were caught.
+     - 3c7837b
+     - 2026-12-22
+   * - M
+     - ``signoff run signoff/mixer.toml`` in the same ``make test``
+     - DRC is clean in KLayout and Magic, LVS matches, and vth_span is taken
+       on the extracted cell at the four corners. The planted layout fault
+       is caught by LVS.
+     - 3c7837b
+     - 2026-12-22
+   * - X
+     - ``signoff run signoff/crossings.toml`` in the same ``make test``
+     - The short benches at the seven crossings.
+     - 3c7837b
+     - 2026-12-22
+   * - F
+     - ``signoff sim`` of the logic and flow benches
+     - The calibration logic's bench in Icarus and its flow.
+     - not recorded
+     - 2026-12-22
+   * - S
+     - ``signoff sim signoff/mikip2.toml s11 --corner
+       tt,ss_cold,ss_hot,ff_cold --samples 0``
+     - S11 sweeps at the four corners. They give the s11 and
+       lnta_saturation figures of run A to every printed digit.
+     - 4b04545
+     - 2026-12-22
+   * - G
+     - ``make model_if`` with the parameter files of run A
+     - Model gain over the IF in Icarus. It gives the model gain of run A at
+       every corner.
+     - not recorded
+     - 2026-12-22
+   * - P2
+     - ``signoff sim signoff/mikip2.toml iq --corner tt --at prf=-18``
+     - The iq bench at tt at -18 dBm, the model's P1dB input. ``make
+       iq_p1db`` now runs -40, -20 and -18 dBm.
+     - not recorded
+     - 2026-12-22
+   * - C
+     - ``make chain_crossings``, and ``make chain`` at tt
+     - The whole chain at ff_hot_low and ss_cold_rlow, final design, and
+       its tt figures on the extracted mixer.
+     - not recorded
+     - not recorded
+   * - L
+     - ``make loop_steps`` at tt
+     - Supply step with the LO running, with the LO drivers at their first
+       size. Not run again since.
+     - not recorded
+     - not recorded
+   * - T0
+     - the trim_step bench at tt
+     - Blocker DC change on the schematic mixer with earlier blocks.
+     - not recorded
+     - not recorded
+   * - T1
+     - ``make trim_step``
+     - Blocker DC change at tt, extracted mixer with the first bus order and
+       first driver sizes, -10 dBm only, before the smooth LO and KLU.
+     - not recorded
+     - not recorded
+   * - T2
+     - ``make trim_step_seed``
+     - Blocker DC change at codes 0, 32 and 63 at -10 and -16 dBm, tt,
+       extracted mixer, fixed seeds 1 and 2, final design, before the deck
+       took KLU.
+     - not recorded
+     - 2026-12-22
+   * - N
+     - ``signoff sim bench/outside_ci.toml trim_step --corner
+       tt,ss_hot,ff_cold --samples 0 --at code=0,63``
+     - The whole chain without mismatch under the blocker at codes 0 and
+       63.
+     - not recorded
+     - 2026-12-22
+   * - K5
+     - ``make trim_corners``
+     - The trim bench's 20 seeds at ss_cold, ss_hot and ff_cold, after note
+       N27 and before trim_dac's settling run, when the model took a typed
+       100 ns. Run L3 gives the same figures at tt with either.
+     - 26c47b4
+     - 2026-12-22
+   * - L2
+     - ``signoff sim signoff/mikip2.toml code_law --corner
+       tt,ss_cold,ss_hot,ff_cold``
+     - The model's code law at the four corners after note N27.
+     - not recorded
+     - 2026-12-22
+   * - L3
+     - ``signoff sim signoff/mikip2.toml trim --corner tt``
+     - The trim bench's 20 seeds at tt, from which ``make model_seeds`` wrote
+       the logic bench's seed files. One sample alone takes about 49 s
+       (``--samples 2 -j 1``).
+     - 3c7837b
+     - 2026-12-22
+   * - T
+     - ``signoff sim signoff/mikip2.toml trim --corner tt --samples 2``
+     - The model at the seeds of run T2, before note N27.
+     - not recorded
+     - not recorded
+   * - I2
+     - ``make im2_check_corners``
+     - The model against the whole chain under the blocker at codes 0 and
+       63 at ss_cold, ss_hot and ff_cold.
+     - not recorded
+     - 2026-12-22
+   * - U
+     - ``make trim_tone``
+     - The trim bench at seeds 1 and 2 with -36 dBm tones.
+     - not recorded
+     - not recorded
+   * - W
+     - ``signoff sim bench/outside_ci.toml switch_probe --corner tt
+       --samples 2``
+     - The I switch thresholds at codes 0 and 63 at seeds 1 and 2.
+     - not recorded
+     - not recorded
+   * - D2
+     - copies of the chain_blocker deck, outside the benches
+     - At tt and code 32, one run to 2.6 us with the receiver's nodes saved
+       and one with the blocker at 2.336 GHz, 104 MHz below the LO (design
+       note N28).
+     - not recorded
+     - not recorded
+   * - D3
+     - the blocker_node deck of the model, outside the benches
+     - The blocker switched on at 900 ns and the run taken to 1225 ns at
+       code 0, at tt, ss_hot and ff_cold, to compare the block run's product
+       with the chain's own (design note N28).
+     - not recorded
+     - not recorded
+   * - D4
+     - run D3's deck
+     - At tt at codes 0, 32 and 63 with 1 nF from each well node to ground
+       (design note N28).
+     - not recorded
+     - not recorded
+   * - D5
+     - a quasi-static commutation model of the RF nodes in Python, outside
+       the project
+     - Built from the probe's gate waveforms, the switch conductances (swept
+       to 1.3 V) and the blocker run's admittance, at the four corners
+       (design note N28).
+     - not recorded
+     - not recorded
+
+6.2 CI time
+-----------
+
+The ``.ci/run`` of runs A, M and X took 1229 s (20.5 minutes) on 8 cores and
+exited 0. Run A's rows took 926 s and its faults 60 s, run X's rows 183 s and
+run M's simulations 49 s. Most of run A is the trim bench's 20 seeds (about
+49 s each), the model bench's whole-chain gain run at each corner and the two
+whole-chain blocker runs of im2_check (about 8 minutes each), which stand first
+among the rows so that they start first.
+
+A second clean-clone run, of commit aad56ca, which changes only documents and
+the wording of open items after 3c7837b, took 1260 s, exited 0 and gave the
+same verdicts and figures. Earlier clean-clone runs took 1372 s (commit
+20fb5f7) and 1411 s (commit 132ea6f) with the first model, and 573 s (commit
+526c1af) before the model and the logic.
+
+6.3 Bench times
+---------------
+
+The time of one run of each bench on one core of this machine is listed below,
+as taken in runs A, M and X with eight runs side by side (least to greatest
+over all corners and samples). The trim_step time is from run T1, before the
+smooth LO and KLU.
+
+==========  ===========================================================
+Bench       Time a run
+==========  ===========================================================
+chain       196 to 221 s
+iq          152 to 165 s
+s11         1 to 4 s
+nf          5 to 31 s (31 s where the fallback transient runs)
+detector    4 to 8 s a seed
+lnta_loops  3 to 19 s
+tia_loops   3 to 23 s
+startup     under 1 s
+switches    35 to 67 s
+vth_span    8 to 48 s
+model       5 to 9 min a corner, a whole-chain gain run included (run A)
+trim        about 49 s a seed (run L3)
+code_law    about 40 s (run A)
+im2_check   about 8.5 min a code (run A)
+logic       about 3 s, 26 parameter sets (run L3 sets)
+flow        about 106 s (run F)
+trim_step   about 40 min a blocker level
+==========  ===========================================================

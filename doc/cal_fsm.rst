@@ -246,8 +246,8 @@ The searches on the hand-made sets are listed below.
      - 63
 
 The searches on the seed sets are listed below, with the codes that the trim
-bench found for the same sample in run L3 of the README, from which the sets were
-written. The step is the trim bench's mean DC change per code. The two benches agree
+bench found for the same sample in run L3 (the records, section 6.1), from which the
+sets were written. The step is the trim bench's mean DC change per code. The two benches agree
 at every seed, and 12 of the 20 searches land one code below the best one.
 
 .. list-table::

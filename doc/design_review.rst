@@ -14,8 +14,8 @@ the specification before any block was designed, by reviewers who had no part
 in it. They worked concrete cases through it at the worst corners, with real
 loads, and reported only faults they could show with a failing case. The plan
 was then fixed. A second reading of the plan added R13. Later changes to the
-architecture are read the same way. The runs named in each status (A, C, L,
-M, T2 and X) are those listed in the README's results section.
+architecture are read the same way. The runs named in each status are listed
+in the records, section 6.1.
 
 2 Findings
 ==========
@@ -41,7 +41,7 @@ A status names the run that produced it.
        CF 8 pF, LNTA current from the constant-gm reference whose res_high_po
        resistor matches RF.
      - gain row at every corner; passives-against-transistors crossing.
-       Status: Gain met at all four corners with the extracted mixer (28.01 dB worst at ss_hot, run A). The input resistance is 31 to 36 ohm a side, under the plan's 40 ohm, and is listed open (lnta_input_resistance). At the crossings ff_hot_low and ss_cold_rlow the chain gives 27.24 and 27.65 dB (run C in the README); the short benches are met at every crossing (run X).
+       Status: Gain met at all four corners with the extracted mixer (28.01 dB worst at ss_hot, run A). The input resistance is 31 to 36 ohm a side, under the plan's 40 ohm, and is listed open (lnta_input_resistance). At the crossings ff_hot_low and ss_cold_rlow the chain gives 27.24 and 27.65 dB (run C); the short benches are met at every crossing (run X).
    * - R2
      - At ss_cold a pfet_01v8 source at 3VDD/4 cannot reach the overdrive it
        needs, so the replica loop rails.
@@ -117,7 +117,7 @@ A status names the run that produced it.
      - CI can pass its time limit
      - One timed whole-chain run at typical before the bench list was fixed,
        gain and flipped gain read in one run, circuit faults on short rows.
-     - bench times recorded in the README. Status: The last clean-clone .ci/run took 1229 s (20.5 minutes) on 8 cores (run A in the README), with the model, trim and im2_check benches; each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer, and one trim seed about 49 s.
+     - bench times recorded in the records, section 6.3. Status: The last clean-clone .ci/run took 1229 s (20.5 minutes) on 8 cores (run A), with the model, trim and im2_check benches; each whole-chain run takes 2.5 to 3.7 minutes on the extracted mixer, and one trim seed about 49 s.
    * - R12
      - Under the blocker the chain's compression scales its static offset and
        the op-amps rectify the 100 MHz residue, a DC change that is not IM2.
@@ -134,7 +134,7 @@ A status names the run that produced it.
      - trim_step reports the blocker's DC change at codes 0, 32 and 63. The
        model's IM2 term is to be derived from that figure at each corner and
        compared with the transistors at one mismatch seed.
-     - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 at -10 and -16 dBm; at two fixed seeds at tt it is a straight line in the code, 63.9 and 81.5 uV a code at -10 dBm (run T2 in the README). The model that must take its IM2 term from it is not built yet.
+     - trim_step bench; model rows. Status: trim_step prints the DC change at codes 0, 32 and 63 at -10 and -16 dBm; at two fixed seeds at tt it is a straight line in the code, 63.9 and 81.5 uV a code at -10 dBm (run T2). The model that must take its IM2 term from it is not built yet.
 
 3 Review of the built chain
 ===========================
@@ -163,8 +163,8 @@ model and the trim search.
        blocker held off until the LNTA's common-mode loop has settled
        (900 ns, note N11), the change printed at -10 and -16 dBm with their
        ratio and with the drift of each window.
-     - trim_step at tt (runs T0 and T1 in the README) and at two fixed seeds.
-       Status: Done on the final design at tt on the extracted mixer at fixed seeds 1 and 2 (run T2 in the README): -1502, +538 and +2521 uV at codes 0, 32 and 63 for seed 1 at -10 dBm, with level ratios of 4.16 to 5.36 at codes 0 and 63, so the ratio does not fall short of 4; it exceeds it, and the null moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to 630 uV. Earlier records (runs T0 and T1, earlier designs) are kept in the README. Without mismatch the final design gives -2405 and +1964 uV at codes 0 and 63 at tt (run N).
+     - trim_step at tt (runs T0 and T1) and at two fixed seeds.
+       Status: Done on the final design at tt on the extracted mixer at fixed seeds 1 and 2 (run T2): -1502, +538 and +2521 uV at codes 0, 32 and 63 for seed 1 at -10 dBm, with level ratios of 4.16 to 5.36 at codes 0 and 63, so the ratio does not fall short of 4; it exceeds it, and the null moves by 2.6 to 3.8 codes between -10 and -16 dBm. The blocker-on windows still move by 400 to 630 uV. Earlier results (runs T0 and T1, earlier designs) are kept in the records, section 4. Without mismatch the final design gives -2405 and +1964 uV at codes 0 and 63 at tt (run N).
    * - R15
      - nf was 12.31 dB at ss_hot and 11.5 to 12.1 dB at every hot crossing.
        The TIA's input noise current rose from 7.5 to 11.5 pA/rtHz hot.
@@ -200,7 +200,7 @@ model and the trim search.
      - The chain bench reads the phase flip as a step of the TIA loops
        (overshoot and settling to 2%). The loop_steps bench steps the supply
        by 50 mV with the LO running and reads the LNTA and TIA common modes.
-     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 4.2% at tt and by at most 12.2% (ss_cold), and settles to 2% within 175 ns at every locked corner (run A); at the crossings ff_hot_low and ss_cold_rlow it overshoots by 2.9% and 16.2% and settles within 125 ns (run C in the README). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
+     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 4.2% at tt and by at most 12.2% (ss_cold), and settles to 2% within 175 ns at every locked corner (run A); at the crossings ff_hot_low and ss_cold_rlow it overshoots by 2.9% and 16.2% and settles within 125 ns (run C). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
    * - R20
      - Extraction renumbers devices, so the chain bench's @m probes would
        void gain and power, and Magic's kit rules extract no p-well to deep
@@ -220,7 +220,7 @@ model and the trim search.
      - The model bench keeps only the gain run. The blocker check at codes
        0 and 63 is a bench of its own at typical in CI, one job a code, and
        the model fault sits on a short code-law row.
-     - model, im2_check and code_law benches (run A in the README).
+     - model, im2_check and code_law benches (run A).
        Status: The model bench runs the LNTA, switch and TIA block decks and
        one chain gain run a corner. im2_check runs at tt in CI, one job a
        code, and misses its 300 uV bound at code 0 (774 uV, design notes
@@ -250,7 +250,7 @@ model and the trim search.
        the bias cell, trim_dac, LNTA and I mixer first and in rx_top's order,
        and reads the switches at their ports and labelled gate nets. The
        model's null then lies 1.5 codes from the fixed-seed chain's at seed
-       2 and 7.3 codes at seed 1 (runs L3 and T2 in the README). The detector's block run is a
+       2 and 7.3 codes at seed 1 (runs L3 and T2). The detector's block run is a
        deck of its own and draws other mismatch than rx_top's detector,
        which is open (rx_model).
    * - R23

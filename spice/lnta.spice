@@ -97,9 +97,13 @@ XCgp   GP   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Common-mode loop
 * ==========================================================================
 * sense
-XRcp   OUTP CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=800
-XRcn   OUTN CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=800
-XCcm   CMS  VSS  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* The outputs' common-mode load (the TIA input shunts behind RF, near 1 MHz)
+* is the loop's dominant pole. A large sense capacitor made a second one
+* near 40 kHz, which held the loop's unity gain at 0.5 MHz and left every
+* blocker step settling for over a microsecond.
+XRcp   OUTP CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=50  $ short, sense pole far above the load's
+XRcn   OUTN CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=50  $ matched to XRcp
+XCcm   CMS  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ filters the LO's 4.88 GHz common mode from XMc1
 
 * amplifier
 XMct   cmt  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA tail

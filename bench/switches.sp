@@ -42,6 +42,12 @@ Cw_vb1  vb1  0 20f
 Cw_vb2  vb2  0 20f
 Cw_vmid vmid 0 30f
 
+* The Q mixer shares VG and the mid-code wells, as in the receiver. At LO
+* start its gates pump VG as much as the I gates do, which lifts the I gates'
+* peaks by about 20 mV. Its RF and baseband pins have ports of their own.
+Xmixq   rfqp rfqn bbqp bbqn lo90 lo270 vg vmid vmid vmid vdd 0 mixer
+Xwellq  vmid vmid vmid vdd 0 mixer_wells
+
 * --------------------------------------------------------------------------
 * Ports at VCM
 * --------------------------------------------------------------------------
@@ -61,6 +67,16 @@ Cw_rfp  rfp 0 25f
 Cw_rfn  rfn 0 25f
 Cbbp    bbp 0 10p
 Cbbn    bbn 0 10p
+
+* Q mixer ports
+Rrfqp   cm rfqp 100
+Rrfqn   cm rfqn 100
+Rbbqp   cm bbqp 100
+Rbbqn   cm bbqn 100
+Cw_rfqp rfqp 0 25f
+Cw_rfqn rfqn 0 25f
+Cbbqp   bbqp 0 10p
+Cbbqn   bbqn 0 10p
 
 .control
 save v(rfp) v(rfn) v(bbp) v(bbn) v(vb1) v(vb2) v(vmid) v(vg)
@@ -130,12 +146,13 @@ end
 * --------------------------------------------------------------------------
 * LO running
 * --------------------------------------------------------------------------
-* The run starts with the LO, so VG takes the coupling capacitors' charge
-* as it does at LO start. Windows are read once the gates have settled,
-* over 20 periods from 100 ns. Each window is timed between the crossings
-* of the switch's own threshold by its gate over the lower of its two pins.
+* The run starts as the LO opens over its 60 ns start, so the coupling
+* capacitors take their charge as they do in the receiver. VG and the gates'
+* DC settle to 1 mV about 250 ns after LO start (tt), so windows are read
+* over 20 periods from 250 ns. Each window is timed between the crossings of
+* the switch's own threshold by its gate over the lower of its two pins.
 * 5 ps steps move the windows by under 0.05 points against 3 ps (tt)
-tran 5p 110n
+tran 5p 260n
 set transient = "$curplot"
 let low_a = v(rfp)*(v(rfp) le v(bbp)) + v(bbp)*(v(rfp) gt v(bbp))
 let low_b = v(rfp)*(v(rfp) le v(bbn)) + v(bbn)*(v(rfp) gt v(bbn))
@@ -148,7 +165,7 @@ let over_d = v(xmix.gate_n) - low_d - $vth_d
 
 * Each window opens at a rising crossing and closes at the next falling one
 let period = 1/2.44e9
-let settled = 244*period
+let settled = 610*period
 foreach switch a b c d
   let open = 0
   set from = "$&settled"
@@ -163,11 +180,11 @@ foreach switch a b c d
 end
 
 * Gate peaks over the same periods
-meas tran peak_p max v(xmix.gate_p) from=$&settled to=110n
-meas tran peak_n max v(xmix.gate_n) from=$&settled to=110n
+meas tran peak_p max v(xmix.gate_p) from=$&settled to=260n
+meas tran peak_n max v(xmix.gate_n) from=$&settled to=260n
 set peak_p = "$&peak_p"
 set peak_n = "$&peak_n"
-meas tran vg_settled avg v(vg) from=$&settled to=110n
+meas tran vg_settled avg v(vg) from=$&settled to=260n
 
 * Gate-to-terminal peaks over the whole run, LO start included. The RF pin
 * is taken as each switch's source, as in the sweeps.
@@ -241,10 +258,14 @@ foreach switch b c d
 end
 let gate_peak_v = max($peak_p, $peak_n)
 let vg_v = vg_settled
+let gate_stress_peak_v = vgs_peak_v
+foreach stress vgd_peak_v vgb_peak_v
+  let gate_stress_peak_v = gate_stress_peak_v*(gate_stress_peak_v ge $stress) + $stress*(gate_stress_peak_v lt $stress)
+end
 print vth_a_v vth_b_v vth_c_v vth_d_v
 print ron_a_ohm ron_b_ohm ron_c_ohm ron_d_ohm
 print window_a_pct window_b_pct window_c_pct window_d_pct
 print window_min_pct window_max_pct ron_max_ohm
-print vg_v gate_peak_v vgs_peak_v vgd_peak_v vgb_peak_v
+print vg_v gate_peak_v vgs_peak_v vgd_peak_v vgb_peak_v gate_stress_peak_v
 .endc
 .end

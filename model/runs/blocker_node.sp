@@ -20,7 +20,7 @@ blocker_node: blocker current and voltage at the I mixer's RF pins, LO running
 * ----------------------------------------------------------------------------
 Vdd     vdd 0 {vdd}
 Xctl    code5 code4 code3 code2 code1 code0 det_az det_clk rx_controls code=32 az=1
-Xlo     lo0 lo90 lo180 lo270 lo_source flo={flo}
+Xlo     lo0 lo90 lo180 lo270 lo_source flo={flo} start=0
 
 * ----------------------------------------------------------------------------
 * RF port through an ideal balun

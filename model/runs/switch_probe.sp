@@ -11,7 +11,7 @@ switch_probe: I switch thresholds at the code ends and gate edges with the LO ru
 .param flo = 2.44e9
 
 Vdd     vdd 0 {vdd}
-Xlo     lo0 lo90 lo180 lo270 lo_source flo={flo}
+Xlo     lo0 lo90 lo180 lo270 lo_source flo={flo} start=0
 Vhigh   high 0 {vdd}
 Vcode5  code5 0 0
 Vcode4  code4 0 0

@@ -8,10 +8,10 @@
 * is smooth and has no breakpoints, so the transient is not forced to
 * restart its step at every edge of four pulse trains.
 *
-* The LO opens as the datasheet requires: a grows linearly from zero, so the
-* half-swing width of every phase grows from zero to 25% over start. With
-* start = 0 the phases run from the first instant, for decks that set the
-* drivers' running charge by .ic.
+* The LO opens as section 3 of the datasheet requires. The angle a grows
+* linearly from zero, so the half-swing width of every phase grows from zero
+* to 25% over start. With start = 0 the phases run at full width from the
+* first instant, for decks that set the drivers' running charge by .ic.
 .subckt lo_source LO0 LO90 LO180 LO270 flo=2.44e9 start=60n
 .param sharp = 10
 .param open  = {start > 0 ? 1/start : 0}

@@ -133,6 +133,10 @@ Calibration blocker offset               100               MHz
 The source resistance is differential, 50 ohm on each side of the balun. The
 benches drive the LO pins with 0 to VDD phases of about 20 ps edges behind
 50 ohm, and the RF pins through an ideal balun that belongs to the bench.
+The LO must open gradually, with the half-swing width of every phase growing
+from zero to 25% over at least 60 ns, because an LO that starts at full width
+can drive the mixer switches' gates beyond the kit's 1.95 V rating until the
+coupling capacitors have settled (design note N29).
 
 The transistor and model rows of section 4 are held at the four corners below.
 The passives (res_high_po and MIM) move with the transistors at the slow and fast corners.

@@ -340,6 +340,40 @@ its fix, in the order in which it was met.
        mechanism that grows at ss_hot. The chain's window 200 to 325 ns after
        the blocker starts still holds 90 uV of its start (-193 against
        -105 uV settled at code 32), within the row's 300 uV.
+   * - N29
+     - mixer
+     - With the LO at full width from its first period, the I switches'
+       gate-to-body voltage reached 2.02 V at tt and 1.89 to 2.06 V over
+       the four corners and seven crossings, and their gate-to-source
+       voltage 1.95 V at ff_cold (switches bench with the I mixer alone,
+       commit bfb9808). The SkyWater SKY130 PDK documentation gives 0 to
+       1.95 V as the gate-to-source range over which the nfet_01v8 models
+       are valid (Device Details, 1.8V NMOS FET). While the LO is idle
+       each coupling capacitor holds VG less its driver's idle output. A
+       driver that idles low therefore lifts its gate almost VDD above VG
+       on the first full pulse, about 0.5 V above the running peak, because
+       once running the driver's mean of about 0.29 VDD sits on the
+       capacitor. A driver that idles high pulls its gate as far down.
+       Either error decays over tens of nanoseconds.
+     - The bench LO opens over 60 ns, its half-swing width growing
+       linearly from zero to 25%, so the capacitors take much of their
+       running charge while the driver pulses are too narrow to reach full
+       swing. Section 3 of the datasheet requires this start of the LO.
+       The switches bench now also carries the Q mixer, whose gates pump
+       the shared VG at LO start as the I gates do, and reads the windows
+       from 250 ns, once VG has settled to 1 mV. On that bench the largest
+       peak is 1.86 V at tt and 1.72 to 1.90 V over the corners and
+       crossings, worst at ff_cold (switch_gate_stress, commit 36a93ee),
+       against 2.05 V at tt and 2.08 V at ff_cold with the full-width start
+       (the same bench with start = 0, run outside the benches). The chain
+       deck run to 200 ns with the same measurements gives 1.86 V at tt,
+       and the chain bench 28.33 dB and 16.83 mW at tt as before. A fix
+       inside the cell was not taken. Charging the capacitors before the
+       LO arrives needs a detector of LO activity, which would also take
+       the gates off VG whenever the LO is static, as in vth_span and the
+       threshold sweeps, and a clamp on the gates would have to sink about
+       10 mA on the first edges. The model's block runs set the drivers'
+       running charge by .ic and keep the full-width LO.
 
 2 Kit and simulator observations
 ================================

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -105,13 +105,22 @@ plots: $(VENV)/.matplotlib
 # ----------------------------------------------------------------------------
 # Outside CI
 # ----------------------------------------------------------------------------
-# Blocker off and on at codes 0, 32 and 63, at -10 and -16 dBm, typical
+# Settled blocker line at codes 0 and 63, at -10 and -16 dBm, typical
 trim_step: tools layout
-	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 0 --at code=0,32,63 -j 3 --out build/bench/trim_step-tt
+	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 0 --out build/bench/trim_step-tt
 
 # The same at two fixed-seed mismatch samples (signoff draws two or more)
 trim_step_seed: tools layout
-	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 --at code=0,32,63 -j 6 --out build/bench/trim_step_seed-tt
+	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 -j 2 --out build/bench/trim_step_seed-tt
+
+# Each chip's settled line, the transistor reference of the trim: seeds 1
+# to 8 at tt, with code 32 at seeds 1 and 2, and seeds 1 to 4 at the other
+# corners
+lines: tools layout
+	$(SIGNOFF) sim bench/outside_ci.toml lines --corner tt --samples 8 --at midseeds=2 -j 8 --out build/bench/lines-tt
+
+lines_corners: tools layout
+	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_cold,ss_hot,ff_cold --samples 4 -j 8 --out build/bench/lines-corners
 
 # Supply step with the LO running, common-mode loops
 loop_steps: tools layout

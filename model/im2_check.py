@@ -4,7 +4,8 @@
 """Command of the im2_check bench. At the corner and code that signoff gives
 it builds the model from the trim bench's block runs, reads the model's DC
 change under the -10 dBm blocker at that code, runs the whole chain under
-the same blocker, and prints both and their difference."""
+the same blocker until its DC change has settled, and prints both and their
+difference."""
 
 import os
 import sys
@@ -28,14 +29,17 @@ def main():
         folder = params.write_run(trim_bench.block_parameters())
         printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
         model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
+        step_uv = blockruns.figure(printed, "step_uv", "trim model")
         chain = blockruns.run_deck("model/runs/chain_blocker.sp", "chain_blocker", {"code": code})
         chain_uv = blockruns.figure(chain, "dc_change_uv", "chain_blocker")
-        drift_uv = blockruns.figure(chain, "on_drift_uv", "chain_blocker")
+        agreement_uv = blockruns.figure(chain, "window_agreement_uv", "chain_blocker")
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
     print(f"model_dc_uv = {model_uv:.1f}")
     print(f"chain_dc_uv = {chain_uv:.1f}")
-    print(f"chain_on_drift_uv = {drift_uv:.1f}")
+    # The chain's own step needs the other code's run, so the last two
+    # windows are held to the model's step at this corner (chain_settling)
+    print(f"window_agreement_pct = {100.0 * abs(agreement_uv) / abs(step_uv):.2f}")
     print(f"error_uv = {abs(model_uv - chain_uv):.1f}")
 
 

@@ -89,5 +89,32 @@ let differential_amplitude = sqrt(dc^2 + ds^2)
 echo "blocker_current_a = $&current_amplitude"
 echo "blocker_differential_v = $&differential_amplitude"
 echo "product_differential_w = $&product"
+
+* ----------------------------------------------------------------------------
+* Agreement of the two beats
+* ----------------------------------------------------------------------------
+* The product keeps creeping up by about 0.4% a beat at tt. Each beat's own
+* product must lie within 2% of the other's, or the run stops.
+let half = span/2
+let products = vector(2)
+let k = 0
+while k < 2
+  let start = from + k*half
+  let stop = start + half
+  foreach name current differential
+    let xc = {$name}*wc
+    let xs = {$name}*ws
+    meas tran c_$name integ xc from=$&start to=$&stop
+    meas tran s_$name integ xs from=$&start to=$&stop
+  end
+  let products[k] = 2*(c_current*c_differential + s_current*s_differential)/half^2
+  let k = k + 1
+end
+let agreement = 100*(products[1] - products[0])/product
+echo "product_agreement_pct = $&agreement"
+if abs(agreement) > 2
+  echo "error: the blocker product of the last two beats differs by $&agreement %"
+  quit 1
+end
 .endc
 .end

@@ -50,14 +50,16 @@ module trim_tb;
   // Two-tone IIP2. Two equal tones give an IM2 product at their 4 MHz spacing
   // of twice the DC that one of them leaves, and it passes the TIA at 4 MHz.
   // The fundamental is referred through the in-band gain at 4 MHz.
-  function automatic real iip2_dbm(input real trial_code);
+  function automatic real iip2_for_dc_dbm(input real dc_uv);
     real fundamental, product;
     fundamental = $sqrt(2.0) / PI * LNTA_GM_S * TIA_ZT_4MHZ_OHM * pin_volts(TONE_DBM);
     product     = 2.0 * 1.0e-6 * (TONE_PRODUCT_W / BLOCKER_PRODUCT_W) *
-                  (model.im2_dc_uv(trial_code) < 0 ? -model.im2_dc_uv(trial_code)
-                                                   :  model.im2_dc_uv(trial_code)) *
-                  TIA_ZT_4MHZ_OHM / TIA_ZT_OHM;
+                  (dc_uv < 0 ? -dc_uv : dc_uv) * TIA_ZT_4MHZ_OHM / TIA_ZT_OHM;
     return TONE_DBM + 20.0 * $log10(fundamental / product);
+  endfunction
+
+  function automatic real iip2_dbm(input real trial_code);
+    return iip2_for_dc_dbm(model.im2_dc_uv(trial_code));
   endfunction
 
   integer trial, best_code, searched;
@@ -91,6 +93,10 @@ module trim_tb;
     $display("iip2_dbm = %.3f", iip2_dbm(searched));
     $display("iip2_untrimmed_dbm = %.3f", iip2_dbm(32));
     $display("iip2_gain_db = %.3f", iip2_dbm(searched) - iip2_dbm(32));
+    // IIP2 that 1 uV of blocker DC at the I output stands for, so that a
+    // transistor line can be referred to the input in the same way
+    $display("iip2_1uv_dbm = %.3f", iip2_for_dc_dbm(1.0));
+    $display("det_offset_uv = %.4f", DET_OFFSET_UV);
     $finish;
   end
 

@@ -1,0 +1,124 @@
+# ============================================================================
+# chain_lines.py : the transistor chain's settled blocker line of one chip
+# ============================================================================
+"""Command of the lines bench. At the corner and mismatch sample that signoff
+gives it, runs the whole chain under the -10 dBm blocker at codes 0 and 63,
+reads the settled DC change at the I output, and prints the chip's own line:
+its step, its null, the code that a sign-only search on it reaches, and the
+chain's IIP2 there, at mid code and at the code the model's search finds for
+the same sample."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockruns   # noqa: E402
+import params      # noqa: E402
+
+CODES = 64
+
+
+def window_figures(log_text, code):
+    """Settled DC change at one code and the agreement of its last two
+    windows, which the lines bench's settling row holds to 2% of the step."""
+    return {name: blockruns.figure(log_text, name, f"chain_blocker, code {code}")
+            for name in ("dc_change_uv", "window_agreement_uv")}
+
+
+def settled_change(code):
+    log = blockruns.run_deck("model/runs/chain_blocker.sp", f"chain_code{code}", {"code": code})
+    return window_figures(log, code)
+
+
+def line_value(dc0_uv, step_uv, code):
+    return dc0_uv + step_uv * code
+
+
+def sign_search(dc0_uv, step_uv, offset_uv):
+    """Successive approximation from the most significant bit, as cal_fsm
+    runs it: a trial whose DC change reads positive after the detector's
+    offset lies above the null, so its bit is cleared."""
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | (1 << bit)
+        if line_value(dc0_uv, step_uv, trial) + offset_uv <= 0.0:
+            code = trial
+    return code
+
+
+def iip2_dbm(iip2_1uv_dbm, dc_uv):
+    """IIP2 for a residual DC, referred to the input as the trim bench does."""
+    if dc_uv == 0.0:
+        return math.inf
+    return iip2_1uv_dbm - 20.0 * math.log10(abs(dc_uv))
+
+
+def lines(chain, model, offset_uv, middle=None):
+    """Figures of one chip's line from its settled changes at codes 0 and 63
+    (and 32 when given) and the model's trim figures."""
+    dc0, dc63 = chain[0]["dc_change_uv"], chain[63]["dc_change_uv"]
+    step = (dc63 - dc0) / 63.0
+    if step <= 0.0:
+        raise blockruns.RunError(f"the chain's DC change does not rise with the code ({dc0:.1f} to {dc63:.1f} uV)")
+    worst = max(abs(run["window_agreement_uv"]) for run in chain.values())
+    null = -dc0 / step
+    searched = sign_search(dc0, step, offset_uv)
+    model_code = int(round(model["searched_code"]))
+    figures = {
+        "chain_dc_code0_uv": dc0,
+        "chain_dc_code63_uv": dc63,
+        "chain_step_uv": step,
+        "chain_null_code": null,
+        "null_inside_codes": min(null, 63.0 - null),
+        "window_agreement_pct": 100.0 * worst / step,
+        "sign_search_code": searched,
+        "chain_iip2_searched_dbm": iip2_dbm(model["iip2_1uv_dbm"], line_value(dc0, step, searched)),
+        "chain_iip2_mid_dbm": iip2_dbm(model["iip2_1uv_dbm"], line_value(dc0, step, 32)),
+        "chain_iip2_model_code_dbm": iip2_dbm(model["iip2_1uv_dbm"], line_value(dc0, step, model_code)),
+        "model_searched_code": model_code,
+        "model_step_uv": model["step_uv"],
+        "model_null_code": -model["dc_code0_uv"] / model["step_uv"],
+    }
+    figures["chain_iip2_gain_db"] = figures["chain_iip2_searched_dbm"] - figures["chain_iip2_mid_dbm"]
+    if middle is not None:
+        figures["chain_dc_code32_uv"] = middle["dc_change_uv"]
+        figures["code32_off_line_uv"] = middle["dc_change_uv"] - line_value(dc0, step, 32)
+    return figures
+
+
+def with_middle():
+    """Code 32 runs too at the first SIGNOFF_MIDSEEDS seeds (--at midseeds=N)."""
+    seeds = os.environ.get("SIGNOFF_MIDSEEDS")
+    if not seeds:
+        return False
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise blockruns.RunError(f"midseeds needs a mismatch sample, not seed '{seed}'")
+    return int(seed) <= float(seeds)
+
+
+def main():
+    # The trim bench's block runs need numpy, which the unit tests do without
+    import trim_bench
+
+    try:
+        blockruns.environment()
+        folder = params.write_run(trim_bench.block_parameters())
+        printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
+        model = {name: blockruns.figure(printed, name, "trim model")
+                 for name in ("searched_code", "step_uv", "dc_code0_uv", "iip2_1uv_dbm", "det_offset_uv")}
+        offset_uv = model["det_offset_uv"]
+        chain = {code: settled_change(code) for code in (0, 63)}
+        middle = settled_change(32) if with_middle() else None
+        figures = lines(chain, model, offset_uv, middle)
+    except (blockruns.RunError, ValueError) as error:
+        blockruns.fail(str(error))
+    print(f"det_offset_uv = {offset_uv:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    main()

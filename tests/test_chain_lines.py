@@ -1,0 +1,110 @@
+# ============================================================================
+# test_chain_lines.py : one chip's settled line from its two codes
+# ============================================================================
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import chain_lines  # noqa: E402
+from blockruns import RunError  # noqa: E402
+
+MODEL = {"searched_code": 30, "step_uv": 45.0, "dc_code0_uv": -1300.0, "iip2_1uv_dbm": 140.0}
+
+
+def run(dc_uv, agreement_uv=0.1):
+    return {"dc_change_uv": dc_uv, "window_agreement_uv": agreement_uv}
+
+
+def chain(dc0_uv, dc63_uv, **windows):
+    return {0: run(dc0_uv, **windows), 63: run(dc63_uv)}
+
+
+# Known answers
+def test_step_null_and_range():
+    figures = chain_lines.lines(chain(-1000.0, 1520.0), MODEL, 0.0)
+    assert figures["chain_step_uv"] == pytest.approx(40.0)
+    assert figures["chain_null_code"] == pytest.approx(25.0)
+    assert figures["null_inside_codes"] == pytest.approx(25.0)
+    assert figures["model_null_code"] == pytest.approx(1300.0 / 45.0)
+
+
+def test_null_near_the_top_counts_from_63():
+    figures = chain_lines.lines(chain(-2400.0, 120.0), MODEL, 0.0)
+    assert figures["chain_null_code"] == pytest.approx(60.0)
+    assert figures["null_inside_codes"] == pytest.approx(3.0)
+
+
+def test_null_outside_the_range_is_negative():
+    figures = chain_lines.lines(chain(80.0, 2600.0), MODEL, 0.0)
+    assert figures["null_inside_codes"] == pytest.approx(-2.0)
+    assert figures["sign_search_code"] == 0
+
+
+def test_search_lands_on_the_last_code_not_above_the_null():
+    assert chain_lines.sign_search(-1000.0, 40.0, 0.0) == 25
+    assert chain_lines.sign_search(-1010.0, 40.0, 0.0) == 25
+    assert chain_lines.sign_search(-990.0, 40.0, 0.0) == 24
+
+
+def test_detector_offset_moves_the_decision_by_its_sign():
+    assert chain_lines.sign_search(-1000.0, 40.0, 5.0) == 24
+    assert chain_lines.sign_search(-1000.0, 40.0, -45.0) == 26
+
+
+def test_iip2_falls_6_db_for_twice_the_dc():
+    assert chain_lines.iip2_dbm(140.0, 100.0) == pytest.approx(100.0)
+    assert chain_lines.iip2_dbm(140.0, -200.0) == pytest.approx(100.0 - 20.0 * math.log10(2.0))
+    assert chain_lines.iip2_dbm(140.0, 0.0) == math.inf
+
+
+def test_iip2_at_the_three_codes():
+    figures = chain_lines.lines(chain(-1000.0, 1520.0), MODEL, 5.0)
+    assert figures["sign_search_code"] == 24
+    assert figures["chain_iip2_searched_dbm"] == pytest.approx(140.0 - 20.0 * math.log10(40.0))
+    assert figures["chain_iip2_mid_dbm"] == pytest.approx(140.0 - 20.0 * math.log10(280.0))
+    assert figures["chain_iip2_model_code_dbm"] == pytest.approx(140.0 - 20.0 * math.log10(200.0))
+    assert figures["chain_iip2_gain_db"] == pytest.approx(20.0 * math.log10(7.0))
+
+
+def test_code_32_against_the_line():
+    figures = chain_lines.lines(chain(-1000.0, 1520.0), MODEL, 0.0, middle=run(283.0))
+    assert figures["code32_off_line_uv"] == pytest.approx(3.0)
+
+
+# Worst window, in both orders
+@pytest.mark.parametrize("first, second", [(0.3, -0.7), (-0.7, 0.3)])
+def test_worst_agreement_is_taken_from_either_code(first, second):
+    runs = {0: run(-1000.0, agreement_uv=first), 63: run(1520.0, agreement_uv=second)}
+    figures = chain_lines.lines(runs, MODEL, 0.0)
+    assert figures["window_agreement_pct"] == pytest.approx(100.0 * 0.7 / 40.0)
+
+
+def test_unsettled_windows_are_reported_not_hidden():
+    runs = {0: run(-1000.0, agreement_uv=4.0), 63: run(1520.0)}
+    assert chain_lines.lines(runs, MODEL, 0.0)["window_agreement_pct"] == pytest.approx(10.0)
+
+
+# Runs that must fail
+@pytest.mark.parametrize("dc63_uv", [-1000.0, -1520.0])
+def test_line_that_does_not_rise_fails(dc63_uv):
+    with pytest.raises(RunError, match="rise"):
+        chain_lines.lines(chain(-1000.0, dc63_uv), MODEL, 0.0)
+
+
+LOG = ("dc_change_uv = -1425.3\n"
+       "window_agreement_uv = 0.4\n")
+
+
+def test_window_figures_are_read():
+    assert chain_lines.window_figures(LOG, 0) == {"dc_change_uv": -1425.3, "window_agreement_uv": 0.4}
+
+
+@pytest.mark.parametrize("text", ["", LOG.replace("= 0.4", "= nan"),
+                                  LOG.replace("window_agreement_uv = 0.4\n", ""),
+                                  LOG.replace("-1425.3", "-1425.3 uV")])
+def test_missing_or_garbled_window_figure_fails(text):
+    with pytest.raises(RunError):
+        chain_lines.window_figures(text, 0)

@@ -374,6 +374,55 @@ its fix, in the order in which it was met.
        threshold sweeps, and a clamp on the gates would have to sink about
        10 mA on the first edges. The model's block runs set the drivers'
        running charge by .ic and keep the full-width LO.
+   * - N30
+     - lnta
+     - The whole chain's DC change under the blocker kept moving for over
+       a microsecond, with a time constant near 350 ns. At tt, code 0,
+       the change moved by 533 uV between the windows 250 to 375 ns and
+       1125 to 1250 ns after the blocker (run D7). The LNTA's common-mode
+       loop had its unity gain at 0.49 MHz (68 deg, lnta_loops at tt). Its
+       sense network (two 800 um res_high_po and a 70 x 70 um MIM
+       capacitor) made a pole near 40 kHz, and the outputs' common-mode
+       load, the TIA input shunts behind RF, a second one near 1 MHz.
+       Shrinking the capacitor alone to 35 x 35 um gave 1.3 MHz at 43 deg
+       (run D6), so the second pole set the limit.
+     - The sense resistors are 50 um long and the capacitor 5 x 5 um, so
+       the load's pole is the loop's dominant one. The unity gain is 8.0
+       to 16.9 MHz and the margin 69.9 to 82.3 deg over the four corners
+       and seven crossings (run D6). At tt, code 0, the change then moves
+       by 9 uV between the same windows and lies within 1.5 uV of its
+       final value from 375 ns after the blocker (run D7). nf falls from
+       7.65 to 7.47 dB at tt, s11 is unchanged.
+   * - N31
+     - trim_step, im2_check, lines
+     - With the loop fast, the blocker-off level still crept by 2 to 8 uV
+       a window for a microsecond after the LO started, at every corner
+       and with the blocker off throughout (run D8), against 2% of a code
+       step of 0.2 to 2 uV. A change read against a window before the
+       blocker carries that creep.
+     - The settled decks run twice, with and without the blocker, and
+       take each of five 125 ns windows after the blocker against the same
+       window of the run without it, so the creep cancels. The pre-blocker
+       windows of the two runs agree to the printed digit (run D10).
+   * - N32
+     - benches
+     - Read settled, the DC change at ff_cold still wobbled by about
+       50 uV from window to window at code 63 and 6 uV at code 0, against
+       a step of about 10 uV a code, and at ss_hot by about 15 uV (runs D7
+       and D10). The bias nodes (LNTA common mode, VG, GP, the wells)
+       stayed within 1 uV over the same windows, and a least-squares fit
+       of the DC and the first six beat harmonics gave the same level as
+       the plain average to 0.1 uV. The same ff_cold run with reltol
+       1e-4 instead of ngspice's 1e-3 wobbled by 6 uV, and its settled DC
+       change at code 63 was 507 against 312 uV (run D9). The wobble and
+       part of the level are the transient's own error under a beat of
+       67 mV at the I output, not a ringing node.
+     - Open. The whole-chain blocker figures carry the simulator's error
+       of tens of uV at ff_cold and ss_hot at reltol 1e-3. Tighter
+       tolerance took four times as long (46 against 11 minutes for the
+       ff_cold run), which neither CI nor the per-chip lines can afford.
+       Every settled read prints its window agreement against 2% of the
+       step (chain_settling, trim_step_settling, lines_settling).
 
 2 Kit and simulator observations
 ================================

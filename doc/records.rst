@@ -418,6 +418,47 @@ marked so.
        (design note N28).
      - not recorded
      - not recorded
+   * - D6
+     - ``signoff sim signoff/mikip2.toml lnta_loops`` and
+       ``signoff sim signoff/crossings.toml lnta_loops``, ``--samples 0``
+     - The LNTA's loops with the common-mode sense network varied at tt
+       (capacitor 70, 35 and 25 um square, resistors 800, 100, 50 and
+       25 um), then the final network at the four corners and the seven
+       crossings (design note N30).
+     - dc5a419
+     - 2026-12-23
+   * - D7
+     - a copy of the blocker deck outside the benches, blocker on at
+       400 ns, thirteen 125 ns windows from 25 ns to 1650 ns
+     - The whole chain without mismatch at codes 0 and 63 at the four
+       corners, and at tt code 0 with the former common-mode sense network,
+       with the LNTA common mode, VG, GP, GN and VB1 averaged over the same
+       windows (design notes N30 and N32).
+     - dc5a419 and bfb9808
+     - 2026-12-23
+   * - D8
+     - the D7 deck with the blocker off throughout and the LO drivers
+       started at their running charge, to 1150 ns
+     - The creep of the blocker-off level at code 63 at the four corners
+       (design note N31).
+     - dc5a419
+     - 2026-12-23
+   * - D9
+     - the D7 deck writing its waveforms at ff_cold and ss_hot, code 63,
+       and at ff_cold again with reltol 1e-4
+     - The window averages against a least-squares fit of the DC and six
+       beat harmonics, and the tolerance's share of the settled figure
+       (design note N32).
+     - dc5a419
+     - 2026-12-23
+   * - D10
+     - ``model/runs/chain_blocker.sp`` with the LO drivers started at their
+       running charge, under ``signoff sim`` at tt, ss_hot and ff_cold,
+       codes 0 and 63
+     - The settled read with its run without the blocker (design notes
+       N31 and N32).
+     - dc5a419
+     - 2026-12-23
 
 6.2 CI time
 -----------

@@ -57,18 +57,18 @@ Cdet    det_out 0 10f
 * The LO coupling capacitors start charged as they run. Started from the
 * op point, they pump VG down by about 120 mV and the gates' DC takes over
 * 100 ns to return, which lifts the blocker voltage at the mixer by half.
-* With the drivers' outputs started at their running mean, about 0.265 VDD,
-* the product at 30 ns lies within 4% of its value at 100 ns (tt).
-.ic v(xmixi.lop2)={0.265*vdd} v(xmixi.lon2)={0.265*vdd}
-.ic v(xmixq.lop2)={0.265*vdd} v(xmixq.lon2)={0.265*vdd}
+* The drivers' outputs start at their running mean, about 0.29 VDD. At
+* 0.265 VDD the product still crept by 2% a beat at ss_cold at 40 ns.
+.ic v(xmixi.lop2)={0.29*vdd} v(xmixi.lon2)={0.29*vdd}
+.ic v(xmixq.lop2)={0.29*vdd} v(xmixq.lon2)={0.29*vdd}
 .options klu
 .save v(rfop) v(rfon) i(vpo) i(vpn)
-.tran 0.5n 30n 0 10p
+.tran 0.5n 40n 0 10p
 
 .control
 run
-let from = 30n - 2/104e6
-let span = 30n - from
+let from = 40n - 2/104e6
+let span = 40n - from
 let wc = cos(2*pi*2.544e9*time)
 let ws = sin(2*pi*2.544e9*time)
 let current = (i(vpo) - i(vpn))/2
@@ -76,8 +76,8 @@ let differential = (v(rfop) - v(rfon))/2
 foreach name current differential
   let xc = {$name}*wc
   let xs = {$name}*ws
-  meas tran c_$name integ xc from=$&from to=30n
-  meas tran s_$name integ xs from=$&from to=30n
+  meas tran c_$name integ xc from=$&from to=40n
+  meas tran s_$name integ xs from=$&from to=40n
 end
 let ic = 2*c_current/span
 let is = 2*s_current/span
@@ -91,29 +91,25 @@ echo "blocker_differential_v = $&differential_amplitude"
 echo "product_differential_w = $&product"
 
 * ----------------------------------------------------------------------------
-* Agreement of the two beats
+* Agreement with the product one beat earlier
 * ----------------------------------------------------------------------------
-* The product keeps creeping up by about 0.4% a beat at tt. Each beat's own
-* product must lie within 2% of the other's, or the run stops.
-let half = span/2
-let products = vector(2)
-let k = 0
-while k < 2
-  let start = from + k*half
-  let stop = start + half
-  foreach name current differential
-    let xc = {$name}*wc
-    let xs = {$name}*ws
-    meas tran c_$name integ xc from=$&start to=$&stop
-    meas tran s_$name integ xs from=$&start to=$&stop
-  end
-  let products[k] = 2*(c_current*c_differential + s_current*s_differential)/half^2
-  let k = k + 1
+* The same two-beat product read one beat earlier must lie within 2% of it,
+* or the run stops. Windows of one beat hold a fractional number of blocker
+* periods, which alone moves a one-beat product by 1 to 2%, so they are not
+* compared.
+let earlier_to = 40n - 1/104e6
+let earlier_from = earlier_to - span
+foreach name current differential
+  let xc = {$name}*wc
+  let xs = {$name}*ws
+  meas tran c_$name integ xc from=$&earlier_from to=$&earlier_to
+  meas tran s_$name integ xs from=$&earlier_from to=$&earlier_to
 end
-let agreement = 100*(products[1] - products[0])/product
+let earlier = 2*(c_current*c_differential + s_current*s_differential)/span^2
+let agreement = 100*(product - earlier)/product
 echo "product_agreement_pct = $&agreement"
 if abs(agreement) > 2
-  echo "error: the blocker product of the last two beats differs by $&agreement %"
+  echo "error: the blocker product moved by $&agreement % over the last beat"
   quit 1
 end
 .endc

@@ -423,6 +423,21 @@ its fix, in the order in which it was met.
        ff_cold run), which neither CI nor the per-chip lines can afford.
        Every settled read prints its window agreement against 2% of the
        step (chain_settling, trim_step_settling, lines_settling).
+   * - N33
+     - model
+     - Read against the same product one beat earlier, the blocker
+       product of blocker_node still moved by 1.9% at ss_cold without
+       mismatch and 2.2% at seed 2 at 40 ns, with the LNTA's output common
+       mode and VG still falling (run D13). The drivers' outputs started at
+       0.265 VDD, below their running mean, so the coupling capacitors went
+       on pumping the gates. Products over single beats were no measure of
+       it, because one beat holds 24.46 blocker periods, which alone moves
+       a one-beat product by 1 to 2%.
+     - The drivers start at 0.29 VDD and the run ends at 40 ns instead of
+       30 ns. The product then moves by -0.6 to 1.1% over its last beat at
+       the four corners and at seeds 1 and 2 at ss_cold, and the run stops
+       when it moves by more than 2% (run D13). A trim sample takes about
+       7 s longer.
 
 2 Kit and simulator observations
 ================================

@@ -250,9 +250,15 @@ model and the trim search.
        the bias cell, trim_dac, LNTA and I mixer first and in rx_top's order,
        and reads the switches at their ports and labelled gate nets. The
        model's null then lies 1.5 codes from the fixed-seed chain's at seed
-       2 and 7.3 codes at seed 1 (runs L3 and T2). The detector's block run is a
-       deck of its own and draws other mismatch than rx_top's detector,
-       which is open (rx_model).
+       2 and 7.3 codes at seed 1 (runs L3 and T2). At seed 1 the 32 I
+       switch fingers' thresholds at the operating point spread over 64 mV
+       and differ between the switch probe and the chain deck by one
+       offset per body group (0.36, 0.73 and -20.83 mV, set by the two
+       decks' operating points),
+       the same for every finger of a group to 1 uV, so both decks draw the
+       same chip (run W2). The detector's block run is a deck of its own
+       and draws other mismatch than rx_top's detector, which is open
+       (rx_model).
    * - R23
      - The uniform code step, 47 uV at ff_cold to 297 uV at ss_hot a code,
        is coarse against the seeds' spread of about six codes rms at tt.
@@ -267,3 +273,68 @@ model and the trim search.
        improvement is 11.8 to 16.2 dB against the 20 dB stretch row.
        The model's step is half the chain's at ss_hot (rx_model), which
        would cost about 6 dB at worst.
+
+4 Review of the model and logic stage
+=====================================
+
+The landed design was run on a clean clone: the whole chain under the -10 dBm
+blocker at codes 0 and 63 at fixed seeds, read over 125 ns windows from 325 to
+1450 ns after the blocker, at tt (eight seeds) and at ss_hot and ff_cold (four
+seeds), beside the trim bench at the same seeds. The cases below came from
+those runs. No limit was eased. The findings on the Q path and the blocker
+offsets (R26 to R28, R30 and R33) go with that later work and are not listed
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R24
+     - At tt the I output's DC change under the blocker moved by 160 to
+       710 uV between 325 and 1450 ns after the blocker, with a time
+       constant near 350 ns, and the step per code fell by about a fifth.
+       Every transistor blocker figure was read 30 to 325 ns after the
+       blocker, while cal_fsm decides 4 us after it.
+     - the model's IM2 term and its check follow figures the chip never
+       sees
+     - Find the slow node and make it fast. Read every blocker figure
+       settled, the last two of several whole-beat windows agreeing within
+       2% of the step.
+     - chain_blocker (im2_check), trim_step, lines, blocker_node, loop_steps.
+       Status: Slow node mended. It was the LNTA's common-mode loop, whose
+       sense network put a pole near 40 kHz ahead of the load's 1 MHz pole
+       (design note N30). The change now lies within 1.5 uV of its final
+       value from 375 ns after the blocker at tt, code 0 (run D7). The
+       settled decks read five windows after the blocker against a run
+       without it (note N31) and print their agreement, which the
+       chain_settling, trim_step_settling and lines_settling rows hold to
+       2% of the step. Whether they meet it is limited by the simulator's
+       own error under the beat (note N32, open).
+   * - R29
+     - Agreement within 2% of the step needed the last window to end 2.1
+       to 2.4 us after the blocker, and im2_check with one fixed-seed line
+       would then add 55 to 62 CPU-minutes to CI.
+     - CI misses its aim
+     - Make the slow node faster, else keep the per-seed lines as a
+       recorded make target and take CI's settled value from a fit.
+     - CI time. Status: The per-seed lines are a make target outside CI
+       (``make lines``, ``make lines_corners``). im2_check runs two
+       transients of 925 ns a code, the blocker starting at 300 ns, against
+       one of 1225 ns before.
+   * - R31
+     - At ff_cold the settled change at code 0 read -878, -675, -724 and
+       -670 uV in windows 375 ns apart (seed 2), a wobble of 50 to 70 uV
+       against a step of 11 to 20 uV a code.
+     - the detector's decision at ff_cold can be off by several codes
+     - Find the ringing node and damp it.
+     - settled figures at ff_cold. Status: Open. No node rings. The bias
+       nodes stay within 1 uV over the windows while the I output wobbles,
+       and the wobble falls from about 45 to 6 uV, and the settled change at
+       code 63 moves from 312 to 507 uV, when ngspice's reltol is tightened
+       from 1e-3 to 1e-4 (run D9, design note N32). It is the transient's
+       own error under the 67 mV beat at the I output.

@@ -320,7 +320,8 @@ marked so.
    * - L
      - ``make loop_steps`` at tt
      - Supply step with the LO running, with the LO drivers at their first
-       size. Not run again since.
+       size and the former LNTA common-mode loop (run L4 is the final
+       design).
      - not recorded
      - not recorded
    * - T0
@@ -458,6 +459,41 @@ marked so.
      - The settled read with its run without the blocker (design notes
        N31 and N32).
      - dc5a419
+     - 2026-12-23
+   * - D13
+     - ``model/runs/blocker_node.sp`` under ``signoff sim``, with the
+       drivers started at 0.265, 0.29 and 0.31 VDD and runs of 30 to 80 ns
+     - The blocker product's creep at the four corners and at seeds 1 and
+       2 at ss_cold (design note N33).
+     - 417fa04
+     - 2026-12-23
+   * - D12
+     - ``model/runs/chain_blocker.sp`` under ``signoff sim`` at tt, codes 0
+       and 63
+     - The settled read of im2_check's chain, without mismatch.
+     - 417fa04
+     - 2026-12-23
+   * - LT
+     - ``make lines``
+     - Each chip's settled line at tt, seeds 1 to 8, with code 32 at seeds
+       1 and 2, beside the trim bench's model at the same seeds.
+     - 417fa04
+     - 2026-12-23
+   * - LC
+     - ``make lines_corners``
+     - The same at ss_cold, ss_hot and ff_cold, seeds 1 to 4.
+     - 417fa04
+     - 2026-12-23
+   * - W2
+     - the switch probe and chain decks of run LT at seed 1, cut to an
+       operating point that prints each I switch finger's threshold
+     - The same mismatch draw in both decks (design review, R22).
+     - 417fa04
+     - 2026-12-23
+   * - L4
+     - ``make loop_steps`` at tt
+     - Supply step with the LO running on the final design.
+     - 417fa04
      - 2026-12-23
 
 6.2 CI time

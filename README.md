@@ -122,9 +122,12 @@ nf, detector, lnta_loops, tia_loops, startup, switches, model, vth_span), and
 `make logic` and `make flow` run the calibration logic's bench and its flow. `make
 model_seeds TRIM_RUN=<run>/spec/trim` copies the 20 tt parameter files of a trim run into
 `tests/cases/model_seeds`, where the logic bench searches them as well as the hand-made sets. `make layout` draws
-the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make trim_step`,
-`make trim_step_seed`, `make loop_steps` and `make chain_crossings` run the longer
-records, and `make crossings` the crossing configuration alone. The tests install
+the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make lines` and
+`make lines_corners` run each chip's settled blocker line on the transistor chain,
+the reference of the trim, at tt (seeds 1 to 8) and at the other three corners
+(seeds 1 to 4). `make trim_step`, `make trim_step_seed`, `make loop_steps` and
+`make chain_crossings` run the other long records, and `make crossings` the crossing
+configuration alone. The tests install
 pytest into `build/venv`.
 
 The time of each bench and of the whole CI run is given in the records, sections 6.2

@@ -632,16 +632,18 @@ may be unknown before its first decision.
 5.3 Blocker DC change over the code
 -----------------------------------
 
-The whole chain on transistors was run with the blocker off and on at codes 0,
-32 and 63, at -10 and -16 dBm, at tt on the extracted mixer and two fixed-seed
-mismatch samples (run T2). The DC change at the I output is a straight line in
-the code, with the code-32 figure within 5 uV of the line through codes 0 and
-63. At -10 dBm the step is 63.9 uV a code (sample 1) and 81.5 uV a code
-(sample 2), and the null lies at code 23.5 and code 35.1. At -16 dBm the null
-moves by 2.6 to 3.8 codes, because the code-independent part grows faster than
-the square law. A code found at -10 dBm is therefore a few codes from the null
-for weaker tones. The search runs around the model at 20 seeds at every
-corner (runs A and K5). It has not been run on the transistor chain.
+Each chip's settled DC change at the I output under the -10 dBm blocker is a
+straight line in the code, and it is the transistor reference of the trim.
+It is read on the whole chain on transistors with the extracted mixer, in
+125 ns windows up to 625 ns after the blocker, each against the same window
+of a run without the blocker (records, section 4.1). The lines of fixed seeds
+1 to 8 at tt are summarised below, with a sign-only search run on each line
+as cal_fsm runs it, including the detector's residual offset, and the IIP2
+referred to the input as in section 5.4 (run LT).
+
+LINES_DS_TABLE
+
+LINES_DS_TEXT
 
 5.4 IIP2 after trim
 -------------------
@@ -674,27 +676,21 @@ commits and dates in the records, section 6.1.
 
 The items below are open.
 
-- The model's IM2 term gives a step per code a quarter under the whole
-  transistor chain's at tt (51.8 against 69.3 uV), half of it at ss_hot and a
-  third over it at ff_cold, it leaves out a blocker DC that does not depend on
-  the code (about -190 uV at tt), and at fixed seed 1 its null lies 7.3 codes
-  from the chain's (runs A, I2, L2, L3 and T2). The model_im2 row misses at
-  tt (774 uV at code 0 against 300 uV). The IIP2 figures of sections 4 and 5
-  are the model's, with that fault.
-- The IIP2 improvement of the trim is 11.8 to 16.2 dB on the model, mean of
-  20 seeds, against the 20 dB stretch row.
-- One trim sample takes about 49 s on one core, against the 30 s aimed at.
+- The model's IM2 term does not follow the transistor chain. Without
+  mismatch at tt its step is 50.9 uV a code against the settled chain's
+  42.6 uV, and its DC change at code 63 lies 352 uV from the chain's against
+  the 300 uV of the model_im2 row (runs D12 and B). Per chip at tt its null
+  lies up to about 9 codes from the chain's (run LT, records section 4.2).
+  The IIP2 figures of section 5.4 are the model's, with that fault, and
+  section 5.3 gives the chain's own.
+- The whole chain's blocker figures carry the transient's own error. Their
+  last two windows differ by 2 to 9% of a code step at tt against the 2% of
+  the settling rows, and at ff_cold the settled change at code 63 moves from
+  312 to 507 uV when ngspice's reltol is tightened tenfold (run D9, design
+  note N32).
+- One trim sample takes about 56 s on one core, against the 30 s aimed at.
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
-- The LNTA's common-mode loop is slow. A 50 mV supply step with the LO running
-  moves the LNTA's output common mode by 135 mV over 500 ns, and it settles in
-  about 1.2 us (run L, with the first LO driver sizes, not run again since).
-  The same loop delays the blocker of the trim_step bench to 900 ns.
-- The gate-to-body voltage of the I switches reaches about 2.0 V for about
-  10 ns after the LO starts, before the coupling capacitors settle. The
-  steady-state peaks stay under 1.7 V. This figure comes from the switches
-  bench at tt in a run that is not in the list of runs of the records,
-  section 6.1.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in
   its design budget (runs A and S). S11 and gain are met.
 - LVS and KLayout DRC of the routed logic block are not run (section 4.2).

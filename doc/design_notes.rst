@@ -102,7 +102,8 @@ its fix, in the order in which it was met.
        differential DC at codes away from 32.
      - The blocker waits until 900 ns and the blocker-off window is 775 to
        900 ns. The calibration holds the chain for 5 us before each blocker
-       step, so the loop's speed does not limit the search itself.
+       step, so the loop's speed does not limit the search itself. Notes
+       N30 and N31 later made the loop fast and the read settled.
    * - N12
      - tia
      - nf reached 12.3 dB at ss_hot and 11.5 to 12.1 dB at every hot

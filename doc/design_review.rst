@@ -192,7 +192,7 @@ model and the trim search.
        Ron at the ports of the drawn mixer, with rows of 23 to 27% and
        110 ohm.
      - switch_window_min, switch_window_max and switch_ron rows (runs A and
-       X). Status: Met on the drawn mixer. Windows 23.57 to 24.64% at the locked corners (run A) and 23.94 to 25.70% at the crossings (run X), Ron at most 68.2 ohm. The windows sit below 25% at most corners because the drawn gate wiring and the smooth LO edges take points off (notes N15 and N22). The gate-to-body voltage exceeds 1.8 V for about 10 ns at LO start and is open (lo_start_stress).
+       X). Status: Met on the drawn mixer. Windows 23.57 to 24.64% at the locked corners (run A) and 23.94 to 25.70% at the crossings (run X), Ron at most 68.2 ohm. The windows sit below 25% at most corners because the drawn gate wiring and the smooth LO edges take points off (notes N15 and N22). The gate-to-body voltage reached 2.0 V at LO start. With the LO opening over 60 ns it peaks at 1.72 to 1.90 V over corners and crossings, within the kit's 1.95 V (switch_gate_stress row, design note N29).
    * - R18
      - The loop margins were .ac results with the I switches held on, and no
        step with the LO running backed them.
@@ -200,7 +200,7 @@ model and the trim search.
      - The chain bench reads the phase flip as a step of the TIA loops
        (overshoot and settling to 2%). The loop_steps bench steps the supply
        by 50 mV with the LO running and reads the LNTA and TIA common modes.
-     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 4.2% at tt and by at most 12.2% (ss_cold), and settles to 2% within 175 ns at every locked corner (run A); at the crossings ff_hot_low and ss_cold_rlow it overshoots by 2.9% and 16.2% and settles within 125 ns (run C). The supply step moves the LNTA's output common mode by 135 mV, with no ringing, and it settles in 1185 ns (run L); the slow loop is open (lnta_cm_speed).
+     - chain bench (run A), loop_steps at tt (run L). Status: The phase flip overshoots by 4.2% at tt and by at most 12.2% (ss_cold), and settles to 2% within 175 ns at every locked corner (run A); at the crossings ff_hot_low and ss_cold_rlow it overshoots by 2.9% and 16.2% and settles within 125 ns (run C). The supply step moved the LNTA's output common mode by 135 mV, with no ringing, and it settled in 1185 ns (run L). With the common-mode loop mended (design note N30) it moves by 26.8 mV with 0.09% overshoot and settles in 645 ns, together with both TIA common modes (run L4).
    * - R20
      - Extraction renumbers devices, so the chain bench's @m probes would
        void gain and power, and Magic's kit rules extract no p-well to deep

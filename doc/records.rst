@@ -154,6 +154,42 @@ The detector's offset after auto-zero stays within 3.6 uV of zero over those
 4 Blocker step
 ==============
 
+4.1 Settled read
+----------------
+
+Every whole-chain blocker figure is now read settled. The deck runs the chain
+twice from LO start, with the -10 dBm blocker from 300 ns and without it, and
+takes the I output's DC change in each of five 125 ns windows after the
+blocker against the same window of the run without it. The figure is the last
+window, and the difference of the last two is printed as the window
+agreement, which the settling rows hold to 2% of the step per code. Without
+mismatch at tt the settled change is -1432.4 uV at code 0 and +1253.3 uV at
+code 63, a step of 42.6 uV a code and a null at code 33.6, and the last two
+windows differ by 3.1 and 2.1 uV (run D12). Before the LNTA's common-mode loop
+was mended, the same change at code 0 still moved by 533 uV between 250 and
+1250 ns after the blocker (run D7, design note N30).
+
+4.2 Each chip's line
+--------------------
+
+The lines bench (``make lines``, run LT) runs that read at codes 0 and 63 for
+fixed seeds 1 to 8 at tt, and the trim bench's block runs and model search for
+the same seed. It prints each chip's step and null, the code that a sign-only
+search on its line reaches with the detector's residual offset, and the
+chain's IIP2 at that code, at code 32 and at the model's searched code, each
+referred to the input as the trim bench refers it (two -30 dBm tones). The
+results are listed below. Step is the chain's settled step in uV a code, and
+agreement the larger difference of the last two windows at the two codes over
+that step.
+
+LINES_TT_TABLE
+
+LINES_TT_SUMMARY
+
+4.3 Earlier blocker records
+---------------------------
+
+The records below were read before the chain settled (design review, R24).
 The trim_step bench (outside CI) runs the whole chain with a blocker at
 2.544 GHz, off from 0 to 900 ns and on after. It prints the change of the I
 output's DC between 125 ns windows at 775 to 900 ns and 1100 to 1225 ns, at
@@ -239,11 +275,15 @@ the model gives its 1 dB point (run A, design note N24). Before the model's
 TIA took a 4 MHz transient the model gave -14 dBm, where the chain was already
 5.0 dB (I) and 3.5 dB (Q) below linear.
 
-loop_steps was run at tt (``make loop_steps``, run L, with the LO drivers at
-their first size, not run again since). A 50 mV supply step with the LO
-running moves the LNTA's output common mode from 891 mV to a peak of 1025 mV
-at 500 ns, with no ringing, and it settles to 2% in 1185 ns. The TIA common
-modes overshoot by 14% and settle in 940 ns, following the LNTA.
+loop_steps was run at tt on the final design (``make loop_steps``, run L4). A
+50 mV supply step with the LO running moves the LNTA's output common mode by
+26.8 mV with 0.09% overshoot, and it settles to 2% in 645 ns. The TIA common
+modes move by 24.1 mV with 15.3% overshoot and settle in 650 to 655 ns. All
+three settle together, which points to their shared VCM reference rather than
+to either loop (VCM itself was not probed). Before the LNTA's
+common-mode loop was mended (run L, first LO driver sizes), the same step
+moved the LNTA's output common mode from 891 mV to a peak of 1025 mV at
+500 ns, and it settled in 1185 ns.
 
 6 Runs
 ======

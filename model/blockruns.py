@@ -41,31 +41,44 @@ def environment():
 
 def run_deck(deck, name, params=None):
     """Runs one deck in its own folder and returns its log text."""
+    return run_decks([(deck, name, params)])[0]
+
+
+def run_decks(runs):
+    """Runs several decks side by side, each in its own folder and on one
+    thread, and returns their log texts in the order given."""
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"]) / "blocks" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = (ROOT / deck).read_text().splitlines()
-    title, body = lines[0], lines[1:]
-    # Given parameters follow the deck's own defaults, so that they win
-    extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
-    stop = next((n for n, line in enumerate(body)
-                 if line.lower().startswith((".control", ".end"))), len(body))
-    text = "\n".join([title,
-                      f".include {env['SIGNOFF_HEADER']}",
-                      f".include {env['SIGNOFF_NETLIST']}"] +
-                      body[:stop] + extra + body[stop:]) + "\n"
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text()
-    if done.returncode != 0:
-        raise RunError(f"{name}: ngspice exited with {done.returncode}, see {folder}/run.log")
-    for fault in ("Error", "error:", "simulation(s) aborted", "doAnalyses"):
-        if fault in log_text:
-            raise RunError(f"{name}: ngspice reported '{fault}', see {folder}/run.log")
-    return log_text
+    started = []
+    for deck, name, params in runs:
+        folder = Path(env["SIGNOFF_DIR"]) / "blocks" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = (ROOT / deck).read_text().splitlines()
+        title, body = lines[0], lines[1:]
+        # Given parameters follow the deck's own defaults, so that they win
+        extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
+        stop = next((n for n, line in enumerate(body)
+                     if line.lower().startswith((".control", ".end"))), len(body))
+        text = "\n".join([title,
+                          f".include {env['SIGNOFF_HEADER']}",
+                          f".include {env['SIGNOFF_NETLIST']}"] +
+                          body[:stop] + extra + body[stop:]) + "\n"
+        (folder / "run.sp").write_text(text)
+        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        log = open(folder / "run.log", "w")
+        started.append((name, folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                             stdout=log, stderr=subprocess.STDOUT)))
+    codes = [process.wait() for _, _, _, process in started]
+    logs = []
+    for (name, folder, log, _), returncode in zip(started, codes):
+        log.close()
+        log_text = (folder / "run.log").read_text()
+        if returncode != 0:
+            raise RunError(f"{name}: ngspice exited with {returncode}, see {folder}/run.log")
+        for fault in ("Error", "error:", "simulation(s) aborted", "doAnalyses"):
+            if fault in log_text:
+                raise RunError(f"{name}: ngspice reported '{fault}', see {folder}/run.log")
+        logs.append(log_text)
+    return logs
 
 
 def figure(log_text, name, run):

@@ -20,16 +20,38 @@ import params      # noqa: E402
 CODES = 64
 
 
-def window_figures(log_text, code):
-    """Settled DC change at one code and the agreement of its last two
-    windows, which the lines bench's settling row holds to 2% of the step."""
-    return {name: blockruns.figure(log_text, name, f"chain_blocker, code {code}")
-            for name in ("dc_change_uv", "window_agreement_uv")}
+WINDOWS = 5
+MATCH_UV = 0.1
 
 
-def settled_change(code):
-    log = blockruns.run_deck("model/runs/chain_blocker.sp", f"chain_code{code}", {"code": code})
-    return window_figures(log, code)
+def levels(log_text, run):
+    """The level before the blocker and the five window levels of one run."""
+    before = blockruns.figure(log_text, "before_uv", run)
+    return before, [blockruns.figure(log_text, f"window_{k}", run) for k in range(1, WINDOWS + 1)]
+
+
+def window_figures(on_text, off_text, code):
+    """Settled DC change at one code from the runs with and without the
+    blocker, window by window. The last window is the figure, and the
+    difference of the last two its agreement, which the settling rows hold
+    to 2% of the step. The two runs must match before the blocker."""
+    before_on, on = levels(on_text, f"chain_blocker, code {code}")
+    before_off, off = levels(off_text, f"chain_blocker without the blocker, code {code}")
+    if abs(before_on - before_off) > MATCH_UV:
+        raise blockruns.RunError(f"code {code}: the runs with and without the blocker differ by "
+                                 f"{before_on - before_off:.3f} uV before the blocker")
+    changes = [level_on - level_off for level_on, level_off in zip(on, off)]
+    return {"dc_change_uv": changes[-1], "window_agreement_uv": changes[-1] - changes[-2]}
+
+
+def settled_changes(codes):
+    """Runs the chain with and without the blocker at every code, all side
+    by side, and returns each code's settled figures."""
+    runs = [("model/runs/chain_blocker.sp", f"chain_code{code}_{state}", {"code": code, "blocker": blocker})
+            for code in codes for state, blocker in (("on", 1), ("off", 0))]
+    logs = blockruns.run_decks(runs)
+    return {code: window_figures(logs[2 * index], logs[2 * index + 1], code)
+            for index, code in enumerate(codes)}
 
 
 def line_value(dc0_uv, step_uv, code):
@@ -110,8 +132,9 @@ def main():
         model = {name: blockruns.figure(printed, name, "trim model")
                  for name in ("searched_code", "step_uv", "dc_code0_uv", "iip2_1uv_dbm", "det_offset_uv")}
         offset_uv = model["det_offset_uv"]
-        chain = {code: settled_change(code) for code in (0, 63)}
-        middle = settled_change(32) if with_middle() else None
+        codes = (0, 63, 32) if with_middle() else (0, 63)
+        chain = settled_changes(codes)
+        middle = chain.pop(32, None)
         figures = lines(chain, model, offset_uv, middle)
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))

@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns   # noqa: E402
+import chain_lines  # noqa: E402
 import params      # noqa: E402
 import trim_bench  # noqa: E402
 
@@ -30,9 +31,9 @@ def main():
         printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
         model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
         step_uv = blockruns.figure(printed, "step_uv", "trim model")
-        chain = blockruns.run_deck("model/runs/chain_blocker.sp", "chain_blocker", {"code": code})
-        chain_uv = blockruns.figure(chain, "dc_change_uv", "chain_blocker")
-        agreement_uv = blockruns.figure(chain, "window_agreement_uv", "chain_blocker")
+        chain = chain_lines.settled_changes([code])[code]
+        chain_uv = chain["dc_change_uv"]
+        agreement_uv = chain["window_agreement_uv"]
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
     print(f"model_dc_uv = {model_uv:.1f}")

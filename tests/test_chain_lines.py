@@ -94,17 +94,38 @@ def test_line_that_does_not_rise_fails(dc63_uv):
         chain_lines.lines(chain(-1000.0, dc63_uv), MODEL, 0.0)
 
 
-LOG = ("dc_change_uv = -1425.3\n"
-       "window_agreement_uv = 0.4\n")
+def log(before_uv, windows_uv):
+    return f"before_uv = {before_uv}\n" + "".join(f"window_{k} = {value}\n"
+                                                    for k, value in enumerate(windows_uv, 1))
 
 
-def test_window_figures_are_read():
-    assert chain_lines.window_figures(LOG, 0) == {"dc_change_uv": -1425.3, "window_agreement_uv": 0.4}
+ON = log(21218.0, [18000.0, -1000.0, -1400.0, -1425.0, -1427.5])
+OFF = log(21218.0, [20000.0, 10.0, 20.0, 30.0, 35.0])
 
 
-@pytest.mark.parametrize("text", ["", LOG.replace("= 0.4", "= nan"),
-                                  LOG.replace("window_agreement_uv = 0.4\n", ""),
-                                  LOG.replace("-1425.3", "-1425.3 uV")])
+def test_window_figures_take_each_window_against_the_run_without_the_blocker():
+    figures = chain_lines.window_figures(ON, OFF, 0)
+    assert figures["dc_change_uv"] == pytest.approx(-1462.5)
+    assert figures["window_agreement_uv"] == pytest.approx(-7.5)
+
+
+def test_creep_common_to_both_runs_cancels():
+    creep = [5.0 * k for k in range(1, 6)]
+    on = log(0.0, [100.0 + c for c in creep])
+    off = log(0.0, creep)
+    figures = chain_lines.window_figures(on, off, 0)
+    assert figures["dc_change_uv"] == pytest.approx(100.0)
+    assert figures["window_agreement_uv"] == pytest.approx(0.0)
+
+
+def test_runs_that_part_before_the_blocker_fail():
+    with pytest.raises(RunError, match="before the blocker"):
+        chain_lines.window_figures(ON, log(21218.5, [0.0] * 5), 0)
+
+
+@pytest.mark.parametrize("text", ["", ON.replace("window_3 = -1400.0", "window_3 = nan"),
+                                  ON.replace("window_5 = -1427.5\n", ""),
+                                  ON.replace("before_uv = 21218.0", "before_uv = 21218.0 uV")])
 def test_missing_or_garbled_window_figure_fails(text):
     with pytest.raises(RunError):
-        chain_lines.window_figures(text, 0)
+        chain_lines.window_figures(text, OFF, 0)

@@ -178,13 +178,44 @@ the same seed. It prints each chip's step and null, the code that a sign-only
 search on its line reaches with the detector's residual offset, and the
 chain's IIP2 at that code, at code 32 and at the model's searched code, each
 referred to the input as the trim bench refers it (two -30 dBm tones). The
-results are listed below. Step is the chain's settled step in uV a code, and
-agreement the larger difference of the last two windows at the two codes over
-that step.
+results are listed below, steps in uV a code and IIP2 in dBm. Agreement is
+the larger difference of the last two windows at the two codes over the
+chain's step.
 
-LINES_TT_TABLE
+======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
+Corner  Seed  Step  Null  Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement
+======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
+tt      1     37.3  18.0  30.8        52.2        18      122.0           60.8        30          62.1                0.9%
+tt      2     50.6  34.0  33.6        52.5        33      81.0            74.9        33          81.0                4.7%
+tt      3     28.8  40.0  34.5        44.0        40      121.3           67.9        34          70.3                8.7%
+tt      4     42.4  31.5  26.0        51.5        31      87.6            89.2        25          66.0                1.5%
+tt      5     46.0  42.6  33.3        52.6        42      86.1            61.4        33          62.2                2.2%
+tt      6     52.2  38.6  32.6        53.5        38      85.3            64.4        32          64.4                5.6%
+tt      7     39.0  36.8  34.2        50.9        36      85.0            69.8        34          74.4                7.9%
+tt      8     32.9  28.0  30.8        45.0        27      84.8            72.8        30          78.8                8.4%
+======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 
-LINES_TT_SUMMARY
+Over the eight seeds the chain's step is 28.8 to 52.2 uV a code and its null
+lies at codes 18.0 to 42.6, at least 18 codes inside the range. The sign-only
+search on each chip's own line leaves 81.0 dBm or more, against 60.8 to
+89.2 dBm at code 32, a mean improvement of 24.0 dB. At seeds 1 and 3 the
+searched code lies within 0.05 of a code of the null, and the residual DC of
+under 1 uV behind their 121 to 122 dBm is within the transient's own error
+(design note N32). At the code that the
+model's search finds for the same seed the chain gives 62.1 to 81.0 dBm,
+because the model's null lies up to 12.8 codes from the chain's (seed 1) and
+its step is 1.02 to 1.52 times the chain's. At seeds 1 and 2 the chain was also
+run at code 32, which lies 3.0 uV and 0.4 uV from the line through codes 0 and
+63 (0.08 and 0.01 of a step). The detector's residual offset in the search is
+-1.11 to +0.66 uV. The last two windows agree within 2% of the step at two of
+the eight seeds and within 8.7% at all of them (lines_settling, design note
+N32).
+
+The switch probe of the trim bench and the chain decks draw the same chip at a
+seed. At seed 1 the thresholds of the 32 I switch fingers at the operating
+point, which spread over 64 mV, differ between the two decks by one offset per
+body group (0.36, 0.73 and -20.83 mV, set by the two decks' operating points),
+the same for every finger of a group to 1 uV (run W2).
 
 4.3 Earlier blocker records
 ---------------------------

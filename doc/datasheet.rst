@@ -198,73 +198,73 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - Conversion gain
      - gain
      - >= 25 dB
-     - 28.01 dB (ss_hot)
-     - 28.33 dB
+     - 28.10 dB (ss_hot)
+     - 28.34 dB
      - extracted mixer
-     - A
+     - B
    * - Power, LO drivers included
      - power
      - <= 18 mW at tt
-     - 16.83 mW (tt)
-     - 16.83 mW
+     - 16.85 mW (tt)
+     - 16.85 mW
      - extracted mixer
-     - A
+     - B
    * - Input reflection, 2.40 to 2.48 GHz
      - s11
      - <= -7 dB
-     - -8.16 dB (ss_hot)
+     - -8.17 dB (ss_hot)
      - -8.85 dB
      - extracted mixer
-     - A
+     - B
    * - Noise figure at 4 MHz (estimate)
      - nf
      - <= 11 dB
-     - 9.32 dB (ss_hot)
-     - 7.65 dB
+     - 9.02 dB (ss_hot)
+     - 7.47 dB
      - extracted mixer
-     - A
+     - B
    * - IM2 detector wrong signs, 20 seeds a corner
      - detector
      - 0
      - 0 in 80 runs
      - 0
      - schematic
-     - A
+     - B
    * - I/Q phase at tt
      - iq_phase_typ
      - 85 to 95 deg
-     - 90.32 deg (tt)
-     - 90.32 deg
+     - 90.52 deg (tt)
+     - 90.52 deg
      - extracted mixer
-     - A
+     - B
    * - I/Q phase
      - iq_phase
      - 85 to 95 deg
-     - 90.51 deg (ss_hot)
-     - 90.32 deg
+     - 90.93 deg (ss_cold)
+     - 90.52 deg
      - extracted mixer
-     - A
+     - B
    * - LNTA loop phase margin
      - lnta_stability
      - >= 45 deg
-     - 67.7 deg (ff_cold)
-     - 68.3 deg
+     - 70.1 deg (ff_cold)
+     - 73.2 deg
      - extracted mixer
-     - A
+     - B
    * - TIA loop phase margin
      - tia_stability
      - >= 45 deg
      - 62.3 deg (ff_cold)
      - 65.8 deg
      - extracted mixer
-     - A
+     - B
    * - Reference current after start-up
      - startup
      - >= 1 uA
      - 6.23 uA (ss_cold)
      - 9.99 uA
      - schematic
-     - A
+     - B
    * - Threshold span of the tuned pair, each way
      - vth_span
      - >= 25 mV
@@ -275,59 +275,59 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - Model gain against transistors
      - model_agreement
      - <= 1 dB
-     - 0.563 dB (ss_hot)
-     - 0.392 dB
+     - 0.63 dB (ss_hot)
+     - 0.44 dB
      - model
-     - A
+     - B
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
-     - 76.7 dBm (ss_cold)
-     - 81.1 dBm
+     - 81.0 dBm (tt, sample 4)
+     - 81.0 dBm
      - model
-     - A, K5
+     - B
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
-     - 1 LSB (every corner)
+     - 1 LSB (12 of 20 seeds)
      - 1 LSB
      - model
-     - A, K5
+     - B
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - 58.4 dBm (ss_cold)
-     - 62.4 to 99.3 dBm
+     - 62.3 to 99.1 dBm
+     - 62.3 to 99.1 dBm
      - model
-     - A, K5
+     - B
    * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
      - 11.8 dB (tt), missed
      - 11.8 dB, missed
      - model
-     - A, K5
+     - B
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 774 uV (tt, code 0), missed
-     - 332 uV (tt, code 63)
+     - 352 uV at code 63, missed
+     - 172 uV at code 0
      - model against schematic with extracted mixer
-     - A
+     - B
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
-     - 31.4 uV (ff_cold)
-     - 51.8 uV
+     - 31.0 uV (ff_cold)
+     - 50.9 uV
      - model
-     - A
+     - B
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
-     - -21.65 dBm (ss_cold)
-     - -18.00 dBm
+     - -22.45 dBm (ss_cold)
+     - -18.15 dBm
      - model
-     - A
+     - B
    * - Failed checks of the logic benches
      - logic
      - 0
@@ -362,59 +362,99 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - 118.8 mV (ss_hot)
      - 158.1 mV
      - extracted mixer
-     - A
+     - B
    * - Narrowest switch conduction window
      - switch_window_min
      - >= 23 %
-     - 23.57 % (ss_cold)
-     - 24.60 %
+     - 23.97% (ss_cold)
+     - 24.71%
      - extracted mixer
-     - A
+     - B
    * - Widest switch conduction window
      - switch_window_max
      - <= 27 %
-     - 24.64 % (tt)
-     - 24.64 %
+     - 24.75% (tt)
+     - 24.75%
      - extracted mixer
-     - A
+     - B
    * - Largest switch on-resistance
      - switch_ron
      - <= 110 ohm
-     - 68.2 ohm (ss_hot)
-     - 49.6 ohm
+     - 65.8 ohm (ss_hot)
+     - 49.0 ohm
      - extracted mixer
-     - A
+     - B
    * - Input reflection, mismatch
      - s11_mismatch
      - <= -7 dB
-     - -8.74 dB (sample 13)
+     - -8.75 dB (sample 13)
      -
      - extracted mixer
-     - A
+     - B
    * - LNTA loop phase margin, mismatch
      - lnta_stability_mismatch
      - >= 45 deg
-     - 67.6 deg (sample 19)
+     - 71.8 deg (sample 19)
      -
      - extracted mixer
-     - A
+     - B
    * - TIA loop phase margin, mismatch
      - tia_stability_mismatch
      - >= 45 deg
      - 63.1 deg (sample 4)
      -
      - extracted mixer
-     - A
+     - B
    * - Reference current after start-up, mismatch
      - startup_mismatch
      - >= 1 uA
      - 8.90 uA (sample 13)
      -
      - schematic
-     - A
+     - B
+   * - Switch gate voltage to any terminal, LO start to steady state
+     - switch_gate_stress
+     - <= 1.95 V
+     - 1.90 V (ff_cold)
+     - 1.86 V
+     - schematic
+     - B
+   * - Chain's last two blocker windows against the step, codes 0 and 63
+     - chain_settling
+     - <= 2%
+     - 6.1% at code 0, missed
+     - 4.2% at code 63
+     - schematic with extracted mixer
+     - B
+   * - IIP2 after a sign-only search on each chip's settled line, worst of 8
+       seeds
+     - printed, no row
+     - printed
+     - 81.0 dBm (tt, seed 2)
+     -
+     - schematic with extracted mixer
+     - LT
+   * - IIP2 of the chain at code 32, 8 seeds
+     - printed, no row
+     - printed
+     - 60.8 to 89.2 dBm
+     -
+     - schematic with extracted mixer
+     - LT
+   * - IIP2 improvement of the chain's own search, mean of 8 seeds
+     - printed, no row
+     - printed
+     - 24.0 dB
+     -
+     - schematic with extracted mixer
+     - LT
 
-Every row that was measured is met. The four IIP2 rows need the model's IM2
-term and the trim bench, which are not built yet (section 7).
+Every row is met except model_im2 and chain_settling, which are open
+(section 7), and the stretch row iip2_improvement, which the model misses. The
+gate stress row holds for the LO start of section 3. The last three rows are
+the transistor chain's own trim figures at tt (section 5.3). The model's trim
+figures at the other corners (run K5) were taken before the LNTA's
+common-mode loop and the LO start were mended and are not repeated here.
 
 4.2 Conditions of the rows
 --------------------------
@@ -489,28 +529,30 @@ offset divided by the preamplifier gain of about 186.
 4.3 Model against transistors
 -----------------------------
 
-The model's gain and P1dB are listed below for each corner (run A). The chain
+The model's gain and P1dB are listed below for each corner (run B). The chain
 gain comes from one whole-chain transistor run at the same corner inside the
-model bench, and equals the gain row of run A to the digits shown. The model
+model bench, and equals the gain row of run B to the digits shown. The model
 reads high at every corner.
 
 =========  ===========  ===========  ==========  ==========
 Corner     Chain (dB)   Model (dB)   Error (dB)  P1dB (dBm)
 =========  ===========  ===========  ==========  ==========
-tt         28.329       28.721       0.392       -18.00
-ss_cold    28.799       28.805       0.006       -21.65
-ss_hot     28.012       28.575       0.563       -16.90
-ff_cold    28.291       28.523       0.231       -19.00
+tt         28.345       28.784       0.439       -18.15
+ss_cold    28.820       28.955       0.135       -22.45
+ss_hot     28.104       28.735       0.631       -17.25
+ff_cold    28.289       28.546       0.256       -19.00
 =========  ===========  ===========  ==========  ==========
 
 The model's IM2 term is held against the whole chain under the -10 dBm
-blocker at 2.544 GHz with the LO at 2.44 GHz, without mismatch. Figure 2 shows
-the model's DC change at the I output at every code with the chain's figures
-at codes 0 and 63. The model's lines cross zero between codes 31 and 32 at
-every corner, because the model carries no blocker DC that is independent of
-the code. The chain's step is 69.3 uV a code at tt against the model's
-51.8 uV, about twice the model's at ss_hot and three quarters of it at
-ff_cold, so the model_im2 row misses at tt (774 uV at code 0).
+blocker at 2.544 GHz with the LO at 2.44 GHz, without mismatch, read settled
+(section 5.3). At tt the model gives -1604.0 and +1604.8 uV at codes 0 and 63
+against the chain's -1432.4 and +1253.3 uV, a step of 50.9 against 42.6 uV a
+code, so the model_im2 row misses at code 63 by 352 uV (run B). The chain's
+null lies at code 33.6 and the model's between codes 31 and 32, because the
+model carries no blocker DC that is independent of the code. Figure 2 was
+drawn from run A and run I2, before the LNTA's common-mode loop was mended
+and before the chain was read settled, and shows the model's code law with
+the chain's figures of that time.
 
 .. figure:: plots/im2_code_law.png
    :width: 80%
@@ -523,32 +565,34 @@ ff_cold, so the model_im2 row misses at tt (774 uV at code 0).
 4.4 Crossings
 -------------
 
-Every short-bench row is met at every crossing (run X). The table below gives
+Every short-bench row is met at every crossing (run B). The table below gives
 the worst and best crossing of each row, and the whole chain at the two
-crossings that bound its gain (run C).
+crossings that bound its gain (run C, before the LNTA's common-mode loop and
+the LO start were mended).
 
-=================  ==========  ========================  ========================  ===
-Row                Limit       Worst (crossing)          Best (crossing)           Run
-=================  ==========  ========================  ========================  ===
-s11                <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        X
-nf                 <= 11 dB    9.10 dB (ff_hot_rhigh)    6.40 dB (ss_cold_rlow)    X
-lnta_saturation    >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        X
-lnta_stability     >= 45 deg   68.9 deg (fs_cold)        75.3 deg (sf_cold)        X
-tia_stability      >= 45 deg   61.0 deg (ss_cold_rlow)   66.5 deg (ff_hot_rhigh)   X
-startup            >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      X
-vth_span           >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    X
-switch_window_min  >= 23 %     23.94 % (sf_cold)         25.67 % (ff_hot_low)      X
-switch_window_max  <= 27 %     25.70 % (ff_hot_low)      23.97 % (sf_cold)         X
-switch_ron         <= 110 ohm  59.4 ohm (sf_hot)         42.2 ohm (fs_cold)        X
-detector           0           0 in 140 runs                                       X
-gain               >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
-power              (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
-=================  ==========  ========================  ========================  ===
+==================  ==========  ========================  ========================  ===
+Row                 Limit       Worst (crossing)          Best (crossing)           Run
+==================  ==========  ========================  ========================  ===
+s11                 <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        B
+nf                  <= 11 dB    8.85 dB (ff_hot_rhigh)    6.29 dB (ss_cold_rlow)    B
+lnta_saturation     >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        B
+lnta_stability      >= 45 deg   69.9 deg (ff_hot_rhigh)   82.2 deg (sf_cold)        B
+tia_stability       >= 45 deg   61.0 deg (ss_cold_rlow)   66.5 deg (ff_hot_rhigh)   B
+startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      B
+vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    B
+switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      B
+switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         B
+switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        B
+switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           B
+detector            0           0 in 140 runs                                       B
+gain                >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
+power               (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
+==================  ==========  ========================  ========================  ===
 
 The vth_span row at the crossings is taken on the mixer schematic. The power
 limit of 18 mW applies at tt only, and at ff_hot_low the chain draws 18.84 mW.
 At the two chain crossings the phase-flip step overshoots by 2.9% and 16.2% and
-settles to 2% within 125 ns (run C). The detector offset after auto-zero stays
+settles to 2% within 125 ns (run C). The detector offset after auto-zero stayed
 within 3.6 uV of zero over the 140 runs of run X.
 
 4.5 Plots
@@ -639,24 +683,49 @@ It is read on the whole chain on transistors with the extracted mixer, in
 of a run without the blocker (records, section 4.1). The lines of fixed seeds
 1 to 8 at tt are summarised below, with a sign-only search run on each line
 as cal_fsm runs it, including the detector's residual offset, and the IIP2
-referred to the input as in section 5.4 (run LT).
+referred to the input as in section 5.4 (run LT). Steps are in uV a code and
+IIP2 in dBm.
 
-LINES_DS_TABLE
+====  ===========  =====  ===========  ===============  ===========  ==========  ===================
+Seed  Step         Null   Search code  IIP2 there       IIP2 at 32   Model code  IIP2 at model code
+====  ===========  =====  ===========  ===============  ===========  ==========  ===================
+1     37.3         18.0   18           122.0            60.8         30          62.1
+2     50.6         34.0   33           81.0             74.9         33          81.0
+3     28.8         40.0   40           121.3            67.9         34          70.3
+4     42.4         31.5   31           87.6             89.2         25          66.0
+5     46.0         42.6   42           86.1             61.4         33          62.2
+6     52.2         38.6   38           85.3             64.4         32          64.4
+7     39.0         36.8   36           85.0             69.8         34          74.4
+8     32.9         28.0   27           84.8             72.8         30          78.8
+====  ===========  =====  ===========  ===============  ===========  ==========  ===================
 
-LINES_DS_TEXT
+
+On its own line the sign-only search leaves every chip at 81.0 dBm or more,
+against 60.8 to 89.2 dBm at code 32, a mean improvement of 24.0 dB over the
+eight seeds. At seeds 1 and 3 the search lands within 0.05 of a code of the
+null, where the residual DC of under 1 uV lies within the transient's own
+error (section 7). The search lands on the last code below the null, so at
+seed 4, whose null lies at 31.5, code 32 is 1.6 dB better than the code it
+finds. The nulls lie at codes 18.0 to 42.6, at least 18 codes inside the
+range. Code 32, run at seeds 1 and 2, lies within 3.0 uV of the line through
+codes 0 and 63. The model does not yet follow these lines. At the code its
+own search finds for the same seed the chain gives 62.1 to 81.0 dBm, because
+the model's null lies up to 12.8 codes from the chain's and its step is 1.02
+to 1.52 times the chain's. CORNERS_DS_TEXT
 
 5.4 IIP2 after trim
 -------------------
 
-The I-path IIP2 of the model at mid code and after the search is shown in
-Figure 6 for the 20 fixed-seed samples at tt. After trim every sample meets
-the 60 dBm limit, the worst at 81.1 dBm (sample 4), and the mean improvement
-is 11.8 dB. Before trim every sample lies above the limit, the lowest at
-62.4 dBm (sample 9). At eight samples the search ends on the best code and at
-the other 12 one code below it, within the 1 LSB of the search row. At sample
-13 mid code is near the null, so the trim lowers the IIP2 from 99.3 to
-83.0 dBm. These figures are the model's, with the fault of its IM2 term given
-in section 7.
+After trim every sample of the model meets the 60 dBm limit at tt, the worst
+at 81.0 dBm (sample 4), and the mean improvement is 11.8 dB (run B). Before
+trim every sample lies above the limit, the lowest at 62.3 dBm (sample 9). At
+eight samples the search ends on the best code and at the other 12 one code
+below it, within the 1 LSB of the search row. At sample 13 mid code is near
+the null, so the trim lowers the IIP2 from 99.1 to 82.8 dBm. These figures are
+the model's, with the fault of its IM2 term given in section 7, and the
+chain's own are in section 5.3. Figure 6 shows the same samples as run A gave
+them, before the LNTA's common-mode loop and the blocker runs were mended,
+within 0.3 dB of these figures.
 
 .. figure:: plots/iip2_trim.png
    :width: 80%

@@ -338,3 +338,27 @@ here.
        code 63 moves from 312 to 507 uV, when ngspice's reltol is tightened
        from 1e-3 to 1e-4 (run D9, design note N32). It is the transient's
        own error under the 67 mV beat at the I output.
+   * - R25
+     - Read settled, at tt over seeds 1 to 8 the chain's null lay up to 8
+       codes from the model's, and the chain at the model's searched code
+       fell to about 62 dBm at the worst seed, while a sign-only search on
+       the chain's own line reached 82 dBm or more. At ss_hot the model's
+       step was 55 to 75% of the chain's.
+     - the iip2 and improvement rows on the model say little about a chip
+     - Each chip's settled line on the chain as the reference of the trim,
+       recorded by a make target, and the model's IM2 term brought to it.
+     - lines bench (``make lines``, ``make lines_corners``). Status: The
+       reference stands at tt (run LT, records section 4.2). Over seeds 1
+       to 8 the chain's own search leaves 81.0 dBm or more, 24.0 dB above
+       code 32 on average, while the chain at the model's searched code
+       falls to 62.1 dBm (seed 1, whose chain null lies 12.8 codes from the
+       model's). Bringing the model to the lines is open (rx_model).
+   * - R32
+     - At ff_cold the settled step is 11 to 20 uV a code while the seeds'
+       code-independent DC does not shrink with it, so seed 1's null fell
+       at code -1.6, outside the range.
+     - iip2 at ff_cold for the worst seeds
+     - Show every seed's null inside the range at every corner, or widen
+       the span or remove the code-independent part at its cause.
+     - lines bench, null_inside_codes. Status: At tt every null of seeds 1
+       to 8 lies 18 codes or more inside the range (run LT). STATUS_CORNERS

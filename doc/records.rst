@@ -337,6 +337,17 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - B
+     - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
+       copy of the shared lock, with an empty HOME and CI=true: the
+       sign-off runs of signoff/mikip2.toml, signoff/mixer.toml and
+       signoff/crossings.toml
+     - Every row of the chain on transistors and of the model at the four
+       corners, the drawn mixer (DRC, LVS, vth_span on the extracted cell)
+       and the short benches at the seven crossings. The lock check passed
+       and the four planted faults were caught.
+     - 8452146
+     - 2026-12-23
    * - A
      - ``signoff run signoff/mikip2.toml`` in ``make test``, through
        ``.ci/run`` on a clean clone beside the shared lock, with an empty
@@ -547,13 +558,18 @@ marked so.
    * - LT
      - ``make lines``
      - Each chip's settled line at tt, seeds 1 to 8, with code 32 at seeds
-       1 and 2, beside the trim bench's model at the same seeds.
+       1 and 2, beside the trim bench's model at the same seeds. Its chain
+       runs ran one after the other, before they were put side by side
+       (0ad2bf4), which changes no figure.
      - 417fa04
      - 2026-12-23
    * - LC
-     - ``make lines_corners``
-     - The same at ss_cold, ss_hot and ff_cold, seeds 1 to 4.
-     - 417fa04
+     - ``signoff sim bench/outside_ci.toml lines`` at ss_cold and ss_hot
+       with ``--samples 2`` and at ff_cold with ``--samples 4``
+     - The same at ss_cold and ss_hot, seeds 1 and 2, and at ff_cold, seeds
+       1 to 4. Seeds 3 and 4 at ss_cold and ss_hot, which ``make
+       lines_corners`` runs, were not run.
+     - 8452146
      - 2026-12-23
    * - W2
      - the switch probe and chain decks of run LT at seed 1, cut to an

@@ -57,7 +57,10 @@ The drawn mixer is simulated from its extraction (capacitance only) in every ben
 of the chain, and the other blocks from their schematics with junction areas and
 estimated wire loads. The model rows come from the model, trim, code_law and
 im2_check benches, which run their own block decks at the corner and sample and, for
-model and im2_check, whole-chain transistor runs to compare with. signoff's tables
+model and im2_check, whole-chain transistor runs to compare with. The chain rows of
+the trim come from each chip's settled blocker line on the whole transistor chain
+(the lines bench), which is the reference of the trim. They gate nothing and are
+printed beside the model's. signoff's tables
 say "met on the schematic" for these rows because only the mixer has a layout.
 
 The results are listed below. The specification's rows come first, and the project's
@@ -67,37 +70,43 @@ the typical value beside it.
 
 | Row | Limit | Worst (corner) | Typical | Run |
 |---|---|---|---|---|
-| gain | >= 25 dB | 28.01 dB (ss_hot) | 28.33 dB | A |
-| power | <= 18 mW at tt | | 16.83 mW | A |
-| s11 | <= -7 dB | -8.16 dB (ss_hot) | -8.85 dB | A |
-| nf | <= 11 dB | 9.32 dB (ss_hot) | 7.65 dB | A |
-| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | A |
-| iq_phase_typ | 85 to 95 deg | | 90.32 deg | A |
-| iq_phase | 85 to 95 deg | 90.51 deg (ss_hot) | 90.32 deg | A |
-| lnta_stability | >= 45 deg | 67.7 deg (ff_cold) | 68.3 deg | A |
-| tia_stability | >= 45 deg | 62.3 deg (ff_cold) | 65.8 deg | A |
-| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | A |
-| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | M |
-| model_agreement | <= 1 dB | 0.56 dB (ss_hot) | 0.39 dB | A |
-| iip2, model, 20 seeds at tt | >= 60 dBm | 81.1 dBm | | A |
-| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB (12 of 20 seeds) | | A |
-| iip2_untrimmed (stretch) | printed | 62.4 to 99.3 dBm | | A |
-| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | A |
-| p1db (stretch, model) | >= -25 dBm | -21.65 dBm (ss_cold) | -18.0 dBm | A, chain at -18 dBm in run P2 |
-| logic | 0 failures | 0 | | A |
-| setup_slack | >= 0 ns | 21.753 ns (slow library) | | A |
-| hold_slack | >= 0 ns | 0.295 ns (fast library) | | A |
-| route | 0 violations | 0 | | A |
-| lnta_saturation | >= 50 mV | 118.8 mV (ss_hot) | 158.1 mV | A |
-| switch_window_min | >= 23% | 23.57% (ss_cold) | 24.60% | A |
-| switch_window_max | <= 27% | 24.64% (tt) | 24.64% | A |
-| switch_ron | <= 110 ohm | 68.2 ohm (ss_hot) | 49.6 ohm | A |
-| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.74 dB | | A |
-| lnta_stability_mismatch, 20 seeds | >= 45 deg | 67.6 deg | | A |
-| tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | A |
-| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | A |
-| code_step, model | >= 10 uV a code | 31.4 uV (ff_cold) | 51.8 uV | A |
-| model_im2, codes 0 and 63 at tt | <= 300 uV | 774 uV at code 0, missed | 332 uV at code 63 | A |
+| gain | >= 25 dB | 28.10 dB (ss_hot) | 28.34 dB | B |
+| power | <= 18 mW at tt | | 16.85 mW | B |
+| s11 | <= -7 dB | -8.17 dB (ss_hot) | -8.85 dB | B |
+| nf | <= 11 dB | 9.02 dB (ss_hot) | 7.47 dB | B |
+| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | B |
+| iq_phase_typ | 85 to 95 deg | | 90.52 deg | B |
+| iq_phase | 85 to 95 deg | 90.93 deg (ss_cold) | 90.52 deg | B |
+| lnta_stability | >= 45 deg | 70.1 deg (ff_cold) | 73.2 deg | B |
+| tia_stability | >= 45 deg | 62.3 deg (ff_cold) | 65.8 deg | B |
+| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | B |
+| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | B |
+| model_agreement | <= 1 dB | 0.63 dB (ss_hot) | 0.44 dB | B |
+| iip2, model, 20 seeds at tt | >= 60 dBm | 81.0 dBm | | B |
+| iip2, chain, sign-only search on each chip's line, 8 seeds at tt | printed | 81.0 dBm (seed 2) | | LT |
+| iip2, chain at the model's searched code, 8 seeds at tt | printed | 62.1 dBm (seed 1) | | LT |
+| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB (12 of 20 seeds) | | B |
+| iip2_untrimmed (stretch) | printed | 62.3 to 99.1 dBm | | B |
+| iip2 at code 32, chain, 8 seeds at tt | printed | 60.8 to 89.2 dBm | | LT |
+| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | B |
+| iip2 improvement, chain, 8 seeds at tt | printed | 24.0 dB mean | | LT |
+| p1db (stretch, model) | >= -25 dBm | -22.45 dBm (ss_cold) | -18.15 dBm | B, chain at -18 dBm in run P2 |
+| logic | 0 failures | 0 | | B |
+| setup_slack | >= 0 ns | 21.753 ns (slow library) | | B |
+| hold_slack | >= 0 ns | 0.295 ns (fast library) | | B |
+| route | 0 violations | 0 | | B |
+| lnta_saturation | >= 50 mV | 118.8 mV (ss_hot) | 158.1 mV | B |
+| switch_window_min | >= 23% | 23.97% (ss_cold) | 24.71% | B |
+| switch_window_max | <= 27% | 24.75% (tt) | 24.75% | B |
+| switch_ron | <= 110 ohm | 65.8 ohm (ss_hot) | 49.0 ohm | B |
+| switch_gate_stress | <= 1.95 V | 1.90 V (ff_cold) | 1.86 V | B |
+| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.75 dB | | B |
+| lnta_stability_mismatch, 20 seeds | >= 45 deg | 71.8 deg | | B |
+| tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | B |
+| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | B |
+| code_step, model | >= 10 uV a code | 31.0 uV (ff_cold) | 50.9 uV | B |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 352 uV at code 63, missed | 172 uV at code 0 | B |
+| chain_settling, codes 0 and 63 at tt | <= 2% of the step | 6.1% at code 0, missed | 4.2% at code 63 | B |
 
 The runs of the last column are listed in the records, section 6.1. The records also
 hold the figures that have no row here, the trim at every corner, the crossings, the
@@ -136,10 +145,11 @@ and 6.3.
 ## 4 Open items
 
 `signoff/pending` lists every row not met and every finding left open: the model's
-IM2 term, which misses the model_im2 row at tt and does not follow the chain at
-ss_hot or seed 1, the detector's block run drawn apart from rx_top, the trim sample's
-time, the LNTA's common-mode speed, the switch gate stress at LO start and the LNTA's
-input resistance. `make test` prints it last.
+IM2 term, which misses the model_im2 row at tt and does not follow each chip's
+settled line, the chain's settled windows, which agree only to 2 to 9% of a code step
+because of the transient's own error under the beat (chain_settling, chain_numerics),
+the detector's block run drawn apart from rx_top, the trim sample's time and the
+LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents
 

@@ -423,7 +423,7 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - chain_settling
      - <= 2%
      - 6.1% at code 0, missed
-     - 4.2% at code 63
+     - 4.1% at code 63
      - schematic with extracted mixer
      - B
    * - IIP2 after a sign-only search on each chip's settled line, worst of 8

@@ -392,8 +392,11 @@ its fix, in the order in which it was met.
        to 16.9 MHz and the margin 69.9 to 82.3 deg over the four corners
        and seven crossings (run D6). At tt, code 0, the change then moves
        by 9 uV between the same windows and lies within 1.5 uV of its
-       final value from 375 ns after the blocker (run D7). nf falls from
-       7.65 to 7.47 dB at tt, s11 is unchanged.
+       final value from 375 ns after the blocker (run D7). At ss_hot a
+       tail of about 70 ns remains, 17 to 25 uV between the last two
+       windows against a step of 107 uV (run D10), with the PMOS replica's
+       gate bias and the wells still settling over the same time. nf falls
+       from 7.65 to 7.47 dB at tt, s11 is unchanged.
    * - N31
      - trim_step, im2_check, lines
      - With the loop fast, the blocker-off level still crept by 2 to 8 uV

@@ -309,7 +309,10 @@ here.
        Status: Slow node mended. It was the LNTA's common-mode loop, whose
        sense network put a pole near 40 kHz ahead of the load's 1 MHz pole
        (design note N30). The change now lies within 1.5 uV of its final
-       value from 375 ns after the blocker at tt, code 0 (run D7). The
+       value from 375 ns after the blocker at tt, code 0 (run D7). At ss_hot
+       it still moves by 17 to 25 uV between the windows 375 to 500 and 500
+       to 625 ns after the blocker, against a step of 107 uV, with a tail of
+       about 70 ns (run D10), which is not yet found. The
        settled decks read five windows after the blocker against a run
        without it (note N31) and print their agreement, which the
        chain_settling, trim_step_settling and lines_settling rows hold to

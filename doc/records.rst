@@ -564,11 +564,10 @@ marked so.
      - 417fa04
      - 2026-12-23
    * - LC
-     - ``signoff sim bench/outside_ci.toml lines`` at ss_cold and ss_hot
-       with ``--samples 2`` and at ff_cold with ``--samples 4``
-     - The same at ss_cold and ss_hot, seeds 1 and 2, and at ff_cold, seeds
-       1 to 4. Seeds 3 and 4 at ss_cold and ss_hot, which ``make
-       lines_corners`` runs, were not run.
+     - ``signoff sim bench/outside_ci.toml lines --corner
+       ss_cold,ss_hot,ff_cold --samples 2``
+     - The same at ss_cold, ss_hot and ff_cold, seeds 1 and 2. Seeds 3 and
+       4, which ``make lines_corners`` runs, were not run.
      - 8452146
      - 2026-12-23
    * - W2
@@ -585,6 +584,20 @@ marked so.
 
 6.2 CI time
 -----------
+
+The ``.ci/run`` of run B took 2018 s (33.6 minutes) on 8 cores and exited 0,
+over the 30 minutes aimed at. The mikip2 rows took 1504 s and its faults 78 s,
+the crossings' rows 368 s and the mixer's simulations 51 s. The two
+im2_check jobs are the longest. Their block runs only started 13 minutes into
+the mikip2 run, after the chain, nf, detector, iq, tia_loops, startup, model
+and trim benches had started, and their chain runs, with and without the
+blocker side by side, took about 15 minutes more. The switches bench, which
+now runs 250 ns with the Q mixer, takes about 1.5 to 2.5 minutes a corner alone against under
+a minute before. A clean-clone run of commit d819087, where im2_check ran its
+two chain transients one after the other, took 2245 s and gave the same
+verdicts and figures (its code-63 window agreement read 4.18 against 4.12%).
+
+The runs below are from earlier designs.
 
 The ``.ci/run`` of runs A, M and X took 1229 s (20.5 minutes) on 8 cores and
 exited 0. Run A's rows took 926 s and its faults 60 s, run X's rows 183 s and
@@ -605,7 +618,11 @@ same verdicts and figures. Earlier clean-clone runs took 1372 s (commit
 The time of one run of each bench on one core of this machine is listed below,
 as taken in runs A, M and X with eight runs side by side (least to greatest
 over all corners and samples). The trim_step time is from run T1, before the
-smooth LO and KLU.
+smooth LO and KLU. The benches changed since are given from this design: the
+switches bench takes about 1.5 to 2.5 minutes a corner alone, im2_check about
+15 minutes a code in run B (two chain transients of 925 ns side by side), a
+trim sample about 7 s more than before, and one lines sample runs four chain
+transients of 925 ns side by side (six at the seeds that add code 32).
 
 ==========  ===========================================================
 Bench       Time a run

@@ -106,7 +106,7 @@ the typical value beside it.
 | startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | B |
 | code_step, model | >= 10 uV a code | 31.0 uV (ff_cold) | 50.9 uV | B |
 | model_im2, codes 0 and 63 at tt | <= 300 uV | 352 uV at code 63, missed | 172 uV at code 0 | B |
-| chain_settling, codes 0 and 63 at tt | <= 2% of the step | 6.1% at code 0, missed | 4.2% at code 63 | B |
+| chain_settling, codes 0 and 63 at tt | <= 2% of the step | 6.1% at code 0, missed | 4.1% at code 63 | B |
 
 The runs of the last column are listed in the records, section 6.1. The records also
 hold the figures that have no row here, the trim at every corner, the crossings, the

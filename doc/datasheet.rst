@@ -711,7 +711,8 @@ range. Code 32, run at seeds 1 and 2, lies within 3.0 uV of the line through
 codes 0 and 63. The model does not yet follow these lines. At the code its
 own search finds for the same seed the chain gives 62.1 to 81.0 dBm, because
 the model's null lies up to 12.8 codes from the chain's and its step is 1.02
-to 1.52 times the chain's. CORNERS_DS_TEXT
+to 1.52 times the chain's. The lines at the other corners are
+not recorded yet (section 7).
 
 5.4 IIP2 after trim
 -------------------
@@ -758,6 +759,8 @@ The items below are open.
   312 to 507 uV when ngspice's reltol is tightened tenfold (run D9, design
   note N32).
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
+- Each chip's line is recorded at tt only. The lines at ss_cold, ss_hot and
+  ff_cold (run LC) had not finished when this was written.
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

@@ -364,4 +364,6 @@ here.
      - Show every seed's null inside the range at every corner, or widen
        the span or remove the code-independent part at its cause.
      - lines bench, null_inside_codes. Status: At tt every null of seeds 1
-       to 8 lies 18 codes or more inside the range (run LT). STATUS_CORNERS
+       to 8 lies 18 codes or more inside the range (run LT). The lines at ss_cold, ss_hot and ff_cold
+       (run LC) had not finished when this was written, so the range at
+       those corners is not shown (lines_corners).

@@ -566,8 +566,9 @@ marked so.
    * - LC
      - ``signoff sim bench/outside_ci.toml lines --corner
        ss_cold,ss_hot,ff_cold --samples 2``
-     - The same at ss_cold, ss_hot and ff_cold, seeds 1 and 2. Seeds 3 and
-       4, which ``make lines_corners`` runs, were not run.
+     - The same at ss_cold, ss_hot and ff_cold, seeds 1 and 2, started but
+       not finished when these records were written. Seeds 3 and 4, which
+       ``make lines_corners`` runs, were not started.
      - 8452146
      - 2026-12-23
    * - W2

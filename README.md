@@ -148,7 +148,8 @@ and 6.3.
 IM2 term, which misses the model_im2 row at tt and does not follow each chip's
 settled line, the chain's settled windows, which agree only to 2 to 9% of a code step
 because of the transient's own error under the beat (chain_settling, chain_numerics),
-the detector's block run drawn apart from rx_top, the trim sample's time and the
+the detector's block run drawn apart from rx_top, the trim sample's time, the CI
+time (33.6 minutes in run B), the chain lines at the corners other than tt and the
 LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents

@@ -274,7 +274,7 @@ its fix, in the order in which it was met.
        pulse. The step-based estimate before it was noisy at 5 ps samples.
      - The gate edges are sampled at 1 ps and v(t) is fitted with a
        quadratic over 3 ps either side of each crossing, which gives the
-       weight v''/|v'|^3 directly. The curvature then rises smoothly with
+       weight v''/abs(v')^3 directly. The curvature then rises smoothly with
        the level at every corner, and the typical value lies within 1% of
        the one from a settled 100 ns run.
    * - N26

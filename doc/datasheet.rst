@@ -711,8 +711,10 @@ range. Code 32, run at seeds 1 and 2, lies within 3.0 uV of the line through
 codes 0 and 63. The model does not yet follow these lines. At the code its
 own search finds for the same seed the chain gives 62.1 to 81.0 dBm, because
 the model's null lies up to 12.8 codes from the chain's and its step is 1.02
-to 1.52 times the chain's. The lines at the other corners are
-not recorded yet (section 7).
+to 1.52 times the chain's. At ff_cold, seeds 1 and 2, the step is
+only 8.3 and 11.4 uV a code and seed 1's null lies at code -41.5, outside the
+range, where the search ends at code 0 with 63.5 dBm (run LC, records section
+4.2).
 
 5.4 IIP2 after trim
 -------------------
@@ -759,8 +761,9 @@ The items below are open.
   312 to 507 uV when ngspice's reltol is tightened tenfold (run D9, design
   note N32).
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
-- Each chip's line is recorded at tt only. The lines at ss_cold, ss_hot and
-  ff_cold (run LC) had not finished when this was written.
+- At ff_cold a chip's null can fall far outside the code range (code -41.5
+  at seed 1, run LC), and the lines at ss_cold, ss_hot and ff_cold are
+  recorded for seeds 1 and 2 only.
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

@@ -364,6 +364,7 @@ here.
      - Show every seed's null inside the range at every corner, or widen
        the span or remove the code-independent part at its cause.
      - lines bench, null_inside_codes. Status: At tt every null of seeds 1
-       to 8 lies 18 codes or more inside the range (run LT). The lines at ss_cold, ss_hot and ff_cold
-       (run LC) had not finished when this was written, so the range at
-       those corners is not shown (lines_corners).
+       to 8 lies 18 codes or more inside the range (run LT). At ff_cold seed 1's null lies at code
+       -41.5 and its search ends at code 0 with 63.5 dBm, and at ss_cold seed
+       1's at code 6.8 (run LC, seeds 1 and 2). Open: neither the span nor
+       the code-independent DC has been changed yet (range_ff_cold).

@@ -211,6 +211,28 @@ run at code 32, which lies 3.0 uV and 0.4 uV from the line through codes 0 and
 the eight seeds and within 8.7% at all of them (lines_settling, design note
 N32).
 
+The same lines at ss_cold, ss_hot and ff_cold, seeds 1 and 2 (run LC), are
+listed below.
+
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
+Corner   Seed  Step   Null   Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
+ff_cold  1     8.3    -41.5  30.8        31.7        0       63.5            58.5        30          58.8                14.4%
+ff_cold  2     11.4   26.5   33.9        31.5        26      98.6            78.0        33          76.5                870.2%
+ss_cold  1     35.1   6.8    30.9        77.1        6       85.3            55.6        30          56.3                78.1%
+ss_cold  2     49.0   32.7   33.7        75.0        32      83.1            83.1        33          90.2                8.6%
+ss_hot   1     93.5   25.3   30.8        77.3        25      85.4            59.6        30          62.7                15.6%
+ss_hot   2     133.8  34.1   33.6        78.6        34      91.8            66.2        33          71.8                2.3%
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
+
+At ff_cold the step is 8.3 and 11.4 uV a code, and seed 1's null lies at code
+-41.5, far outside the range, so its search ends at code 0 with 63.5 dBm. At
+ss_cold seed 1's null lies at code 6.8. At ff_cold seed 2 and at ss_cold seed
+1 the last two windows differ by 870% and 78% of the step, so those lines are
+not settled to the simulator's accuracy (design note N32). At ss_hot the
+chain's step is 1.2 to 1.7 times the model's. The chain at the model's
+searched code gives 56.3 to 90.2 dBm over these six chips.
+
 The switch probe of the trim bench and the chain decks draw the same chip at a
 seed. At seed 1 the thresholds of the 32 I switch fingers at the operating
 point, which spread over 64 mV, differ between the two decks by one offset per
@@ -566,9 +588,8 @@ marked so.
    * - LC
      - ``signoff sim bench/outside_ci.toml lines --corner
        ss_cold,ss_hot,ff_cold --samples 2``
-     - The same at ss_cold, ss_hot and ff_cold, seeds 1 and 2, started but
-       not finished when these records were written. Seeds 3 and 4, which
-       ``make lines_corners`` runs, were not started.
+     - The same at ss_cold, ss_hot and ff_cold, seeds 1 and 2. Seeds 3 and
+       4, which ``make lines_corners`` runs, were not run.
      - 8452146
      - 2026-12-23
    * - W2

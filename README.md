@@ -149,7 +149,8 @@ IM2 term, which misses the model_im2 row at tt and does not follow each chip's
 settled line, the chain's settled windows, which agree only to 2 to 9% of a code step
 because of the transient's own error under the beat (chain_settling, chain_numerics),
 the detector's block run drawn apart from rx_top, the trim sample's time, the CI
-time (33.6 minutes in run B), the chain lines at the corners other than tt and the
+time (33.6 minutes in run B), the trim range at ff_cold (a null at code -41.5),
+the corner lines run for two seeds only and the
 LNTA's input resistance. `make test` prints it last.
 
 ## 5 Documents

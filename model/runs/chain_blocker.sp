@@ -37,12 +37,19 @@ let from = ton - width
 meas tran level avg bbi from=$&from to=$&ton
 let level_uv = 1e6*level
 echo "before_uv = $&level_uv"
+let previous_uv = 0
 foreach window 1 2 3 4 5
   let from = ton + ($window - 1)*width
   let to = from + width
   meas tran level avg bbi from=$&from to=$&to
   let level_uv = 1e6*level
   echo "window_$window = $&level_uv"
+  let agreement_uv = level_uv - previous_uv
+  let previous_uv = level_uv
 end
+
+* This run's own last two windows; the settled change's agreement, against
+* the run without the blocker, is printed by im2_check and the lines bench
+echo "level_agreement_uv = $&agreement_uv"
 .endc
 .end

@@ -6,7 +6,11 @@ gives it, runs the whole chain under the -10 dBm blocker at codes 0 and 63,
 reads the settled DC change at the I output, and prints the chip's own line:
 its step, its null, the code that a sign-only search on it reaches, and the
 chain's IIP2 there, at mid code and at the code the model's search finds for
-the same sample."""
+the same sample.
+
+Run as 'chain_lines.py levels' it is the trim_step bench's command: the
+settled change at codes 0 and 63 at -10 and -16 dBm, with one run without
+the blocker per code as the reference of both levels."""
 
 import math
 import os
@@ -52,6 +56,52 @@ def settled_changes(codes):
     logs = blockruns.run_decks(runs)
     return {code: window_figures(logs[2 * index], logs[2 * index + 1], code)
             for index, code in enumerate(codes)}
+
+
+LEVELS_DBM = (-10, -16)
+
+
+def level_changes(codes, levels_dbm):
+    """Runs the chain at every code and blocker level, and once per code
+    without the blocker, all side by side, and returns the settled figures
+    of each (level, code)."""
+    runs, index = [], {}
+    for code in codes:
+        index[code, None] = len(runs)
+        runs.append(("model/runs/chain_blocker.sp", f"chain_code{code}_off", {"code": code, "blocker": 0}))
+        for level in levels_dbm:
+            index[code, level] = len(runs)
+            runs.append(("model/runs/chain_blocker.sp", f"chain_code{code}_{-level}dbm",
+                         {"code": code, "blocker": 1, "pblk": level}))
+    logs = blockruns.run_decks(runs)
+    return {(level, code): window_figures(logs[index[code, level]], logs[index[code, None]], code)
+            for code in codes for level in levels_dbm}
+
+
+def level_figures(changes, levels_dbm):
+    """The trim_step bench's figures: at each level the settled change at
+    codes 0 and 63, the step, the null and the worst window agreement in %
+    of the step (names end in the level in -dBm), and the ratio of the steps
+    of the first two levels, 4 for square-law IM2 at 6 dB apart."""
+    figures, steps = {}, []
+    missing = [f"{level} dBm code {code}" for level in levels_dbm for code in (0, 63) if (level, code) not in changes]
+    if missing:
+        raise blockruns.RunError("no settled change at " + ", ".join(missing))
+    for level in levels_dbm:
+        dc0, dc63 = changes[level, 0]["dc_change_uv"], changes[level, 63]["dc_change_uv"]
+        step = (dc63 - dc0) / 63.0
+        if step == 0.0:
+            raise blockruns.RunError(f"at {level} dBm the chain's DC change does not move with the code")
+        worst = max(abs(changes[level, code]["window_agreement_uv"]) for code in (0, 63))
+        tag = f"{-level:g}"
+        figures[f"dc_code0_uv_{tag}"] = dc0
+        figures[f"dc_code63_uv_{tag}"] = dc63
+        figures[f"step_uv_{tag}"] = step
+        figures[f"null_code_{tag}"] = -dc0 / step
+        figures[f"window_agreement_pct_{tag}"] = 100.0 * worst / abs(step)
+        steps.append(step)
+    figures["level_ratio"] = steps[0] / steps[1]
+    return figures
 
 
 def line_value(dc0_uv, step_uv, code):
@@ -121,6 +171,16 @@ def with_middle():
     return int(seed) <= float(seeds)
 
 
+def main_levels():
+    try:
+        blockruns.environment()
+        figures = level_figures(level_changes((0, 63), LEVELS_DBM), LEVELS_DBM)
+    except (blockruns.RunError, ValueError) as error:
+        blockruns.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
 def main():
     # The trim bench's block runs need numpy, which the unit tests do without
     import trim_bench
@@ -144,4 +204,9 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["levels"]:
+        main_levels()
+    elif sys.argv[1:]:
+        blockruns.fail(f"unknown arguments {' '.join(sys.argv[1:])}: give none, or 'levels'")
+    else:
+        main()

@@ -1,13 +1,12 @@
 # ============================================================================
 # im2_check.py : model blocker DC against the transistor chain at one code
 # ============================================================================
-"""Command of the im2_check bench. At the corner and code that signoff gives
-it builds the model from the trim bench's block runs, reads the model's DC
-change under the -10 dBm blocker at that code, runs the whole chain under
-the same blocker until its DC change has settled, and prints both and their
-difference."""
-
-import os
+"""Command of the im2_check bench. At the corner that signoff gives it, builds
+the model from the trim bench's block runs, reads the model's DC change under
+the -10 dBm blocker at codes 0 and 63, runs the whole chain under the same
+blocker at both codes until its DC change has settled, and prints both and
+their difference at each code. error_uv and window_agreement_pct are printed
+once for each code, and each printing is judged."""
 import sys
 from pathlib import Path
 
@@ -15,33 +14,40 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns   # noqa: E402
 import chain_lines  # noqa: E402
 import params      # noqa: E402
-import trim_bench  # noqa: E402
+
+CODES = (0, 63)
+
+
+def figures(model_uv, chain):
+    """Printed figures from the model's DC change and the chain's settled
+    figures at codes 0 and 63. The windows' agreement is held to the
+    chain's own step per code."""
+    step_uv = (chain[63]["dc_change_uv"] - chain[0]["dc_change_uv"]) / 63.0
+    if step_uv == 0.0:
+        raise blockruns.RunError("the chain's DC change is the same at codes 0 and 63")
+    rows = [("chain_step_uv", step_uv)]
+    for code in CODES:
+        rows += [(f"model_dc_code{code}_uv", model_uv[code]),
+                 (f"chain_dc_code{code}_uv", chain[code]["dc_change_uv"]),
+                 ("window_agreement_pct", 100.0 * abs(chain[code]["window_agreement_uv"]) / abs(step_uv)),
+                 ("error_uv", abs(model_uv[code] - chain[code]["dc_change_uv"]))]
+    return rows
 
 
 def main():
-    code_text = os.environ.get("SIGNOFF_CODE")
-    if code_text is None:
-        blockruns.fail("im2_check needs a code, given by the row's at = {code = [...]}")
-    code = int(round(float(code_text)))
-    if code not in (0, 63):
-        blockruns.fail(f"im2_check reads the model at codes 0 and 63, not {code}")
+    # The trim bench's block runs need numpy, which the unit tests do without
+    import trim_bench
+
     try:
         blockruns.environment()
         folder = params.write_run(trim_bench.block_parameters())
         printed = blockruns.run_icarus(folder, trim_bench.MODULES, "trim")
-        model_uv = blockruns.figure(printed, f"dc_code{code}_uv", "trim model")
-        step_uv = blockruns.figure(printed, "step_uv", "trim model")
-        chain = chain_lines.settled_changes([code])[code]
-        chain_uv = chain["dc_change_uv"]
-        agreement_uv = chain["window_agreement_uv"]
+        model_uv = {code: blockruns.figure(printed, f"dc_code{code}_uv", "trim model") for code in CODES}
+        rows = figures(model_uv, chain_lines.settled_changes(CODES))
     except (blockruns.RunError, ValueError) as error:
         blockruns.fail(str(error))
-    print(f"model_dc_uv = {model_uv:.1f}")
-    print(f"chain_dc_uv = {chain_uv:.1f}")
-    # The chain's own step needs the other code's run, so the last two
-    # windows are held to the model's step at this corner (chain_settling)
-    print(f"window_agreement_pct = {100.0 * abs(agreement_uv) / abs(step_uv):.2f}")
-    print(f"error_uv = {abs(model_uv - chain_uv):.1f}")
+    for name, value in rows:
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

@@ -129,3 +129,30 @@ def test_runs_that_part_before_the_blocker_fail():
 def test_missing_or_garbled_window_figure_fails(text):
     with pytest.raises(RunError):
         chain_lines.window_figures(text, OFF, 0)
+
+
+# The trim_step bench's figures at two blocker levels
+def level_runs(dc_uv):
+    return {key: run(value) for key, value in dc_uv.items()}
+
+
+def test_levels_give_step_null_and_square_law_ratio():
+    changes = level_runs({(-10, 0): -1000.0, (-10, 63): 1520.0, (-16, 0): -250.0, (-16, 63): 380.0})
+    figures = chain_lines.level_figures(changes, (-10, -16))
+    assert figures["step_uv_10"] == pytest.approx(40.0)
+    assert figures["null_code_10"] == pytest.approx(25.0)
+    assert figures["step_uv_16"] == pytest.approx(10.0)
+    assert figures["level_ratio"] == pytest.approx(4.0)
+    assert figures["window_agreement_pct_10"] == pytest.approx(0.25)
+
+
+def test_levels_with_a_flat_line_fail():
+    changes = level_runs({(-10, 0): 100.0, (-10, 63): 100.0, (-16, 0): 25.0, (-16, 63): 30.0})
+    with pytest.raises(RunError):
+        chain_lines.level_figures(changes, (-10, -16))
+
+
+def test_levels_missing_a_run_fail():
+    changes = level_runs({(-10, 0): -1000.0, (-10, 63): 1520.0, (-16, 0): -250.0})
+    with pytest.raises(RunError):
+        chain_lines.level_figures(changes, (-10, -16))

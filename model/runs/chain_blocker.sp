@@ -18,7 +18,11 @@ chain_blocker: I output levels around the -10 dBm blocker at one code
 
 .save v(bbip) v(bbin)
 .options klu
-.tran 0.5n 925n 0 10p
+* The step is held to 5 ps, about 82 points an LO period and four on each
+* 20 ps LO edge. At 10 ps the DC change under the blocker came out 2.4 times
+* too large at tt and wobbled from window to window; at 5 ps it lies within
+* 3% of the same run at 2.5 ps (design note N34).
+.tran 0.5n 925n 0 5p
 
 * ----------------------------------------------------------------------------
 * Window levels

@@ -603,6 +603,40 @@ marked so.
      - Supply step with the LO running on the final design.
      - 417fa04
      - 2026-12-23
+   * - D14
+     - copies of ``model/runs/chain_blocker.sp`` under ``signoff sim
+       build/diag/...`` at tt with ``--at code=0,63 --at blocker=0,1``,
+       changing only the time step (10, 5, 2.5 ps, 1/48 of the LO
+       period), reltol (1e-4) or the integration (gear)
+     - Sensitivity of the blocker change to the simulator's settings. These
+       runs started from another state than the product's route (design
+       note N34); their figures are not the chain's.
+     - cd51e20
+     - 2026-12-23
+   * - D15
+     - the D14 copies at ff_cold and ss_hot, code 63 (codes 0 and 63 at
+       5 ps)
+     - The same at ff_cold and ss_hot (design note N34).
+     - cd51e20
+     - 2026-12-23
+   * - T5
+     - ``make trim_step``
+     - The settled change at codes 0 and 63 at -10 and -16 dBm at tt
+       without mismatch, at a 5 ps step.
+     - ad24b29
+     - 2026-12-23
+   * - LT5
+     - ``make lines``
+     - Each chip's settled line at tt, seeds 1 to 8, at a 5 ps step; code
+       32 at seeds 1 and 2.
+     - ad24b29
+     - 2026-12-23
+   * - D16
+     - ``model/runs/blocker_node.sp`` at 10 and 5 ps through the model's
+       block-run launcher, tt, -10 and -16 dBm
+     - The blocker product against the time step.
+     - cd51e20
+     - 2026-12-23
 
 6.2 CI time
 -----------

@@ -430,24 +430,24 @@ extracted parasitics. The runs are described in the records, section 6.1.
        seeds
      - printed, no row
      - printed
-     - 81.0 dBm (tt, seed 2)
+     - 81.8 dBm (tt, seed 2)
      -
      - schematic with extracted mixer
-     - LT
+     - LT5
    * - IIP2 of the chain at code 32, 8 seeds
      - printed, no row
      - printed
-     - 60.8 to 89.2 dBm
+     - 60.5 to 85.6 dBm
      -
      - schematic with extracted mixer
-     - LT
+     - LT5
    * - IIP2 improvement of the chain's own search, mean of 8 seeds
      - printed, no row
      - printed
-     - 24.0 dB
+     - 20.1 dB
      -
      - schematic with extracted mixer
-     - LT
+     - LT5
 
 Every row is met except model_im2 and chain_settling, which are open
 (section 7), and the stretch row iip2_improvement, which the model misses. The
@@ -683,38 +683,33 @@ It is read on the whole chain on transistors with the extracted mixer, in
 of a run without the blocker (records, section 4.1). The lines of fixed seeds
 1 to 8 at tt are summarised below, with a sign-only search run on each line
 as cal_fsm runs it, including the detector's residual offset, and the IIP2
-referred to the input as in section 5.4 (run LT). Steps are in uV a code and
-IIP2 in dBm.
+referred to the input as in section 5.4 (run LT5, at a 5 ps step). Steps are
+in uV a code and IIP2 in dBm.
 
 ====  ===========  =====  ===========  ===============  ===========  ==========  ===================
 Seed  Step         Null   Search code  IIP2 there       IIP2 at 32   Model code  IIP2 at model code
 ====  ===========  =====  ===========  ===============  ===========  ==========  ===================
-1     37.3         18.0   18           122.0            60.8         30          62.1
-2     50.6         34.0   33           81.0             74.9         33          81.0
-3     28.8         40.0   40           121.3            67.9         34          70.3
-4     42.4         31.5   31           87.6             89.2         25          66.0
-5     46.0         42.6   42           86.1             61.4         33          62.2
-6     52.2         38.6   38           85.3             64.4         32          64.4
-7     39.0         36.8   36           85.0             69.8         34          74.4
-8     32.9         28.0   27           84.8             72.8         30          78.8
+1     40.2         18.6   18           87.6             60.5         30          61.9
+2     53.5         33.8   33           81.8             75.0         33          81.8
+3     31.5         39.8   39           87.4             67.3         34          69.9
+4     45.6         31.4   31           90.6             85.6         25          65.7
+5     49.3         42.1   42           100.0            61.2         33          62.1
+6     55.4         38.3   38           89.8             64.3         32          64.3
+7     41.6         36.5   36           88.8             69.8         34          74.9
+8     35.9         28.4   28           91.3             73.0         30          80.2
 ====  ===========  =====  ===========  ===============  ===========  ==========  ===================
 
-
-On its own line the sign-only search leaves every chip at 81.0 dBm or more,
-against 60.8 to 89.2 dBm at code 32, a mean improvement of 24.0 dB over the
-eight seeds. At seeds 1 and 3 the search lands within 0.05 of a code of the
-null, where the residual DC of under 1 uV lies within the transient's own
-error (section 7). The search lands on the last code below the null, so at
-seed 4, whose null lies at 31.5, code 32 is 1.6 dB better than the code it
-finds. The nulls lie at codes 18.0 to 42.6, at least 18 codes inside the
-range. Code 32, run at seeds 1 and 2, lies within 3.0 uV of the line through
-codes 0 and 63. The model does not yet follow these lines. At the code its
-own search finds for the same seed the chain gives 62.1 to 81.0 dBm, because
-the model's null lies up to 12.8 codes from the chain's and its step is 1.02
-to 1.52 times the chain's. At ff_cold, seeds 1 and 2, the step is
-only 8.3 and 11.4 uV a code and seed 1's null lies at code -41.5, outside the
-range, where the search ends at code 0 with 63.5 dBm (run LC, records section
-4.2).
+On its own line the sign-only search leaves every chip at 81.8 dBm or more,
+against 60.5 to 85.6 dBm at code 32, a mean improvement of 20.1 dB over the
+eight seeds. The nulls lie at codes 18.6 to 42.1, at least 18.6 codes inside
+the range. Code 32, run at seeds 1 and 2, lies within 2.2 uV of the line
+through codes 0 and 63. The model does not yet follow these lines. At the code
+its own search finds for the same seed the chain gives 61.9 to 81.8 dBm,
+because the model's null lies up to 12.2 codes from the chain's. These chain
+figures move with the simulator's time step (section 7). At ff_cold, seeds 1
+and 2, read at a 10 ps step, the step is only 8.3 and 11.4 uV a code and seed
+1's null lies at code -41.5, outside the range, where the search ends at code
+0 with 63.5 dBm (run LC, records section 4.2).
 
 5.4 IIP2 after trim
 -------------------
@@ -755,11 +750,11 @@ The items below are open.
   lies up to about 9 codes from the chain's (run LT, records section 4.2).
   The IIP2 figures of section 5.4 are the model's, with that fault, and
   section 5.3 gives the chain's own.
-- The whole chain's blocker figures carry the transient's own error. Their
-  last two windows differ by 2 to 9% of a code step at tt against the 2% of
-  the settling rows, and at ff_cold the settled change at code 63 moves from
-  312 to 507 uV when ngspice's reltol is tightened tenfold (run D9, design
-  note N32).
+- The whole chain's blocker figures move with the simulator's time step. At
+  tt without mismatch the settled change at code 0 is -1432 uV at a 10 ps step
+  and -1545 uV at 5 ps (runs B and T5), and convergence is not shown (design
+  note N34). Their last two windows differ by 3 to 7% of a code step against
+  the 2% of the settling rows.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
 - At ff_cold a chip's null can fall far outside the code range (code -41.5
   at seed 1, run LC), and the lines at ss_cold, ss_hot and ff_cold are

@@ -341,6 +341,10 @@ here.
        code 63 moves from 312 to 507 uV, when ngspice's reltol is tightened
        from 1e-3 to 1e-4 (run D9, design note N32). It is the transient's
        own error under the 67 mV beat at the I output.
+       The figure also moves with the time step: at tt, code 0, -1432 uV at
+       10 ps and -1545 uV at 5 ps (runs B and T5); every chain blocker deck
+       now steps at 5 ps, and convergence is not shown (design note N34,
+       chain_numerics).
    * - R25
      - Read settled, at tt over seeds 1 to 8 the chain's null lay up to 8
        codes from the model's, and the chain at the model's searched code
@@ -356,6 +360,9 @@ here.
        code 32 on average, while the chain at the model's searched code
        falls to 62.1 dBm (seed 1, whose chain null lies 12.8 codes from the
        model's). Bringing the model to the lines is open (rx_model).
+       At a 5 ps step (run LT5) the chain's own search leaves 81.8 dBm or
+       more, 20.1 dB above code 32 on average, and the chain at the model's
+       searched code 61.9 dBm at the worst seed.
    * - R32
      - At ff_cold the settled step is 11 to 20 uV a code while the seeds'
        code-independent DC does not shrink with it, so seed 1's null fell

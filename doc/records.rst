@@ -163,56 +163,56 @@ takes the I output's DC change in each of five 125 ns windows after the
 blocker against the same window of the run without it. The figure is the last
 window, and the difference of the last two is printed as the window
 agreement, which the settling rows hold to 2% of the step per code. Without
-mismatch at tt the settled change is -1432.4 uV at code 0 and +1253.3 uV at
-code 63, a step of 42.6 uV a code and a null at code 33.6, and the last two
-windows differ by 3.1 and 2.1 uV (run D12). Before the LNTA's common-mode loop
+mismatch at tt the settled change is -1545 uV at code 0 and +1327 uV at code
+63 at a 5 ps step, a step of 45.6 uV a code and a null at code 33.9, and the
+last two windows differ by 3.5% of the step (run T5). At a 10 ps step the same
+read gave -1432.4 and +1253.3 uV (run D12); the deck now holds the step to
+5 ps (design note N34). Before the LNTA's common-mode loop
 was mended, the same change at code 0 still moved by 533 uV between 250 and
 1250 ns after the blocker (run D7, design note N30).
 
 4.2 Each chip's line
 --------------------
 
-The lines bench (``make lines``, run LT) runs that read at codes 0 and 63 for
-fixed seeds 1 to 8 at tt, and the trim bench's block runs and model search for
-the same seed. It prints each chip's step and null, the code that a sign-only
-search on its line reaches with the detector's residual offset, and the
-chain's IIP2 at that code, at code 32 and at the model's searched code, each
-referred to the input as the trim bench refers it (two -30 dBm tones). The
-results are listed below, steps in uV a code and IIP2 in dBm. Agreement is
-the larger difference of the last two windows at the two codes over the
-chain's step.
+The lines bench (``make lines``, run LT5, at a 5 ps step) runs that read at
+codes 0 and 63 for fixed seeds 1 to 8 at tt, and the trim bench's block runs
+and model search for the same seed. It prints each chip's step and null, the
+code that a sign-only search on its line reaches with the detector's residual
+offset, and the chain's IIP2 at that code, at code 32 and at the model's
+searched code, each referred to the input as the trim bench refers it (two
+-30 dBm tones). The results are listed below, steps in uV a code and IIP2 in
+dBm. Agreement is the larger difference of the last two windows at the two
+codes over the chain's step.
 
 ======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 Corner  Seed  Step  Null  Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement
 ======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
-tt      1     37.3  18.0  30.8        52.2        18      122.0           60.8        30          62.1                0.9%
-tt      2     50.6  34.0  33.6        52.5        33      81.0            74.9        33          81.0                4.7%
-tt      3     28.8  40.0  34.5        44.0        40      121.3           67.9        34          70.3                8.7%
-tt      4     42.4  31.5  26.0        51.5        31      87.6            89.2        25          66.0                1.5%
-tt      5     46.0  42.6  33.3        52.6        42      86.1            61.4        33          62.2                2.2%
-tt      6     52.2  38.6  32.6        53.5        38      85.3            64.4        32          64.4                5.6%
-tt      7     39.0  36.8  34.2        50.9        36      85.0            69.8        34          74.4                7.9%
-tt      8     32.9  28.0  30.8        45.0        27      84.8            72.8        30          78.8                8.4%
+tt      1     40.2  18.6  30.8        52.2        18      87.6            60.5        30          61.9                4.0%
+tt      2     53.5  33.8  33.6        52.5        33      81.8            75.0        33          81.8                3.2%
+tt      3     31.5  39.8  34.5        44.0        39      87.4            67.3        34          69.9                7.1%
+tt      4     45.6  31.4  26.0        51.5        31      90.6            85.6        25          65.7                4.3%
+tt      5     49.3  42.1  33.3        52.6        42      100.0           61.2        33          62.1                5.3%
+tt      6     55.4  38.3  32.6        53.5        38      89.8            64.3        32          64.3                2.7%
+tt      7     41.6  36.5  34.2        50.9        36      88.8            69.8        34          74.9                4.1%
+tt      8     35.9  28.4  30.8        45.0        28      91.3            73.0        30          80.2                6.7%
 ======  ====  ====  ====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 
-Over the eight seeds the chain's step is 28.8 to 52.2 uV a code and its null
-lies at codes 18.0 to 42.6, at least 18 codes inside the range. The sign-only
-search on each chip's own line leaves 81.0 dBm or more, against 60.8 to
-89.2 dBm at code 32, a mean improvement of 24.0 dB. At seeds 1 and 3 the
-searched code lies within 0.05 of a code of the null, and the residual DC of
-under 1 uV behind their 121 to 122 dBm is within the transient's own error
-(design note N32). At the code that the
-model's search finds for the same seed the chain gives 62.1 to 81.0 dBm,
-because the model's null lies up to 12.8 codes from the chain's (seed 1) and
-its step is 1.02 to 1.52 times the chain's. At seeds 1 and 2 the chain was also
-run at code 32, which lies 3.0 uV and 0.4 uV from the line through codes 0 and
-63 (0.08 and 0.01 of a step). The detector's residual offset in the search is
--1.11 to +0.66 uV. The last two windows agree within 2% of the step at two of
-the eight seeds and within 8.7% at all of them (lines_settling, design note
-N32).
+Over the eight seeds the chain's step is 31.5 to 55.4 uV a code and its null
+lies at codes 18.6 to 42.1, at least 18.6 codes inside the range. The
+sign-only search on each chip's own line leaves 81.8 dBm or more, against
+60.5 to 85.6 dBm at code 32, a mean improvement of 20.1 dB. At the code that
+the model's search finds for the same seed the chain gives 61.9 to 81.8 dBm,
+because the model's null lies up to 12.2 codes from the chain's (seed 1) and
+the chain's step is 0.72 to 1.04 times the model's. At seeds 1 and 2 the chain
+was also run at code 32, which lies 1.6 and -2.2 uV from the line through codes
+0 and 63 (0.04 of a step). The detector's residual offset in the search is
+-1.11 to +0.66 uV. The last two windows agree within 2.7 to 7.1% of the step,
+against the 2% of lines_settling (design note N34). Run LT, the same bench at
+a 10 ps step, gave steps of 28.8 to 52.2 uV, nulls at 18.0 to 42.6, 81.0 dBm
+or more after the search and a mean improvement of 24.0 dB.
 
-The same lines at ss_cold, ss_hot and ff_cold, seeds 1 and 2 (run LC), are
-listed below.
+The same lines at ss_cold, ss_hot and ff_cold, seeds 1 and 2, at a 10 ps step
+(run LC), are listed below; they have not been rerun at 5 ps.
 
 =======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 Corner   Seed  Step   Null   Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement

@@ -83,13 +83,13 @@ the typical value beside it.
 | vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | B |
 | model_agreement | <= 1 dB | 0.63 dB (ss_hot) | 0.44 dB | B |
 | iip2, model, 20 seeds at tt | >= 60 dBm | 81.0 dBm | | B |
-| iip2, chain, sign-only search on each chip's line, 8 seeds at tt | printed | 81.0 dBm (seed 2) | | LT |
-| iip2, chain at the model's searched code, 8 seeds at tt | printed | 62.1 dBm (seed 1) | | LT |
+| iip2, chain, sign-only search on each chip's line, 8 seeds at tt | printed | 81.8 dBm (seed 2) | | LT5 |
+| iip2, chain at the model's searched code, 8 seeds at tt | printed | 61.9 dBm (seed 1) | | LT5 |
 | search, model, 20 seeds at tt | <= 1 LSB | 1 LSB (12 of 20 seeds) | | B |
 | iip2_untrimmed (stretch) | printed | 62.3 to 99.1 dBm | | B |
-| iip2 at code 32, chain, 8 seeds at tt | printed | 60.8 to 89.2 dBm | | LT |
+| iip2 at code 32, chain, 8 seeds at tt | printed | 60.5 to 85.6 dBm | | LT5 |
 | iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | B |
-| iip2 improvement, chain, 8 seeds at tt | printed | 24.0 dB mean | | LT |
+| iip2 improvement, chain, 8 seeds at tt | printed | 20.1 dB mean | | LT5 |
 | p1db (stretch, model) | >= -25 dBm | -22.45 dBm (ss_cold) | -18.15 dBm | B, chain at -18 dBm in run P2 |
 | logic | 0 failures | 0 | | B |
 | setup_slack | >= 0 ns | 21.753 ns (slow library) | | B |
@@ -146,12 +146,13 @@ and 6.3.
 
 `signoff/pending` lists every row not met and every finding left open: the model's
 IM2 term, which misses the model_im2 row at tt and does not follow each chip's
-settled line, the chain's settled windows, which agree only to 2 to 9% of a code step
-because of the transient's own error under the beat (chain_settling, chain_numerics),
-the detector's block run drawn apart from rx_top, the trim sample's time, the CI
-time (33.6 minutes in run B), the trim range at ff_cold (a null at code -41.5),
-the corner lines run for two seeds only and the
-LNTA's input resistance. `make test` prints it last.
+settled line, the chain's settled windows, which agree only to 3 to 7% of a code step
+(chain_settling), the chain's blocker figures, which move with the simulator's time
+step and whose convergence is not shown (chain_numerics, design note N34), the
+detector's block run drawn apart from rx_top, the trim sample's time, the CI time,
+the trim range at ff_cold (a null at code -41.5 at a 10 ps step), the corner lines
+run for two seeds only and at a 10 ps step, and the LNTA's input resistance. `make
+test` prints it last.
 
 ## 5 Documents
 

@@ -603,6 +603,14 @@ marked so.
      - Supply step with the LO running on the final design.
      - 417fa04
      - 2026-12-23
+   * - C
+     - clean-clone ``.ci/run`` of 22f8ac4, empty HOME, CI=true
+     - 1823 s on 8 cores. mikip2 SIGNOFF FAIL only because the pending row of
+       model_im2, now met (59 and 277 uV), was still listed; chain_settling
+       3.47% and 2.41% of the chain's step, listed; mixer and crossings
+       SIGNOFF PASS; 136 unit tests pass.
+     - 22f8ac4
+     - 2026-12-23
    * - D14
      - copies of ``model/runs/chain_blocker.sp`` under ``signoff sim
        build/diag/...`` at tt with ``--at code=0,63 --at blocker=0,1``,

@@ -105,8 +105,8 @@ the typical value beside it.
 | tia_stability_mismatch, 20 seeds | >= 45 deg | 63.1 deg | | B |
 | startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | B |
 | code_step, model | >= 10 uV a code | 31.0 uV (ff_cold) | 50.9 uV | B |
-| model_im2, codes 0 and 63 at tt | <= 300 uV | 352 uV at code 63, missed | 172 uV at code 0 | B |
-| chain_settling, codes 0 and 63 at tt | <= 2% of the step | 6.1% at code 0, missed | 4.1% at code 63 | B |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 277 uV at code 63 | 59 uV at code 0 | C |
+| chain_settling, codes 0 and 63 at tt | <= 2% of the chain's step | 3.47% at code 0, missed | 2.41% at code 63 | C |
 
 The runs of the last column are listed in the records, section 6.1. The records also
 hold the figures that have no row here, the trim at every corner, the crossings, the
@@ -145,8 +145,8 @@ and 6.3.
 ## 4 Open items
 
 `signoff/pending` lists every row not met and every finding left open: the model's
-IM2 term, which misses the model_im2 row at tt and does not follow each chip's
-settled line, the chain's settled windows, which agree only to 3 to 7% of a code step
+IM2 term, which meets the model_im2 row at tt without mismatch but does not follow
+each chip's settled line, the chain's settled windows, which agree only to 3 to 7% of a code step
 (chain_settling), the chain's blocker figures, which move with the simulator's time
 step and whose convergence is not shown (chain_numerics, design note N34), the
 detector's block run drawn apart from rx_top, the trim sample's time, the CI time,

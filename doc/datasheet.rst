@@ -310,10 +310,10 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 352 uV at code 63, missed
-     - 172 uV at code 0
+     - 277 uV at code 63
+     - 59 uV at code 0
      - model against schematic with extracted mixer
-     - B
+     - C
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
@@ -421,11 +421,11 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - B
    * - Chain's last two blocker windows against the step, codes 0 and 63
      - chain_settling
-     - <= 2%
-     - 6.1% at code 0, missed
-     - 4.1% at code 63
+     - <= 2% of the chain's step
+     - 3.47% at code 0, missed
+     - 2.41% at code 63
      - schematic with extracted mixer
-     - B
+     - C
    * - IIP2 after a sign-only search on each chip's settled line, worst of 8
        seeds
      - printed, no row
@@ -449,7 +449,7 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - schematic with extracted mixer
      - LT5
 
-Every row is met except model_im2 and chain_settling, which are open
+Every row is met except chain_settling, which is open
 (section 7), and the stretch row iip2_improvement, which the model misses. The
 gate stress row holds for the LO start of section 3. The last three rows are
 the transistor chain's own trim figures at tt (section 5.3). The model's trim
@@ -546,9 +546,10 @@ ff_cold    28.289       28.546       0.256       -19.00
 The model's IM2 term is held against the whole chain under the -10 dBm
 blocker at 2.544 GHz with the LO at 2.44 GHz, without mismatch, read settled
 (section 5.3). At tt the model gives -1604.0 and +1604.8 uV at codes 0 and 63
-against the chain's -1432.4 and +1253.3 uV, a step of 50.9 against 42.6 uV a
-code, so the model_im2 row misses at code 63 by 352 uV (run B). The chain's
-null lies at code 33.6 and the model's between codes 31 and 32, because the
+against the chain's -1545.0 and +1327.3 uV at a 5 ps step, a step of 50.9
+against 45.6 uV a code, so the model_im2 row is met with 59 and 277 uV (run C;
+at a 10 ps step the chain read -1432.4 and +1253.3 uV and the row missed by
+352 uV, run B). The chain's null lies at code 33.9 and the model's between codes 31 and 32, because the
 model carries no blocker DC that is independent of the code. Figure 2 was
 drawn from run A and run I2, before the LNTA's common-mode loop was mended
 and before the chain was read settled, and shows the model's code law with
@@ -745,9 +746,9 @@ The items below are open.
 
 - The model's IM2 term does not follow the transistor chain. Without
   mismatch at tt its step is 50.9 uV a code against the settled chain's
-  42.6 uV, and its DC change at code 63 lies 352 uV from the chain's against
-  the 300 uV of the model_im2 row (runs D12 and B). Per chip at tt its null
-  lies up to about 9 codes from the chain's (run LT, records section 4.2).
+  45.6 uV at a 5 ps step, and its DC change at code 63 lies 277 uV from the
+  chain's, within the 300 uV of the model_im2 row (run C). Per chip at tt its
+  null lies up to 12.2 codes from the chain's (run LT5, records section 4.2).
   The IIP2 figures of section 5.4 are the model's, with that fault, and
   section 5.3 gives the chain's own.
 - The whole chain's blocker figures move with the simulator's time step. At

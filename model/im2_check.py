@@ -1,5 +1,5 @@
 # ============================================================================
-# im2_check.py : model blocker DC against the transistor chain at one code
+# im2_check.py : model blocker DC against the transistor chain, codes 0 and 63
 # ============================================================================
 """Command of the im2_check bench. At the corner that signoff gives it, builds
 the model from the trim bench's block runs, reads the model's DC change under

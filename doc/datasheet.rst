@@ -751,11 +751,10 @@ The items below are open.
   null lies up to 12.2 codes from the chain's (run LT5, records section 4.2).
   The IIP2 figures of section 5.4 are the model's, with that fault, and
   section 5.3 gives the chain's own.
-- The whole chain's blocker figures move with the simulator's time step. At
-  tt without mismatch the settled change at code 0 is -1432 uV at a 10 ps step
-  and -1545 uV at 5 ps (runs B and T5), and convergence is not shown (design
-  note N34). Their last two windows differ by 3 to 7% of a code step against
-  the 2% of the settling rows.
+- The whole chain's settled blocker figures agree within 0.5% between a
+  5 ps and a 2.5 ps step (runs T5 and D17, design note N34), but their last
+  two windows differ by 3 to 7% of a code step at tt, and by 8.5 to 15.8% at
+  ff_cold (run LF5), against the 2% of the settling rows.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
 - At ff_cold a chip's null can fall far outside the code range (code -41.5
   at seed 1, run LC), and the lines at ss_cold, ss_hot and ff_cold are

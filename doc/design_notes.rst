@@ -444,23 +444,26 @@ its fix, in the order in which it was met.
        7 s longer.
    * - N34
      - benches
-     - The whole chain's DC change under the blocker moves with the time
+     - The whole chain's DC change under the blocker moved with the time
        step. The LO source has no breakpoints, so the step ran free at its
        10 ps limit, two points on each 20 ps LO edge. Without mismatch at
        tt the settled change at codes 0 and 63 is -1432 and +1253 uV at
-       10 ps (runs D12 and B) and -1545 and +1327 uV at 5 ps (run T5), a
-       step of 42.6 against 45.6 uV a code; the last two windows then
-       differ by 3.5% of the step. Diagnostic copies of the deck run under
-       signoff sim with two swept parameters (runs D14 and D15) started
-       from another state (a static offset of -4.6 mV instead of +9.8 mV
-       at code 0) and gave changes near +-550 uV that moved with the step,
-       reltol and the integration; they show how sensitive the figure is
-       and are not used as the chain's.
+       10 ps (runs D12 and B), -1545 and +1327 uV at 5 ps (run T5) and
+       -1541 and +1320 uV at 2.5 ps (run D17), a step of 42.6, 45.6 and
+       45.4 uV a code. The last two windows differ by 3.5% of the step at
+       both 5 and 2.5 ps, so that miss is the chain's own settling and not
+       the integration. Diagnostic copies of the deck (runs D14 and D15)
+       had started from another state, a static offset of -4.6 mV instead
+       of +9.8 mV at code 0. Their benches named no cells, so signoff gave
+       them the schematic mixer in place of the extracted one. On the
+       schematic the changes are near +-550 uV (-547 uV at 5 ps and
+       -531 uV at 2.5 ps at code 0), a step of about 17.5 uV a code, so
+       the drawn mixer's parasitics raise the step about 2.6 times.
      - Every chain blocker deck (chain_blocker, through im2_check, the
        lines and trim_step) holds the step to 5 ps, 185 000 points, 1.3 to
-       2 times as many as at 10 ps. Convergence is not shown: the product's
-       own route has not been run at 2.5 ps, and the state that D14 found
-       is not explained. Open (chain_numerics).
+       2 times as many as at 10 ps. It lies within 0.5% of the 2.5 ps
+       figures. A diagnostic bench must name its cells, as every product
+       bench does, or it runs the schematic mixer.
 
 2 Kit and simulator observations
 ================================

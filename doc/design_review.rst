@@ -341,10 +341,11 @@ here.
        code 63 moves from 312 to 507 uV, when ngspice's reltol is tightened
        from 1e-3 to 1e-4 (run D9, design note N32). It is the transient's
        own error under the 67 mV beat at the I output.
-       The figure also moves with the time step: at tt, code 0, -1432 uV at
-       10 ps and -1545 uV at 5 ps (runs B and T5); every chain blocker deck
-       now steps at 5 ps, and convergence is not shown (design note N34,
-       chain_numerics).
+       The figure also moved with the time step: at tt, code 0, -1432 uV at
+       10 ps, -1545 uV at 5 ps and -1541 uV at 2.5 ps (runs B, T5 and D17).
+       Every chain blocker deck steps at 5 ps (design note N34). The window
+       agreement is 3.5% of the step at both 5 and 2.5 ps, so the remaining
+       miss is the chain's own slow settling (chain_settling).
    * - R25
      - Read settled, at tt over seeds 1 to 8 the chain's null lay up to 8
        codes from the model's, and the chain at the model's searched code

@@ -617,8 +617,9 @@ marked so.
        changing only the time step (10, 5, 2.5 ps, 1/48 of the LO
        period), reltol (1e-4) or the integration (gear)
      - Sensitivity of the blocker change to the simulator's settings. These
-       runs started from another state than the product's route (design
-       note N34); their figures are not the chain's.
+       benches named no cells, so signoff ran them on the schematic mixer
+       (design note N34); their figures are the schematic chain's, not the
+       drawn chain's.
      - cd51e20
      - 2026-12-23
    * - D15
@@ -644,6 +645,22 @@ marked so.
        block-run launcher, tt, -10 and -16 dBm
      - The blocker product against the time step.
      - cd51e20
+     - 2026-12-23
+   * - D17
+     - a copy of ``model/runs/chain_blocker.sp`` at a 2.5 ps step, run
+       through the model's block-run launcher under ``signoff sim`` at tt,
+       codes 0 and 63 with and without the blocker, extracted mixer
+     - Convergence of the settled change: -1540.6 and +1319.7 uV, a step of
+       45.40 uV and a null at code 33.93, against -1545 and +1327 uV, 45.6 uV
+       and 33.9 at 5 ps (run T5). The windows agree to 1.61 uV (3.5%). It
+       took 1384 s with four transients side by side.
+     - a172f0c
+     - 2026-12-23
+   * - LF5
+     - ``signoff sim bench/outside_ci.toml lines --corner ff_cold
+       --samples 4 -j 1``, the ff_cold part of ``make lines_corners``
+     - Each chip's settled line at ff_cold, seeds 1 to 4, at a 5 ps step.
+     - a172f0c
      - 2026-12-23
 
 6.2 CI time

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -122,10 +122,14 @@ lines: tools layout
 lines_corners: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_cold,ss_hot,ff_cold --samples 4 -j 8 --out build/bench/lines-corners
 
-# Each block's share of the blocker DC at the first ATTSEEDS seeds of CORNER
+# The kit's mismatch switch in one instance's scope, at seeds 1 and 2
+mismatch_scope: tools
+	$(SIGNOFF) sim bench/outside_ci.toml mismatch_scope --corner tt --samples 2 -j 2 --out build/bench/mismatch_scope-tt
+
+# Each block's share of the blocker DC at seeds 1 and 2 of CORNER
 attribution: tools layout
-	@test -n "$(CORNER)" && test -n "$(ATTSEEDS)" || { echo "error: set CORNER and ATTSEEDS" >&2; exit 1; }
-	$(SIGNOFF) sim bench/outside_ci.toml attribution --corner $(CORNER) --samples $(if $(filter 1,$(ATTSEEDS)),2,$(ATTSEEDS)) --at attseeds=$(ATTSEEDS) -j 1 --out build/bench/attribution-$(CORNER)
+	@test -n "$(CORNER)" || { echo "error: set CORNER" >&2; exit 1; }
+	$(SIGNOFF) sim bench/outside_ci.toml attribution --corner $(CORNER) --samples 2 -j 1 --out build/bench/attribution-$(CORNER)
 
 # Supply step with the LO running, common-mode loops
 loop_steps: tools layout

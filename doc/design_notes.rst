@@ -464,6 +464,23 @@ its fix, in the order in which it was met.
        2 times as many as at 10 ps. It lies within 0.5% of the 2.5 ps
        figures. A diagnostic bench must name its cells, as every product
        bench does, or it runs the schematic mixer.
+   * - N35
+     - chain
+     - At ff_cold seed 1's null lies at code -17.9 at a 5 ps step (run
+       LF5), outside the range. The chain's step falls to 13.4 uV a code
+       there, while the seed's code-independent DC stays near +660 uV, as
+       at tt (+519 uV, run LT5). The attribution bench took the mismatch
+       out of one rx_top block at a time at code 32 (run AF). Of the
+       663.5 uV that mismatch adds, the I TIA carries 195.7 uV and the Q
+       mixer 192.7 uV. The LNTA carries -37.7 uV, the I mixer 20.1 uV, the
+       bias 10.9 uV and the DAC 0.1 uV, and 281.7 uV is left to the blocks
+       not taken out alone (the Q TIA, the detector and the wells) and to
+       the shares' interaction. A wrapper that sets the kit's MC_MM_SWITCH
+       to 0 in an instance's scope reaches the device cards below it, and
+       the other instances keep their draws (run MS).
+     - The span is not widened, because the bodies are held to 0.6 V
+       +-0.15 V. The cause is named but not removed. The shares of the I
+       TIA and the Q mixer are still to be cut (range_ff_cold).
 
 2 Kit and simulator observations
 ================================

@@ -656,6 +656,21 @@ marked so.
        took 1384 s with four transients side by side.
      - a172f0c
      - 2026-12-23
+   * - MS
+     - ``make mismatch_scope``
+     - Four equal devices at seeds 1 and 2, two behind a wrapper that sets
+       MC_MM_SWITCH to 0: the wrapped pair carries equal currents (0 ppm
+       apart, 5.4e5 and 5.9e5 ppm with the draw passed through), and the
+       other two keep their currents to 0 ppm (design note N35).
+     - 4d7eac0
+     - 2026-12-23
+   * - AF
+     - ``make attribution CORNER=ff_cold`` in a first form that attributed
+       seed 1 only; signoff failed its seed-2 run, which read no netlist
+     - Each rx_top block's share of seed 1's settled DC change at code 32,
+       mismatch taken out one block at a time (design note N35).
+     - 4d7eac0
+     - 2026-12-23
    * - LF5
      - ``signoff sim bench/outside_ci.toml lines --corner ff_cold
        --samples 4 -j 1``, the ff_cold part of ``make lines_corners``

@@ -11,10 +11,7 @@ whole chip less that of the chip without the block's mismatch.
 The mismatch is taken out by a wrapper that sets the kit's MC_MM_SWITCH to 0
 in the instance's parameter scope. The kit reads it inside each device card,
 so the wrapper reaches every device below the instance, and the other
-instances keep their draws (design note N35).
-
-Signoff draws two samples or more, so --at attseeds=N runs only the first N
-seeds; a later seed prints that it was not attributed and no figure."""
+instances keep their draws (design note N35)."""
 
 import os
 import re
@@ -94,25 +91,9 @@ def shares(changes, blocks):
     return figures
 
 
-def wanted():
-    """False for a seed above SIGNOFF_ATTSEEDS, when that is given."""
-    seeds = os.environ.get("SIGNOFF_ATTSEEDS")
-    if not seeds:
-        return True
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    if not seed.isdigit():
-        raise blockruns.RunError(f"attseeds needs a mismatch sample, not seed '{seed}'")
-    return int(seed) <= float(seeds)
-
-
 def main():
     try:
         env = blockruns.environment()
-        if not wanted():
-            print(f"seed {os.environ['SIGNOFF_SEED']} lies above attseeds={os.environ['SIGNOFF_ATTSEEDS']}: "
-                  "not attributed")
-            print("attributed = 0")
-            return
         code = int(float(os.environ.get("SIGNOFF_ATTCODE", "32")))
         if not 0 <= code <= 63:
             raise blockruns.RunError(f"code {code} lies outside 0 to 63")
@@ -140,7 +121,6 @@ def main():
         figures = shares(changes, BLOCKS)
     except (blockruns.RunError, ValueError, OSError) as error:
         blockruns.fail(str(error))
-    print("attributed = 1")
     print(f"code = {code}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

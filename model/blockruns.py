@@ -39,6 +39,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def deck_text(text, header, netlist, params=None):
+    """A deck with signoff's header and netlist after its title line, and the
+    given parameters after the deck's own defaults, so that they win. They go
+    ahead of the control block or the final .end, never inside a .ends."""
+    lines = text.splitlines()
+    title, body = lines[0], lines[1:]
+    extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
+    stop = next((n for n, line in enumerate(body)
+                 if line.lower().split()[:1] in ([".control"], [".end"])), len(body))
+    return "\n".join([title, f".include {header}", f".include {netlist}"] +
+                     body[:stop] + extra + body[stop:]) + "\n"
+
+
 def run_deck(deck, name, params=None):
     """Runs one deck in its own folder and returns its log text."""
     return run_decks([(deck, name, params)])[0]
@@ -52,16 +65,7 @@ def run_decks(runs):
     for deck, name, params in runs:
         folder = Path(env["SIGNOFF_DIR"]) / "blocks" / name
         folder.mkdir(parents=True, exist_ok=True)
-        lines = (ROOT / deck).read_text().splitlines()
-        title, body = lines[0], lines[1:]
-        # Given parameters follow the deck's own defaults, so that they win
-        extra = [f".param {key} = {value}" for key, value in (params or {}).items()]
-        stop = next((n for n, line in enumerate(body)
-                     if line.lower().startswith((".control", ".end"))), len(body))
-        text = "\n".join([title,
-                          f".include {env['SIGNOFF_HEADER']}",
-                          f".include {env['SIGNOFF_NETLIST']}"] +
-                          body[:stop] + extra + body[stop:]) + "\n"
+        text = deck_text((ROOT / deck).read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params)
         (folder / "run.sp").write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
         log = open(folder / "run.log", "w")

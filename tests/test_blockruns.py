@@ -56,3 +56,27 @@ def test_short_gapped_or_garbled_table_fails(text):
 def test_table_that_does_not_rise_fails(rows):
     with pytest.raises(RunError, match="rise"):
         blockruns.rising(rows, "tia")
+
+
+# Deck text
+DECK = """title line
+.subckt cell d g
+.ends cell
+.param wrap = 1
+.control
+op
+.endc
+.end
+"""
+
+
+def test_parameters_follow_the_defaults_and_skip_ends_lines():
+    lines = blockruns.deck_text(DECK, "h.spice", "n.spice", {"wrap": 0}).splitlines()
+    assert lines[:3] == ["title line", ".include h.spice", ".include n.spice"]
+    assert lines.index(".param wrap = 0") == lines.index(".control") - 1
+    assert lines.index(".param wrap = 0") > lines.index(".ends cell")
+
+
+def test_parameters_go_before_end_without_control():
+    lines = blockruns.deck_text("t\nR1 a 0 1\n.end\n", "h", "n", {"x": 2}).splitlines()
+    assert lines[-2:] == [".param x = 2", ".end"]

@@ -706,11 +706,25 @@ eight seeds. The nulls lie at codes 18.6 to 42.1, at least 18.6 codes inside
 the range. Code 32, run at seeds 1 and 2, lies within 2.2 uV of the line
 through codes 0 and 63. The model does not yet follow these lines. At the code
 its own search finds for the same seed the chain gives 61.9 to 81.8 dBm,
-because the model's null lies up to 12.2 codes from the chain's. These chain
-figures move with the simulator's time step (section 7). At ff_cold, seeds 1
-and 2, read at a 10 ps step, the step is only 8.3 and 11.4 uV a code and seed
-1's null lies at code -41.5, outside the range, where the search ends at code
-0 with 63.5 dBm (run LC, records section 4.2).
+because the model's null lies up to 12.2 codes from the chain's.
+
+The same lines at the other three corners, seeds 1 to 4 at a 5 ps step (runs
+LF5 and LS5, records section 4.2), give the transistor figures of the trim
+below, IIP2 in dBm.
+
+=======  ============================  ============  ================  ==================
+Corner   Worst after sign-only search  At code 32    Mean improvement  Worst at model code
+=======  ============================  ============  ================  ==================
+tt       81.8                          60.5 to 85.6  20.1 dB           61.9
+ss_cold  80.2                          55.8 to 80.2  17.5 dB           56.5
+ss_hot   82.9                          60.0 to 68.6  23.4 dB           62.0
+ff_cold  66.7                          57.8 to 86.1  15.6 dB           58.1
+=======  ============================  ============  ================  ==================
+
+At ff_cold the chain's step falls to 9.5 to 15.3 uV a code, and seed 1's null
+lies at code -17.9, outside the range, so its search ends at code 0. That
+seed's code-independent DC comes mostly from the mismatch of the I TIA and of
+the Q mixer (design note N35). The tt row is from eight seeds (run LT5).
 
 5.4 IIP2 after trim
 -------------------
@@ -753,12 +767,13 @@ The items below are open.
   section 5.3 gives the chain's own.
 - The whole chain's settled blocker figures agree within 0.5% between a
   5 ps and a 2.5 ps step (runs T5 and D17, design note N34), but their last
-  two windows differ by 3 to 7% of a code step at tt, and by 8.5 to 15.8% at
-  ff_cold (run LF5), against the 2% of the settling rows.
+  two windows differ by 3 to 7% of a code step at tt, 3.4 to 20.0% at the
+  other corners (runs LF5 and LS5), against the 2% of the settling rows.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
-- At ff_cold a chip's null can fall far outside the code range (code -41.5
-  at seed 1, run LC), and the lines at ss_cold, ss_hot and ff_cold are
-  recorded for seeds 1 and 2 only.
+- At ff_cold a chip's null can fall outside the code range (code -17.9 at
+  seed 1, run LF5), which leaves that chip at 66.7 dBm on the chain after its
+  search. The span is held by the bodies' 0.6 V +-0.15 V. The I TIA's and
+  the Q mixer's shares of the code-independent DC have not been cut.
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

@@ -371,8 +371,11 @@ here.
      - iip2 at ff_cold for the worst seeds
      - Show every seed's null inside the range at every corner, or widen
        the span or remove the code-independent part at its cause.
-     - lines bench, null_inside_codes. Status: At tt every null of seeds 1
-       to 8 lies 18 codes or more inside the range (run LT). At ff_cold seed 1's null lies at code
-       -41.5 and its search ends at code 0 with 63.5 dBm, and at ss_cold seed
-       1's at code 6.8 (run LC, seeds 1 and 2). Open: neither the span nor
-       the code-independent DC has been changed yet (range_ff_cold).
+     - lines bench, null_inside_codes; attribution bench. Status: At tt
+       every null of seeds 1 to 8 lies 18.6 codes or more inside the range
+       (run LT5). At ff_cold at a 5 ps step seed 1's null lies at code
+       -17.9 and its search ends at code 0 with 66.7 dBm (run LF5). The
+       span is held by the bodies' 0.6 V +-0.15 V, so it is not widened.
+       The code-independent DC of that seed comes mostly from the I TIA's
+       and the Q mixer's mismatch, about 195 uV each at code 32 (run AF,
+       design note N35). Open: neither share has been cut (range_ff_cold).

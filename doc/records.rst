@@ -211,27 +211,44 @@ against the 2% of lines_settling (design note N34). Run LT, the same bench at
 a 10 ps step, gave steps of 28.8 to 52.2 uV, nulls at 18.0 to 42.6, 81.0 dBm
 or more after the search and a mean improvement of 24.0 dB.
 
-The same lines at ss_cold, ss_hot and ff_cold, seeds 1 and 2, at a 10 ps step
-(run LC), are listed below; they have not been rerun at 5 ps.
+The same lines at ss_cold, ss_hot and ff_cold, seeds 1 to 4, at a 5 ps step
+(runs LF5 and LS5, ``make lines_corners`` run one corner set at a time), are
+listed below.
 
 =======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 Corner   Seed  Step   Null   Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement
 =======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
-ff_cold  1     8.3    -41.5  30.8        31.7        0       63.5            58.5        30          58.8                14.4%
-ff_cold  2     11.4   26.5   33.9        31.5        26      98.6            78.0        33          76.5                870.2%
-ss_cold  1     35.1   6.8    30.9        77.1        6       85.3            55.6        30          56.3                78.1%
-ss_cold  2     49.0   32.7   33.7        75.0        32      83.1            83.1        33          90.2                8.6%
-ss_hot   1     93.5   25.3   30.8        77.3        25      85.4            59.6        30          62.7                15.6%
-ss_hot   2     133.8  34.1   33.6        78.6        34      91.8            66.2        33          71.8                2.3%
+ff_cold  1     13.4   -17.9  30.8        31.7        0       66.7            57.8        30          58.1                9.7%
+ff_cold  2     15.3   30.4   33.9        31.5        30      98.5            86.1        33          81.9                8.5%
+ff_cold  3     9.5    36.6   34.9        26.1        36      99.7            81.6        34          86.6                15.8%
+ff_cold  4     13.2   40.6   25.3        30.3        40      96.0            72.9        25          67.7                10.5%
+ss_cold  1     31.3   4.6    30.9        77.1        4       88.6            55.8        30          56.5                7.7%
+ss_cold  2     48.4   33.0   33.7        75.0        32      80.2            80.2        33          117.4               9.4%
+ss_cold  3     23.5   38.4   34.4        63.0        38      96.3            71.1        34          74.4                20.0%
+ss_cold  4     39.4   33.3   26.2        69.9        33      91.1            79.2        26          64.4                17.7%
+ss_hot   1     90.7   25.5   30.8        77.3        25      82.9            60.0        30          63.2                5.6%
+ss_hot   2     131.2  34.3   33.6        78.6        34      83.7            65.7        33          70.7                3.5%
+ss_hot   3     75.9   38.3   34.3        63.6        38      87.3            61.8        34          65.1                6.1%
+ss_hot   4     113.3  30.1   26.3        77.0        30      95.9            68.6        26          62.0                3.4%
 =======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========
 
-At ff_cold the step is 8.3 and 11.4 uV a code, and seed 1's null lies at code
--41.5, far outside the range, so its search ends at code 0 with 63.5 dBm. At
-ss_cold seed 1's null lies at code 6.8. At ff_cold seed 2 and at ss_cold seed
-1 the last two windows differ by 870% and 78% of the step, so those lines are
-not settled to the simulator's accuracy (design note N32). At ss_hot the
-chain's step is 1.2 to 1.7 times the model's. The chain at the model's
-searched code gives 56.3 to 90.2 dBm over these six chips.
+At ff_cold the step is 9.5 to 15.3 uV a code, and seed 1's null lies at code
+-17.9, outside the range, so its search ends at code 0 with 66.7 dBm. The
+seed's code-independent DC, about +660 uV, is as large as at tt, while the
+step is a third of tt's (design note N35). At ss_cold seed 1's null lies at
+code 4.6, inside the range. The sign-only search leaves 66.7 dBm or more at
+ff_cold, 80.2 dBm or more at ss_cold and 82.9 dBm or more at ss_hot, against
+57.8 to 86.1, 55.8 to 80.2 and 60.0 to 68.6 dBm at code 32, a mean improvement
+of 15.6, 17.5 and 23.4 dB. At the model's searched code the chain gives 58.1,
+56.5 and 62.0 dBm at the worst seed of each corner. The detector's residual
+offset in the search is -2.06 to +0.81 uV. The last two windows differ by 8.5
+to 15.8% of the step at ff_cold, 7.7 to 20.0% at ss_cold and 3.4 to 6.1% at
+ss_hot, against the 2% of lines_settling. In absolute terms that is 1.3 to
+7.0 uV, against 1.5 to 2.6 uV at tt. At ss_hot the chain's step is 1.17 to
+1.67 times the model's, and at ss_cold and ff_cold 0.36 to 0.64 times.
+
+Run LC, the same bench at seeds 1 and 2 at a 10 ps step, had put ff_cold seed
+1's null at code -41.5 and ss_cold seed 1's at 6.8.
 
 The switch probe of the trim bench and the chain decks draw the same chip at a
 seed. At seed 1 the thresholds of the 32 I switch fingers at the operating
@@ -662,7 +679,7 @@ marked so.
        MC_MM_SWITCH to 0: the wrapped pair carries equal currents (0 ppm
        apart, 5.4e5 and 5.9e5 ppm with the draw passed through), and the
        other two keep their currents to 0 ppm (design note N35).
-     - 4d7eac0
+     - 297e6c8
      - 2026-12-23
    * - AF
      - ``make attribution CORNER=ff_cold`` in a first form that attributed
@@ -676,6 +693,13 @@ marked so.
        --samples 4 -j 1``, the ff_cold part of ``make lines_corners``
      - Each chip's settled line at ff_cold, seeds 1 to 4, at a 5 ps step.
      - a172f0c
+     - 2026-12-23
+   * - LS5
+     - ``signoff sim bench/outside_ci.toml lines --corner ss_cold,ss_hot
+       --samples 4 -j 2``, the rest of ``make lines_corners``
+     - Each chip's settled line at ss_cold and ss_hot, seeds 1 to 4, at a
+       5 ps step.
+     - 4d7eac0
      - 2026-12-23
 
 6.2 CI time

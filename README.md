@@ -90,6 +90,9 @@ the typical value beside it.
 | iip2 at code 32, chain, 8 seeds at tt | printed | 60.5 to 85.6 dBm | | LT5 |
 | iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | B |
 | iip2 improvement, chain, 8 seeds at tt | printed | 20.1 dB mean | | LT5 |
+| iip2, chain, sign-only search, 4 seeds at ss_cold, ss_hot, ff_cold | printed | 66.7 dBm (ff_cold seed 1, null at code -17.9) | | LF5, LS5 |
+| iip2 at code 32, chain, 4 seeds at those corners | printed | 55.8 to 86.1 dBm | | LF5, LS5 |
+| iip2 improvement, chain, 4 seeds at those corners | printed | 15.6 dB mean (ff_cold), 17.5 (ss_cold), 23.4 (ss_hot) | | LF5, LS5 |
 | p1db (stretch, model) | >= -25 dBm | -22.45 dBm (ss_cold) | -18.15 dBm | B, chain at -18 dBm in run P2 |
 | logic | 0 failures | 0 | | B |
 | setup_slack | >= 0 ns | 21.753 ns (slow library) | | B |
@@ -134,7 +137,10 @@ model_seeds TRIM_RUN=<run>/spec/trim` copies the 20 tt parameter files of a trim
 the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make lines` and
 `make lines_corners` run each chip's settled blocker line on the transistor chain,
 the reference of the trim, at tt (seeds 1 to 8) and at the other three corners
-(seeds 1 to 4). `make trim_step`, `make trim_step_seed`, `make loop_steps` and
+(seeds 1 to 4). `make attribution CORNER=ff_cold` takes the mismatch out of one
+block at a time at seeds 1 and 2 and prints each block's share of the blocker DC,
+and `make mismatch_scope` shows that this removal reaches the kit's device cards.
+`make trim_step`, `make trim_step_seed`, `make loop_steps` and
 `make chain_crossings` run the other long records, and `make crossings` the crossing
 configuration alone. The tests install
 pytest into `build/venv`.
@@ -147,11 +153,9 @@ and 6.3.
 `signoff/pending` lists every row not met and every finding left open: the model's
 IM2 term, which meets the model_im2 row at tt without mismatch but does not follow
 each chip's settled line, the chain's settled windows, which agree only to 3 to 7% of a code step
-(chain_settling), the chain's blocker figures, which move with the simulator's time
-step and whose convergence is not shown (chain_numerics, design note N34), the
-detector's block run drawn apart from rx_top, the trim sample's time, the CI time,
-the trim range at ff_cold (a null at code -41.5 at a 10 ps step), the corner lines
-run for two seeds only and at a 10 ps step, and the LNTA's input resistance. `make
+(chain_settling), the detector's block run drawn apart from rx_top, the trim
+sample's time, the CI time, the trim range at ff_cold (seed 1's null at code -17.9,
+design note N35), and the LNTA's input resistance. `make
 test` prints it last.
 
 ## 5 Documents

@@ -364,6 +364,11 @@ here.
        At a 5 ps step (run LT5) the chain's own search leaves 81.8 dBm or
        more, 20.1 dB above code 32 on average, and the chain at the model's
        searched code 61.9 dBm at the worst seed.
+       At seeds 1 to 4 at the other corners (runs LF5 and LS5) the chain's
+       own search leaves 80.2 dBm or more at ss_cold, 82.9 at ss_hot and
+       66.7 at ff_cold (seed 1, null outside the range, R32), and the chain
+       at the model's searched code 56.5, 62.0 and 58.1 dBm at the worst
+       seed.
    * - R32
      - At ff_cold the settled step is 11 to 20 uV a code while the seeds'
        code-independent DC does not shrink with it, so seed 1's null fell

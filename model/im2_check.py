@@ -22,6 +22,10 @@ def figures(model_uv, chain):
     """Printed figures from the model's DC change and the chain's settled
     figures at codes 0 and 63. The windows' agreement is held to the
     chain's own step per code."""
+    missing = [f"{source} code {code}" for source, values in (("model", model_uv), ("chain", chain))
+               for code in CODES if code not in values]
+    if missing:
+        raise blockruns.RunError("no DC change for " + ", ".join(missing))
     step_uv = (chain[63]["dc_change_uv"] - chain[0]["dc_change_uv"]) / 63.0
     if step_uv == 0.0:
         raise blockruns.RunError("the chain's DC change is the same at codes 0 and 63")

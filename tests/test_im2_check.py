@@ -41,5 +41,10 @@ def test_flat_chain_fails():
 def test_missing_code_fails():
     runs = chain(-600.0, 660.0)
     del runs[63]
-    with pytest.raises(KeyError):
+    with pytest.raises(RunError, match="chain code 63"):
         im2_check.figures({0: -1.0, 63: 1.0}, runs)
+
+
+def test_missing_model_code_fails():
+    with pytest.raises(RunError, match="model code 0"):
+        im2_check.figures({63: 1.0}, chain(-600.0, 660.0))

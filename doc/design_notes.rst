@@ -477,7 +477,10 @@ its fix, in the order in which it was met.
        not taken out alone (the Q TIA, the detector and the wells) and to
        the shares' interaction. A wrapper that sets the kit's MC_MM_SWITCH
        to 0 in an instance's scope reaches the device cards below it, and
-       the other instances keep their draws (run MS).
+       the other instances keep their draws (run MS). At tt at code 32
+       (run AT) the Q mixer carries +303.6 uV of seed 1's 628.3 uV and
+       +233.0 uV at seed 2, where the I mixer's -149.6 uV nearly cancels
+       it; the I TIA carries 112.8 and 6.0 uV.
      - The span is not widened, because the bodies are held to 0.6 V
        +-0.15 V. The cause is named but not removed. The shares of the I
        TIA and the Q mixer are still to be cut (range_ff_cold).

@@ -688,6 +688,12 @@ marked so.
        mismatch taken out one block at a time (design note N35).
      - 4d7eac0
      - 2026-12-23
+   * - AT
+     - ``make attribution CORNER=tt``
+     - Each rx_top block's share of the settled DC change at code 32 at
+       seeds 1 and 2 (design note N35).
+     - 297e6c8
+     - 2026-12-23
    * - LF5
      - ``signoff sim bench/outside_ci.toml lines --corner ff_cold
        --samples 4 -j 1``, the ff_cold part of ``make lines_corners``

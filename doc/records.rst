@@ -628,6 +628,14 @@ marked so.
        SIGNOFF PASS; 136 unit tests pass.
      - 22f8ac4
      - 2026-12-23
+   * - E
+     - clean-clone ``.ci/run`` of 034908f, empty HOME, CI=true
+     - 2143 s on 8 cores, exit 0. mikip2 SIGNOFF OPEN with chain_settling
+       (3.47% and 2.41% of the chain's step) under its listed row, the spec
+       check 1614 s and the faults 87 s; mixer and crossings SIGNOFF PASS;
+       150 unit tests pass.
+     - 034908f
+     - 2026-12-23
    * - D14
      - copies of ``model/runs/chain_blocker.sp`` under ``signoff sim
        build/diag/...`` at tt with ``--at code=0,63 --at blocker=0,1``,
@@ -710,6 +718,11 @@ marked so.
 
 6.2 CI time
 -----------
+
+The clean-clone ``.ci/run`` of run E took 2143 s (35.7 minutes) on 8 cores and
+exited 0, with the mikip2 rows at 1614 s. Run C, of nearly the same code, took
+1823 s, and the landed run of a172f0c 1723 s, so the time varies by minutes
+between runs.
 
 The ``.ci/run`` of run B took 2018 s (33.6 minutes) on 8 cores and exited 0,
 over the 30 minutes aimed at. The mikip2 rows took 1504 s and its faults 78 s,

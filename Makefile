@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners margin mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -121,6 +121,11 @@ lines: tools layout
 
 lines_corners: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_cold,ss_hot,ff_cold --samples 4 -j 8 --out build/bench/lines-corners
+
+# The lines' numerical margin at seed 1 of CORNER: codes 0 and 63 for 2 us
+# after the blocker at reltol 1e-4, about two hours a run
+margin: tools layout
+	$(SIGNOFF) sim bench/outside_ci.toml margin --corner $(CORNER) --samples 1 --out build/bench/margin-$(CORNER)
 
 # The kit's mismatch switch in one instance's scope, at seeds 1 and 2
 mismatch_scope: tools

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import blockruns   # noqa: E402
 import chain_lines  # noqa: E402
 import params      # noqa: E402

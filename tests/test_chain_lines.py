@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import chain_lines  # noqa: E402
 from blockruns import RunError  # noqa: E402
 
@@ -156,3 +157,34 @@ def test_levels_missing_a_run_fail():
     changes = level_runs({(-10, 0): -1000.0, (-10, 63): 1520.0, (-16, 0): -250.0})
     with pytest.raises(RunError):
         chain_lines.level_figures(changes, (-10, -16))
+
+
+# The margin bench's figures over 16 windows
+def margin_changes(code0_last, code63_last, count=16):
+    code0 = [-900.0] * (count - 1) + [code0_last]
+    code63 = [1620.0] * (count - 1) + [code63_last]
+    return {0: code0, 63: code63}
+
+
+def test_margin_reads_step_null_and_move_from_the_lines_window():
+    figures = chain_lines.margin_figures(margin_changes(-1000.0, 1520.0))
+    assert figures["step_uv_w05"] == pytest.approx(40.0)
+    assert figures["null_code_w05"] == pytest.approx(22.5)
+    assert figures["step_uv"] == pytest.approx(40.0)
+    assert figures["null_code"] == pytest.approx(25.0)
+    assert figures["null_move_codes"] == pytest.approx(2.5)
+    assert figures["null_wobble_codes"] == pytest.approx(2.5)
+    assert figures["window_agreement_pct"] == pytest.approx(250.0)
+
+
+def test_margin_null_moving_down_gives_a_negative_move():
+    figures = chain_lines.margin_figures(margin_changes(-800.0, 1720.0))
+    assert figures["null_move_codes"] == pytest.approx(20.0 - 22.5)
+
+
+@pytest.mark.parametrize("changes", [margin_changes(-900.0, 1620.0, count=5), {0: [0.0] * 16},
+                                     {0: [-900.0] * 16, 63: [1620.0] * 15},
+                                     {0: [-900.0] * 16, 63: [-900.0] * 16}])
+def test_margin_without_its_windows_or_codes_fails(changes):
+    with pytest.raises(RunError):
+        chain_lines.margin_figures(changes)

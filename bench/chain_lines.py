@@ -17,7 +17,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import blockruns   # noqa: E402
 import params      # noqa: E402
 
@@ -28,23 +28,28 @@ WINDOWS = 5
 MATCH_UV = 0.1
 
 
-def levels(log_text, run):
-    """The level before the blocker and the five window levels of one run."""
+def levels(log_text, run, windows=WINDOWS):
+    """The level before the blocker and the window levels of one run."""
     before = blockruns.figure(log_text, "before_uv", run)
-    return before, [blockruns.figure(log_text, f"window_{k}", run) for k in range(1, WINDOWS + 1)]
+    return before, [blockruns.figure(log_text, f"window_{k}", run) for k in range(1, windows + 1)]
 
 
-def window_figures(on_text, off_text, code):
-    """Settled DC change at one code from the runs with and without the
-    blocker, window by window. The last window is the figure, and the
-    difference of the last two its agreement, which the settling rows hold
-    to 2% of the step. The two runs must match before the blocker."""
-    before_on, on = levels(on_text, f"chain_blocker, code {code}")
-    before_off, off = levels(off_text, f"chain_blocker without the blocker, code {code}")
+def window_changes(on_text, off_text, code, windows=WINDOWS):
+    """Settled DC change at one code in every window, from the runs with
+    and without the blocker, which must match before the blocker."""
+    before_on, on = levels(on_text, f"chain_blocker, code {code}", windows)
+    before_off, off = levels(off_text, f"chain_blocker without the blocker, code {code}", windows)
     if abs(before_on - before_off) > MATCH_UV:
         raise blockruns.RunError(f"code {code}: the runs with and without the blocker differ by "
                                  f"{before_on - before_off:.3f} uV before the blocker")
-    changes = [level_on - level_off for level_on, level_off in zip(on, off)]
+    return [level_on - level_off for level_on, level_off in zip(on, off)]
+
+
+def window_figures(on_text, off_text, code):
+    """The last window's change is the figure, and the difference of the
+    last two its agreement, which the settling rows hold to 2% of the
+    step."""
+    changes = window_changes(on_text, off_text, code)
     return {"dc_change_uv": changes[-1], "window_agreement_uv": changes[-1] - changes[-2]}
 
 
@@ -101,6 +106,51 @@ def level_figures(changes, levels_dbm):
         figures[f"window_agreement_pct_{tag}"] = 100.0 * worst / abs(step)
         steps.append(step)
     figures["level_ratio"] = steps[0] / steps[1]
+    return figures
+
+
+# Numerical margin: the lines' windows at a tighter tolerance and for about
+# 2 us after the blocker
+MARGIN_WINDOWS = 16
+MARGIN_RELTOL = 1e-4
+
+
+def margin_changes(windows=MARGIN_WINDOWS, reltol=MARGIN_RELTOL):
+    """Runs codes 0 and 63 with and without the blocker for the given
+    number of windows at the given tolerance, and returns each code's
+    change in every window."""
+    runs = [("model/runs/chain_blocker.sp", f"margin_code{code}_{state}",
+             {"code": code, "blocker": blocker, "windows": windows, "reltol": reltol})
+            for code in (0, 63) for state, blocker in (("on", 1), ("off", 0))]
+    logs = blockruns.run_decks(runs)
+    return {code: window_changes(logs[2 * index], logs[2 * index + 1], code, windows)
+            for index, code in enumerate((0, 63))}
+
+
+def margin_figures(changes, lines_window=WINDOWS):
+    """Step and null read at every window, and how far the null moves
+    between the window that the lines read and the last one. The last two
+    windows' agreement is given in % of the last window's step."""
+    if sorted(changes) != [0, 63] or len(changes[0]) != len(changes[63]):
+        raise blockruns.RunError("the margin needs codes 0 and 63 over the same windows")
+    count = len(changes[0])
+    if count <= lines_window:
+        raise blockruns.RunError(f"the margin needs more than {lines_window} windows, not {count}")
+    figures, nulls = {}, []
+    for index in range(count):
+        step = (changes[63][index] - changes[0][index]) / 63.0
+        if step == 0.0:
+            raise blockruns.RunError(f"window {index + 1}: the change does not move with the code")
+        nulls.append(-changes[0][index] / step)
+        figures[f"step_uv_w{index + 1:02d}"] = step
+        figures[f"null_code_w{index + 1:02d}"] = nulls[-1]
+    step = (changes[63][-1] - changes[0][-1]) / 63.0
+    worst = max(abs(changes[code][-1] - changes[code][-2]) for code in (0, 63))
+    figures["step_uv"] = step
+    figures["null_code"] = nulls[-1]
+    figures["null_move_codes"] = nulls[-1] - nulls[lines_window - 1]
+    figures["null_wobble_codes"] = max(nulls[lines_window - 1:]) - min(nulls[lines_window - 1:])
+    figures["window_agreement_pct"] = 100.0 * worst / abs(step)
     return figures
 
 
@@ -203,10 +253,22 @@ def main():
         print(f"{name} = {value:.5g}")
 
 
+def main_margin():
+    try:
+        blockruns.environment()
+        figures = margin_figures(margin_changes())
+    except (blockruns.RunError, ValueError) as error:
+        blockruns.fail(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["levels"]:
         main_levels()
+    elif sys.argv[1:] == ["margin"]:
+        main_margin()
     elif sys.argv[1:]:
-        blockruns.fail(f"unknown arguments {' '.join(sys.argv[1:])}: give none, or 'levels'")
+        blockruns.fail(f"unknown arguments {' '.join(sys.argv[1:])}: give none, 'levels' or 'margin'")
     else:
         main()

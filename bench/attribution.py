@@ -18,6 +18,7 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockruns     # noqa: E402
 import chain_lines   # noqa: E402

@@ -12,10 +12,10 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import blockruns   # noqa: E402
 
-DECK = "model/runs/mismatch_scope.sp"
+DECK = "bench/mismatch_scope.sp"
 DEVICES = 4
 
 

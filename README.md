@@ -140,6 +140,9 @@ the reference of the trim, at tt (seeds 1 to 8) and at the other three corners
 (seeds 1 to 4). `make attribution CORNER=ff_cold` takes the mismatch out of one
 block at a time at seeds 1 and 2 and prints each block's share of the blocker DC,
 and `make mismatch_scope` shows that this removal reaches the kit's device cards.
+`make margin CORNER=ff_cold` runs codes 0 and 63 for 2 us after the blocker at
+reltol 1e-4, the numerical margin of that corner's lines. These benches of the
+transistor chain live in `bench/`, and `model/` holds the model and its block runs.
 `make trim_step`, `make trim_step_seed`, `make loop_steps` and
 `make chain_crossings` run the other long records, and `make crossings` the crossing
 configuration alone. The tests install

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners margin mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -114,13 +114,20 @@ trim_step_seed: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml trim_step --corner tt --samples 2 -j 2 --out build/bench/trim_step_seed-tt
 
 # Each chip's settled line, the transistor reference of the trim: seeds 1
-# to 8 at tt, with code 32 at seeds 1 and 2, and seeds 1 to 4 at the other
-# corners
+# to 8 at tt, with code 32 at seeds 1 and 2, seeds 1 to 8 at ss_cold and
+# ff_cold, and seeds 1 to 4 at ss_hot
 lines: tools layout
 	$(SIGNOFF) sim bench/outside_ci.toml lines --corner tt --samples 8 --at midseeds=2 -j 8 --out build/bench/lines-tt
 
 lines_corners: tools layout
-	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_cold,ss_hot,ff_cold --samples 4 -j 8 --out build/bench/lines-corners
+	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_cold,ff_cold --samples 8 -j 8 --out build/bench/lines-cold
+	$(SIGNOFF) sim bench/outside_ci.toml lines --corner ss_hot --samples 4 -j 4 --out build/bench/lines-ss_hot
+
+# rms of the nulls about mid code at each corner, from the values.csv files
+# of lines runs (LINES_VALUES="build/bench/lines-tt/spec/values.csv ...")
+lines_spread:
+	@test -n "$(LINES_VALUES)" || { echo "error: set LINES_VALUES to the spec/values.csv files of lines runs" >&2; exit 1; }
+	$(PYTHON) bench/chain_lines.py spread $(LINES_VALUES)
 
 # The lines' numerical margin at seed 1 of CORNER: codes 0 and 63 for 2 us
 # after the blocker at reltol 1e-4, about two hours a run

@@ -12,6 +12,8 @@ Run as 'chain_lines.py levels' it is the trim_step bench's command: the
 settled change at codes 0 and 63 at -10 and -16 dBm, with one run without
 the blocker per code as the reference of both levels."""
 
+import csv
+import io
 import math
 import os
 import sys
@@ -177,9 +179,17 @@ def iip2_dbm(iip2_1uv_dbm, dc_uv):
     return iip2_1uv_dbm - 20.0 * math.log10(abs(dc_uv))
 
 
+# The range every null must lie in, inside the code ends by four codes
+RANGE_CODES = (4.0, 59.0)
+MID_CODE = 31.5
+
+
 def lines(chain, model, offset_uv, middle=None):
     """Figures of one chip's line from its settled changes at codes 0 and 63
-    (and 32 when given) and the model's trim figures."""
+    (and 32 when given) and the model's trim figures. The null must lie
+    inside RANGE_CODES by the chip's own window disagreement in codes of its
+    own step, and by the corner's tolerance margin, which spread() takes
+    off."""
     dc0, dc63 = chain[0]["dc_change_uv"], chain[63]["dc_change_uv"]
     step = (dc63 - dc0) / 63.0
     if step <= 0.0:
@@ -202,12 +212,68 @@ def lines(chain, model, offset_uv, middle=None):
         "model_searched_code": model_code,
         "model_step_uv": model["step_uv"],
         "model_null_code": -model["dc_code0_uv"] / model["step_uv"],
+        "null_from_mid_codes": null - MID_CODE,
+        "window_margin_codes": worst / step,
     }
+    figures["range_inside_codes"] = (min(null - RANGE_CODES[0], RANGE_CODES[1] - null)
+                                     - figures["window_margin_codes"])
     figures["chain_iip2_gain_db"] = figures["chain_iip2_searched_dbm"] - figures["chain_iip2_mid_dbm"]
     if middle is not None:
         figures["chain_dc_code32_uv"] = middle["dc_change_uv"]
         figures["code32_off_line_uv"] = middle["dc_change_uv"] - line_value(dc0, step, 32)
     return figures
+
+
+def spread(csv_text):
+    """Each chip's room inside the range less its corner's tolerance margin,
+    and each corner's count and rms of the nulls about mid code, from the
+    lines_range and chain_null_mid rows of a lines run's values.csv."""
+    rows = list(csv.DictReader(io.StringIO(csv_text)))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise blockruns.RunError("no row, where and value columns in the values file")
+    chips, offsets = [], {}
+    for row in rows:
+        if row["row"] not in ("lines_range", "chain_null_mid"):
+            continue
+        words = row["where"].split()
+        if not words:
+            raise blockruns.RunError(f"a {row['row']} row names no corner")
+        value = float(row["value"])
+        if row["row"] == "lines_range":
+            chips.append((row["where"], value - corner_margin(words[0])))
+        else:
+            offsets.setdefault(words[0], []).append(value)
+    if not chips or not offsets:
+        raise blockruns.RunError("no lines_range or no chain_null_mid rows in the values file")
+    corners = {corner: (len(values), math.sqrt(sum(value ** 2 for value in values) / len(values)))
+               for corner, values in offsets.items()}
+    return chips, corners
+
+
+def main_spread(paths):
+    try:
+        if not paths:
+            raise blockruns.RunError("give the values.csv of one or more lines runs")
+        text = ""
+        for path in paths:
+            lines_text = Path(path).read_text().splitlines()
+            text += "\n".join(lines_text if not text else lines_text[1:]) + "\n"
+        chips, corners = spread(text)
+    except (blockruns.RunError, ValueError, OSError) as error:
+        blockruns.fail(str(error))
+    for where, room in chips:
+        print(f"{where}: null {room:.2f} codes inside codes 4 to 59 by its margins, {'inside' if room >= 0 else 'OUTSIDE'}")
+    for corner, (count, rms) in corners.items():
+        print(f"{corner}: {count} chips, rms of the null about mid code {rms:.2f} codes")
+    outside = sum(1 for _, room in chips if room < 0)
+    print(f"range: {len(chips) - outside} of {len(chips)} chips inside")
+
+
+def corner_margin(corner):
+    """The corner's tolerance margin in codes, from MARGIN_CODES."""
+    if corner not in MARGIN_CODES:
+        raise blockruns.RunError(f"no numerical margin is recorded for corner '{corner}'")
+    return MARGIN_CODES[corner]
 
 
 def with_middle():
@@ -268,7 +334,9 @@ if __name__ == "__main__":
         main_levels()
     elif sys.argv[1:] == ["margin"]:
         main_margin()
+    elif sys.argv[1:2] == ["spread"]:
+        main_spread(sys.argv[2:])
     elif sys.argv[1:]:
-        blockruns.fail(f"unknown arguments {' '.join(sys.argv[1:])}: give none, 'levels' or 'margin'")
+        blockruns.fail(f"unknown arguments {' '.join(sys.argv[1:])}: give none, 'levels', 'margin' or 'spread FILE...'")
     else:
         main()

@@ -67,6 +67,14 @@ XCfn   OUTP   INN                  sky130_fd_pr__cap_mim_m3_1  w=63 l=63
 * under the -10 dBm blocker at tt
 XCip   INP    VSS                  sky130_fd_pr__cap_mim_m3_1  w=142 l=142
 XCin   INN    VSS                  sky130_fd_pr__cap_mim_m3_1  w=142 l=142
+
+* The blocker's beat at the inputs is rectified by the mismatch of the first
+* stage's loads and keep-alive sinks into a DC step that the trim cannot
+* remove, and the step grows with the square of the beat. A floating
+* capacitor holds the differential beat down at four times the area
+* efficiency of the grounded pair. A larger one raises nf past 11 dB at
+* ss_hot (11.5 dB with 29 pF).
+XCid   INP    INN                  sky130_fd_pr__cap_mim_m3_1  w=100 l=100  $ 20 pF, doubles the differential shunt, largest that keeps nf at ss_hot near 10.8 dB
 .ends tia_core
 
 * --------------------------------------------------------------------------

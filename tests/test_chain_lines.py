@@ -38,6 +38,25 @@ def test_null_near_the_top_counts_from_63():
     assert figures["null_inside_codes"] == pytest.approx(3.0)
 
 
+def test_range_counts_from_codes_4_and_59_less_the_window_margin():
+    # null 25, step 40 uV, code 0's windows 8 uV apart (0.2 code)
+    figures = chain_lines.lines(chain(-1000.0, 1520.0, agreement_uv=8.0), MODEL, 0.0)
+    assert figures["window_margin_codes"] == pytest.approx(0.2)
+    assert figures["range_inside_codes"] == pytest.approx(21.0 - 0.2)
+    assert figures["null_from_mid_codes"] == pytest.approx(-6.5)
+
+
+def test_range_near_the_top_and_outside():
+    assert chain_lines.lines(chain(-2400.0, 120.0), MODEL, 0.0)["range_inside_codes"] == pytest.approx(-1.0 - 0.0025)
+    figures = chain_lines.lines(chain(80.0, 2600.0), MODEL, 0.0)
+    assert figures["range_inside_codes"] == pytest.approx(-6.0 - 0.0025)
+
+
+def test_a_corner_without_a_recorded_margin_fails():
+    with pytest.raises(RunError, match="nokit_cold"):
+        chain_lines.corner_margin("nokit_cold")
+
+
 def test_null_outside_the_range_is_negative():
     figures = chain_lines.lines(chain(80.0, 2600.0), MODEL, 0.0)
     assert figures["null_inside_codes"] == pytest.approx(-2.0)
@@ -188,3 +207,35 @@ def test_margin_null_moving_down_gives_a_negative_move():
 def test_margin_without_its_windows_or_codes_fails(changes):
     with pytest.raises(RunError):
         chain_lines.margin_figures(changes)
+
+
+# Range and spread of the nulls, from a lines run's values
+VALUES = """row,where,value,unit,netlist
+chain_iip2,ss_cold sample 1,80.2,dBm,schematic
+lines_range,ss_cold sample 1,20.0,,schematic
+chain_null_mid,ss_cold sample 1,3.0,,schematic
+lines_range,ss_cold sample 2,10.0,,schematic
+chain_null_mid,ss_cold sample 2,-4.0,,schematic
+lines_range,ff_cold sample 1,1.0,,schematic
+chain_null_mid,ff_cold sample 1,-10.0,,schematic
+"""
+
+
+def test_spread_takes_the_corner_margin_off_and_gives_the_rms_about_mid_code():
+    chips, corners = chain_lines.spread(VALUES)
+    margin_ss, margin_ff = chain_lines.corner_margin("ss_cold"), chain_lines.corner_margin("ff_cold")
+    assert chips == [("ss_cold sample 1", pytest.approx(20.0 - margin_ss)),
+                     ("ss_cold sample 2", pytest.approx(10.0 - margin_ss)),
+                     ("ff_cold sample 1", pytest.approx(1.0 - margin_ff))]
+    assert corners["ss_cold"] == (2, pytest.approx(math.sqrt(12.5)))
+    assert corners["ff_cold"] == (1, pytest.approx(10.0))
+
+
+@pytest.mark.parametrize("text", ["", "row,where\nchain_null_mid,tt sample 1\n",
+                                  VALUES.replace("chain_null_mid", "chain_null"),
+                                  VALUES.replace("lines_range", "chain_iip2"),
+                                  VALUES.replace("-4.0", "n/a"),
+                                  VALUES.replace("ff_cold sample 1", "nokit_cold sample 1")])
+def test_spread_without_its_rows_or_with_a_garbled_value_fails(text):
+    with pytest.raises((RunError, ValueError)):
+        chain_lines.spread(text)

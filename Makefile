@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin tia_beat mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -129,10 +129,11 @@ lines_spread:
 	@test -n "$(LINES_VALUES)" || { echo "error: set LINES_VALUES to the spec/values.csv files of lines runs" >&2; exit 1; }
 	$(PYTHON) bench/chain_lines.py spread $(LINES_VALUES)
 
-# The lines' numerical margin at seed 1 of CORNER: codes 0 and 63 for 2 us
-# after the blocker at reltol 1e-4, about two hours a run
+# The lines' numerical margin at seeds 1 and 2 of CORNER (signoff draws two
+# or more): codes 0 and 63 for 2 us after the blocker at reltol 1e-4, about
+# 35 CPU-minutes a transient
 margin: tools layout
-	$(SIGNOFF) sim bench/outside_ci.toml margin --corner $(CORNER) --samples 1 --out build/bench/margin-$(CORNER)
+	$(SIGNOFF) sim bench/outside_ci.toml margin --corner $(CORNER) --samples 2 -j 2 --out build/bench/margin-$(CORNER)
 
 # The kit's mismatch switch in one instance's scope, at seeds 1 and 2
 mismatch_scope: tools
@@ -142,6 +143,10 @@ mismatch_scope: tools
 attribution: tools layout
 	@test -n "$(CORNER)" || { echo "error: set CORNER" >&2; exit 1; }
 	$(SIGNOFF) sim bench/outside_ci.toml attribution --corner $(CORNER) --samples 2 -j 1 --out build/bench/attribution-$(CORNER)
+
+# I TIA's own share of the blocker DC at 40, 104 and 160 MHz, seeds 1 and 2
+tia_beat: tools layout
+	$(SIGNOFF) sim bench/outside_ci.toml tia_beat --corner $(CORNER) --samples 2 -j 2 --out build/bench/tia_beat-$(CORNER)
 
 # Supply step with the LO running, common-mode loops
 loop_steps: tools layout

@@ -183,6 +183,18 @@ def iip2_dbm(iip2_1uv_dbm, dc_uv):
 RANGE_CODES = (4.0, 59.0)
 MID_CODE = 31.5
 
+# Tolerance margin of each corner's nulls in codes: the farthest that seed 1's
+# null read at reltol 1e-4, from 500 ns to 2 us after the blocker, lies from
+# the lines' own figure at reltol 1e-3 (runs G1 and G2 against LF5 and LS5,
+# design note N39). tt is the move with tolerance in the design review's run
+# (R34). ss_hot has no such run and takes the largest margin measured.
+MARGIN_CODES = {
+    "tt":      0.12,
+    "ss_cold": 0.54,
+    "ff_cold": 2.6,
+    "ss_hot":  2.6,
+}
+
 
 def lines(chain, model, offset_uv, middle=None):
     """Figures of one chip's line from its settled changes at codes 0 and 63

@@ -40,7 +40,8 @@ lnta        cross-coupled complementary common-gate LNTA, replica bias at
 mixer       nfet_01v8 quad in isolated p-wells, two-stage LO drivers, MIM
             gate coupling biased at VG (one instance for I, one for Q)
 tia         two-stage Miller op-amp with common-mode feedback, RF 3.3 kohm,
-            CF 8 pF (one instance a path)
+            CF 8 pF, 40 pF from each input to ground and 20 pF across the
+            inputs (one instance a path)
 trim_dac    3+3 segmented res_high_po string with complementary outputs
             VB1, VB2 and VMID
 im2_det     two RC low-pass sections, two auto-zeroed gain stages and a

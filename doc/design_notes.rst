@@ -484,6 +484,110 @@ its fix, in the order in which it was met.
      - The span is not widened, because the bodies are held to 0.6 V
        +-0.15 V. The cause is named but not removed. The shares of the I
        TIA and the Q mixer are still to be cut (range_ff_cold).
+   * - N36
+     - tia
+     - The I TIA turned the blocker's beat at its inputs into a DC step
+       that does not move with the code: 111.4 uV at tt seed 1 and
+       194.6 uV at ff_cold seed 1 at 104 MHz in the tia_beat bench (run
+       TB1), within 1.3% of the attribution's 112.8 and 195.7 uV (runs AT
+       and AF). The step grows with the square of the beat, 5.7 to 5.8
+       times from 104 to 40 MHz against a beat ratio squared of 5.4. With
+       the mismatch taken out of one device group at a time the first
+       stage's loads and keep-alive sinks carry it (+57.0 and -40.9 uV at
+       seeds 1 and 2), the input pair about 1 to 3 uV. The beat, 38 mV at
+       tt and 47 mV at ff_cold, compresses the weak-inversion input pair's
+       transconductance, and the offset of the devices behind the pair,
+       referred through the lower transconductance, shifts the output.
+     - A 20 pF MIM capacitor (100 x 100 um) is placed between INP and INN,
+       which doubles the differential shunt at a quarter of the area
+       that grounded capacitors would take. The beat at the inputs falls to
+       19.7 mV at tt and 24.4 mV at ff_cold, and the share to 28.3 and
+       49.6 uV at 104 MHz and to 175 and 328 uV at 40 MHz (run TB2). That
+       is still 1.6 to 1.7 times the 104 MHz share before the change. A
+       29 pF capacitor took nf to 11.5 dB at ss_hot, so nf sets the size.
+       The loads' matching is the next lever and is not yet changed
+       (tia_share_40mhz).
+   * - N37
+     - mixer
+     - The Q mixer's mismatch adds +303.4 uV at tt seed 1, +230.4 uV at
+       seed 2 and +192.8 uV at ff_cold seed 1 to the I output's blocker
+       DC (runs Q1 to Q6), in line with the settled attribution (303.6,
+       233.0 and 192.7 uV). It enters through the RF nodes that both
+       mixers share. The Q switches' thresholds set how the blocker is
+       rectified across them, so with mismatch the differential level
+       that the RF nodes' 216 fF hold at the end of a Q quarter differs
+       from the matched case, and the I pair that turns on next takes it
+       over (Q+ to I-, Q- to I+). With only the Q switches matched the
+       share falls by 302.4 uV, with only the Q LO drivers and coupling
+       parts matched by 0.7 uV, although the drivers move the Q gate edges
+       by up to 0.24 ps. A DC current at the Q baseband reaches the I
+       output at under 1%. The share grows 1.52 times when the RF nodes'
+       capacitance grows 1.46 times, and 3.8 times from -16 to -10 dBm.
+     - Not cut. Separating the I and Q edges would take the switch windows
+       to about 21%, and larger Q switches would take the power past
+       18 mW. The share stays in the I range until the Q path has its own
+       trim. Short runs that compare the drawn and the matched chip at
+       equal times, 230 ns after the blocker, give the settled shares to
+       1.1%, so an attribution need not run to 925 ns.
+   * - N38
+     - benches
+     - Building the tia_beat bench met three traps. The I mixer's baseband
+       pins tied to VCM with the LO static pulled VCM to about 30 mV
+       through the switches. Wrapping each device of a block in its own
+       MC_MM_SWITCH scope, with its sizes passed as parameters, gave
+       another chip at the same seed, because the kit's draws follow the
+       netlist's expansion. A SIN source's phase argument puts a DC step
+       on the source before its delay.
+     - The pins are tied off on a node of their own. Device groups are
+       taken out with one wrapper per device at fixed sizes, and only the
+       instance-level wrapper is used for shares of the chip itself. The
+       beat's phase is set through its start time. Adding XCid to the TIA
+       moves the draws of every instance after the I TIA (Q TIA, detector)
+       by one device, so a seed is another chip there than before N36.
+   * - N39
+     - benches
+     - The cold corners' settled figures were read at reltol 1e-3 over five
+       windows ending 625 ns after the blocker, and it was not known
+       whether the windows' disagreement there was the chain settling or
+       the simulator. Seed 1 was run at reltol 1e-4 to 2 us after the
+       blocker, 16 windows (runs G1 and G2, before N36). At ss_cold the
+       change settles by the fourth window, 500 ns after the blocker, and
+       the null then reads 4.06 to 4.50 against 4.6 at reltol 1e-3 (run
+       LS5). At ff_cold the changes at codes 0 and 63 scatter by 65 and
+       63 uV from window to window with no trend over 2 us and no
+       correlation between the two codes, so the null reads -19.0 to -15.3
+       (step 13.0 to 14.0 uV) against -17.9 at reltol 1e-3 (run LF5). The
+       ff_cold scatter is the simulator's, and the chain has settled.
+     - The lines stay at reltol 1e-3 and five windows. Each corner's
+       tolerance margin, the farthest that a reading at reltol 1e-4 lies
+       from the lines' figure, is 0.54 code at ss_cold and 2.6 codes at
+       ff_cold, and ``make lines_spread`` takes it off every null's room in
+       codes 4 to 59. tt takes 0.12 code (R34), and ss_hot, with no such
+       run, takes 2.6 codes.
+   * - N40
+     - chain
+     - At ss_cold seed 1 the code-independent DC is the largest recorded.
+       Of the 830.2 uV that mismatch adds at code 32 (run AS, before N36)
+       the Q mixer carries 349.5 uV and the I TIA 193.1 uV, the LNTA
+       -135.9 uV, the I mixer 39.2 uV, the bias 37.6 uV and the DAC
+       -0.2 uV, and 346.9 uV is left to the blocks not taken out alone (Q
+       TIA, detector, wells) and to the shares' interaction. The I mixer's
+       own part, the one the trim moves, is again the smallest of the three
+       signal blocks.
+     - The same two shares as at ff_cold and tt lead (N35), so the I TIA's
+       share is cut (N36) and the Q mixer's stays in the I range (N37).
+   * - N41
+     - model
+     - With the TIA's floating input capacitor the model_im2 row, met before
+       at 277 uV, is missed. Without mismatch at tt the chain's settled
+       change is -1508 and +1269 uV at codes 0 and 63 (run I6) against
+       -1545 and +1327 uV before (run T5), a step of 44.1 against 45.6 uV a
+       code. The model's is -1670 and +1671 uV against -1605 and +1605 uV,
+       so the error at code 63 is 401 uV against 300 uV. The model's IM2
+       term rose by 4% while the chain's change fell by 2 to 4%. Which of
+       the term's block-run inputs moved with the capacitor was not traced.
+     - Open. The row is listed (model_im2) until the IM2 term is written
+       from the chain's mechanism per seed, which the rx_model item holds.
 
 2 Kit and simulator observations
 ================================

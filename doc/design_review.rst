@@ -384,3 +384,106 @@ here.
        The code-independent DC of that seed comes mostly from the I TIA's
        and the Q mixer's mismatch, about 195 uV each at code 32 (run AF,
        design note N35). Open: neither share has been cut (range_ff_cold).
+
+5 Review of the settled-trim stage
+==================================
+
+The landed design was run again at the four corners on more chips, at a 2.5 ps
+step and at reltol 1e-4, and on eight chips of another mismatch draw. The cases
+below came from those runs. No limit was eased. R36 is covered by the model's
+per-seed rows, which follow this stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R34
+     - At ff_cold, seed 1, reltol 1e-4 gave a step of 13.30 uV and a null
+       at code -20.0 against 13.4 uV and -17.9 at reltol 1e-3, and the
+       last two windows at code 63 differed by 37 uV (2.8 codes).
+     - ff_cold nulls uncertain by about 2 codes
+     - One seed per cold corner at reltol 1e-4, run to 2 us after the
+       blocker, decides between settling and the simulator. The lines' range
+       check takes the corner's margin off.
+     - margin bench (``make margin``), runs G1 and G2. Status: {R34}
+   * - R35
+     - Over six chips at ff_cold the nulls spread by about 23 codes rms
+       about mid code, with nulls at -17.9 and 55.8. At ff_cold seed 1 the I
+       TIA carried 195.7 uV and the Q mixer 192.7 uV of the
+       code-independent DC.
+     - nulls outside the range at ff_cold
+     - Cut the I TIA's and the Q mixer's shares at their cause. Budget three
+       times the rms spread inside codes 4 to 59.
+     - tia_beat bench, lines at four corners. Status: {R35}
+   * - R36
+     - At the model's searched code the chain gave 56.5 dBm (ss_cold, seed
+       1) and 58.1 dBm (ff_cold, seed 1).
+     - the iip2 row on the model does not describe every chip
+     - The model's IM2 term carries each chip's code-independent part and
+       the chain's step per corner, after R35's circuit change.
+     - per-seed model rows (rx_model). Status: Open. The lines print the
+       chain's IIP2 at the model's code for every chip (run L6).
+   * - R37
+     - A clean-clone ``.ci/run`` took 1880 s and about 238 CPU-minutes; the
+       last landing took 2582 s.
+     - CI misses its 30 minutes
+     - Shorten the longest benches, not the rows.
+     - CI time. Status: {R37}
+   * - R38
+     - chain_lines.py, attribution.py and mismatch_scope.py ran the
+       transistor chain from model/.
+     - a reader looking for the model finds the chain's benches
+     - Move them and their decks to bench/.
+     - tree. Status: Done. bench/ holds them and mismatch_scope.sp, the make
+       targets keep their names, and model/ holds the model and its block
+       runs.
+   * - R39
+     - Four chips a corner cannot bound an rms spread about mid code. At
+       ff_cold seeds 1 to 4 gave 25.3 codes and seeds 2 to 4 alone 6.1.
+     - the range passes or fails by the draw
+     - Judge every chip, each null inside codes 4 to 59 less the numerical
+       margin, at 8 chips at ss_cold and ff_cold and 4 at tt and ss_hot. The
+       rms is printed as a diagnostic.
+     - lines_range row, ``make lines_spread``. Status: {R39}
+   * - R40
+     - The six ss_cold nulls spread 11.9 codes rms, and ss_cold seed 1's
+       code-independent part (842 uV) is above ff_cold seed 1's.
+     - the iip2 row at ss_cold
+     - Attribute ss_cold seed 1 before choosing what to cut, and budget each
+       chip in its own codes.
+     - attribution at ss_cold, run AS; lines. Status: {R40}
+   * - R41
+     - ff_cold seed 1's null moved 23.6 codes between 10 and 5 ps.
+     - the range failure may be numerical
+     - Seed 1 at both cold corners at 2.5 ps and at reltol 1e-4.
+     - Status: The 2.5 ps runs of this review put the nulls within 0.2 code
+       of 5 ps at both cold corners, so the lines stay at 5 ps. The
+       tolerance is covered under R34.
+   * - R42
+     - A lower switch overdrive lands at ss_cold too, re-skewed drivers reach
+       Ron 110 ohm at ss_hot, and the Q share cannot be cut by edge
+       separation or by Q switch area within the window and power rows.
+     - range levers fail other rows
+     - Cut the I TIA's share, raise the step only within the window and Ron
+       rows, and carry the Q share in the I range until the Q trim.
+     - Status: The I TIA's share was cut (design note N36). The overdrive is
+       unchanged. The Q share's path is recorded (design note N37, runs Q)
+       and stays in the I range.
+   * - R43
+     - At 40 MHz the TIA's input impedance is 182 against 75 ohm at
+       104 MHz, so its share grows about 5.9 times.
+     - the per-offset rows of the Q-path work
+     - Size the TIA cure for 40 MHz, and rerun nf, tia_loops and lnta_loops.
+     - tia_beat bench at 40, 104 and 160 MHz (runs TB1, TB2). Status: Partly met. A 20 pF
+       floating capacitor across the TIA inputs cuts the share 3.6 to 3.9
+       times (design note N36). At 40 MHz it is 175 uV at tt seed 1 and
+       328 uV at ff_cold seed 1, still 1.6 to 1.7 times the 104 MHz share
+       before the change. nf sets the capacitor's size (10.73 dB at ss_hot,
+       10.56 dB at ff_hot_rhigh, run K). The TIA loop margin is 51.98 deg
+       at worst (sf_cold) and the LNTA's 70.08 deg (ff_cold). The loads'
+       matching is open (tia_share_40mhz).

@@ -715,6 +715,56 @@ marked so.
        5 ps step.
      - 4d7eac0
      - 2026-12-23
+   * - G1, G2
+     - ``python3 bench/chain_lines.py margin`` run directly with the header
+       and netlist that signoff wrote for seed 1 at ff_cold (G1) and
+       ss_cold (G2), because signoff sim draws two or more samples. The
+       code-0 pair was stopped and then rerun alone from the same decks to
+       free the machine, so the command's own summary did not print. The
+       window levels of the four logs were read with
+       ``chain_lines.window_changes`` and ``chain_lines.margin_figures``.
+     - Codes 0 and 63 with and without the blocker, 16 windows of 125 ns
+       to 2 us after the blocker, at reltol 1e-4 and a 5 ps step, on the
+       design before the TIA's floating capacitor (design note N39).
+     - f3926b9
+     - 2026-12-24
+   * - AS
+     - ``python3 bench/attribution.py`` run directly with signoff's seed-1
+       header and netlist at ss_cold, for the same reason
+     - Each rx_top block's share of ss_cold seed 1's settled DC change at
+       code 32, on the design before the TIA's floating capacitor.
+     - f3926b9
+     - 2026-12-24
+   * - TB1, TB2
+     - ``signoff sim bench/outside_ci.toml tia_beat --corner tt`` and
+       ``--corner ff_cold``, ``--samples 2``, before (TB1) and after (TB2)
+       the floating capacitor
+     - The I TIA's own share of the blocker DC at 40, 104 and 160 MHz at
+       seeds 1 and 2, drawn against matched. TB1 read 250 to 500 ns after
+       the beat starts and TB2 500 to 750 ns (design note N36).
+     - TB1 not committed, TB2 422c4ba
+     - 2026-12-24
+   * - Q
+     - Diagnostic decks kept outside the repository: the chain with the
+       blocker from 150 to 400 ns, the chip against variants with one
+       group's mismatch taken out, read in the same window 192 to 231 ns
+       after the blocker, tt seeds 1 and 2 and ff_cold seed 1
+     - The Q mixer's path to the I output (design note N37).
+     - f3926b9
+     - 2026-12-24
+   * - K
+     - ``signoff sim`` of nf, tia_loops and lnta_loops at the four corners
+       (tia_loops at ff_cold with its 20 samples), of tia_loops and nf at
+       the seven crossings (signoff/crossings.toml), and of chain at
+       ss_hot
+     - The rows that the floating capacitor moves. nf 8.62, 8.26, 10.73
+       and 6.77 dB at tt, ss_cold, ss_hot and ff_cold, and 7.01 to
+       10.56 dB at the crossings. TIA loop 56.47, 54.54, 57.75 and
+       54.57 deg (51.36 deg worst of 20 samples at ff_cold), 51.98 to
+       58.62 deg at the crossings. LNTA loop 73.24, 82.27, 77.57 and
+       70.08 deg. Gain 28.25 dB at ss_hot.
+     - 422c4ba
+     - 2026-12-24
 
 6.2 CI time
 -----------

@@ -40,7 +40,7 @@ The blocks are listed below with their files.
 | lnta | `spice/lnta.spice` | cross-coupled complementary common-gate LNTA, replica bias at VDD/4 and 0.805 VDD, common-mode loop |
 | mixer | `spice/mixer.spice`, drawn by `layout/mixer_layout.tcl` | nfet_01v8 quad in isolated p-wells, two-stage LO drivers, MIM gate coupling biased at VG |
 | mixer_wells | `spice/mixer_wells.spice` | p-well and deep n-well junctions of one drawn mixer, placed beside it |
-| tia | `spice/tia.spice` | two-stage Miller op-amp with common-mode feedback, RF 3.3 kohm, CF 8 pF |
+| tia | `spice/tia.spice` | two-stage Miller op-amp with common-mode feedback, RF 3.3 kohm, CF 8 pF, 20 pF across its inputs against the blocker's beat |
 | trim_dac | `spice/trim_dac.spice` | 3+3 segmented res_high_po string, complementary outputs VB1, VB2 and VMID |
 | im2_det | `spice/im2_det.spice` | two RC sections, two auto-zeroed gain stages, StrongARM comparator with latch |
 
@@ -137,10 +137,13 @@ model_seeds TRIM_RUN=<run>/spec/trim` copies the 20 tt parameter files of a trim
 the mixer into `build/layout/mixer.gds` with Magic. Outside CI, `make lines` and
 `make lines_corners` run each chip's settled blocker line on the transistor chain,
 the reference of the trim, at tt (seeds 1 to 8) and at the other three corners
-(seeds 1 to 4). `make attribution CORNER=ff_cold` takes the mismatch out of one
+(seeds 1 to 8 at ss_cold and ff_cold, 1 to 4 at ss_hot), and `make lines_spread`
+prints each chip's room in the range and each corner's spread. `make attribution CORNER=ff_cold` takes the mismatch out of one
 block at a time at seeds 1 and 2 and prints each block's share of the blocker DC,
 and `make mismatch_scope` shows that this removal reaches the kit's device cards.
-`make margin CORNER=ff_cold` runs codes 0 and 63 for 2 us after the blocker at
+`make tia_beat CORNER=tt` drives the I TIA with the blocker's beat at 40, 104 and
+160 MHz at seeds 1 and 2 and prints its own share of the blocker DC.
+`make margin CORNER=ff_cold` runs codes 0 and 63 at seeds 1 and 2 for 2 us after the blocker at
 reltol 1e-4, the numerical margin of that corner's lines. These benches of the
 transistor chain live in `bench/`, and `model/` holds the model and its block runs.
 `make trim_step`, `make trim_step_seed`, `make loop_steps` and

@@ -410,7 +410,13 @@ per-seed rows, which follow this stage.
      - One seed per cold corner at reltol 1e-4, run to 2 us after the
        blocker, decides between settling and the simulator. The lines' range
        check takes the corner's margin off.
-     - margin bench (``make margin``), runs G1 and G2. Status: {R34}
+     - margin bench (``make margin``), runs G1 and G2. Status: Done. At ss_cold the change
+       settles 500 ns after the blocker and the null then reads within
+       0.54 code of the lines' figure. At ff_cold the windows scatter by
+       about 65 uV with no trend over 2 us and no correlation between the
+       codes, the simulator's error, so the null reads -19.0 to -15.3
+       against -17.9 (design note N39). The margins, 0.54 and 2.6 codes,
+       are taken off by ``make lines_spread``.
    * - R35
      - Over six chips at ff_cold the nulls spread by about 23 codes rms
        about mid code, with nulls at -17.9 and 55.8. At ff_cold seed 1 the I
@@ -456,7 +462,10 @@ per-seed rows, which follow this stage.
      - the iip2 row at ss_cold
      - Attribute ss_cold seed 1 before choosing what to cut, and budget each
        chip in its own codes.
-     - attribution at ss_cold, run AS; lines. Status: {R40}
+     - attribution at ss_cold, run AS; lines. Status: Attributed. Of ss_cold seed
+       1's 830.2 uV the Q mixer carries 349.5 uV, the I TIA 193.1 uV and
+       the LNTA -135.9 uV, and 346.9 uV is left to the blocks not taken
+       out alone (design note N40). The I TIA's share was then cut.
    * - R41
      - ff_cold seed 1's null moved 23.6 codes between 10 and 5 ps.
      - the range failure may be numerical

@@ -199,136 +199,136 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - Conversion gain
      - gain
      - >= 25 dB
-     - 28.10 dB (ss_hot)
-     - 28.34 dB
+     - 28.25 dB (ss_hot)
+     - 28.37 dB
      - extracted mixer
-     - B
+     - E2
    * - Power, LO drivers included
      - power
      - <= 18 mW at tt
      - 16.85 mW (tt)
      - 16.85 mW
      - extracted mixer
-     - B
+     - E2
    * - Input reflection, 2.40 to 2.48 GHz
      - s11
      - <= -7 dB
      - -8.17 dB (ss_hot)
      - -8.85 dB
      - extracted mixer
-     - B
+     - E2
    * - Noise figure at 4 MHz (estimate)
      - nf
      - <= 11 dB
-     - 9.02 dB (ss_hot)
-     - 7.47 dB
+     - 10.73 dB (ss_hot)
+     - 8.62 dB
      - extracted mixer
-     - B
+     - E2
    * - IM2 detector wrong signs, 20 seeds a corner
      - detector
      - 0
      - 0 in 80 runs
      - 0
      - schematic
-     - B
+     - E2
    * - I/Q phase at tt
      - iq_phase_typ
      - 85 to 95 deg
-     - 90.52 deg (tt)
-     - 90.52 deg
+     - 90.94 deg (tt)
+     - 90.94 deg
      - extracted mixer
-     - B
+     - E2
    * - I/Q phase
      - iq_phase
      - 85 to 95 deg
-     - 90.93 deg (ss_cold)
-     - 90.52 deg
+     - 91.76 deg (ss_cold)
+     - 90.94 deg
      - extracted mixer
-     - B
+     - E2
    * - LNTA loop phase margin
      - lnta_stability
      - >= 45 deg
      - 70.1 deg (ff_cold)
      - 73.2 deg
      - extracted mixer
-     - B
+     - E2
    * - TIA loop phase margin
      - tia_stability
      - >= 45 deg
-     - 62.3 deg (ff_cold)
-     - 65.8 deg
+     - 54.5 deg (ss_cold)
+     - 56.5 deg
      - extracted mixer
-     - B
+     - E2
    * - Reference current after start-up
      - startup
      - >= 1 uA
      - 6.23 uA (ss_cold)
      - 9.99 uA
      - schematic
-     - B
+     - E2
    * - Threshold span of the tuned pair, each way
      - vth_span
      - >= 25 mV
      - 41.4 mV (ff_cold)
      - 46.8 mV
      - extracted mixer
-     - M
+     - E2
    * - Model gain against transistors
      - model_agreement
      - <= 1 dB
-     - 0.63 dB (ss_hot)
-     - 0.44 dB
+     - 0.48 dB (ss_hot)
+     - 0.41 dB
      - model
-     - B
+     - E2
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
-     - 81.0 dBm (tt, sample 4)
-     - 81.0 dBm
+     - 80.6 dBm (tt, sample 4)
+     - 80.6 dBm
      - model
-     - B
+     - E2
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
-     - 1 LSB (12 of 20 seeds)
+     - 1 LSB
      - 1 LSB
      - model
-     - B
+     - E2
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - 62.3 to 99.1 dBm
-     - 62.3 to 99.1 dBm
+     - 61.9 to 98.7 dBm
+     - 61.9 to 98.7 dBm
      - model
-     - B
+     - E2
    * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
      - 11.8 dB (tt), missed
      - 11.8 dB, missed
      - model
-     - B
+     - E2
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 277 uV at code 63
-     - 59 uV at code 0
+     - 401 uV at code 63, missed
+     - 162 uV at code 0
      - model against schematic with extracted mixer
-     - C
+     - E2
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
-     - 31.0 uV (ff_cold)
-     - 50.9 uV
+     - 32.0 uV (ff_cold)
+     - 53.0 uV
      - model
-     - B
+     - E2
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
-     - -22.45 dBm (ss_cold)
-     - -18.15 dBm
+     - -22.75 dBm (ss_cold)
+     - -18.8 dBm
      - model
-     - B
+     - E2
    * - Failed checks of the logic benches
      - logic
      - 0
@@ -363,70 +363,70 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - 118.8 mV (ss_hot)
      - 158.1 mV
      - extracted mixer
-     - B
+     - E2
    * - Narrowest switch conduction window
      - switch_window_min
      - >= 23 %
      - 23.97% (ss_cold)
      - 24.71%
      - extracted mixer
-     - B
+     - E2
    * - Widest switch conduction window
      - switch_window_max
      - <= 27 %
      - 24.75% (tt)
      - 24.75%
      - extracted mixer
-     - B
+     - E2
    * - Largest switch on-resistance
      - switch_ron
      - <= 110 ohm
      - 65.8 ohm (ss_hot)
      - 49.0 ohm
      - extracted mixer
-     - B
+     - E2
    * - Input reflection, mismatch
      - s11_mismatch
      - <= -7 dB
      - -8.75 dB (sample 13)
      -
      - extracted mixer
-     - B
+     - E2
    * - LNTA loop phase margin, mismatch
      - lnta_stability_mismatch
      - >= 45 deg
      - 71.8 deg (sample 19)
      -
      - extracted mixer
-     - B
+     - E2
    * - TIA loop phase margin, mismatch
      - tia_stability_mismatch
      - >= 45 deg
-     - 63.1 deg (sample 4)
+     - 53.6 deg (sample 4)
      -
      - extracted mixer
-     - B
+     - E2
    * - Reference current after start-up, mismatch
      - startup_mismatch
      - >= 1 uA
      - 8.90 uA (sample 13)
      -
      - schematic
-     - B
+     - E2
    * - Switch gate voltage to any terminal, LO start to steady state
      - switch_gate_stress
      - <= 1.95 V
      - 1.90 V (ff_cold)
      - 1.86 V
      - schematic
-     - B
+     - E2
    * - Chain's last two blocker windows against the step, codes 0 and 63
      - chain_settling
      - <= 2% of the chain's step
-     - 3.47% at code 0, missed
-     - 2.41% at code 63
+     - 2.72% at code 63, missed
+     - 1.18% at code 0
      - schematic with extracted mixer
-     - C
+     - E2
    * - IIP2 after a sign-only search on each chip's settled line, worst of 8
        seeds
      - printed, no row
@@ -567,7 +567,7 @@ the chain's figures of that time.
 4.4 Crossings
 -------------
 
-Every short-bench row is met at every crossing (run B). The table below gives
+Every short-bench row is met at every crossing (run E2). The table below gives
 the worst and best crossing of each row, and the whole chain at the two
 crossings that bound its gain (run C, before the LNTA's common-mode loop and
 the LO start were mended).
@@ -575,18 +575,18 @@ the LO start were mended).
 ==================  ==========  ========================  ========================  ===
 Row                 Limit       Worst (crossing)          Best (crossing)           Run
 ==================  ==========  ========================  ========================  ===
-s11                 <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        B
-nf                  <= 11 dB    8.85 dB (ff_hot_rhigh)    6.29 dB (ss_cold_rlow)    B
-lnta_saturation     >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        B
-lnta_stability      >= 45 deg   69.9 deg (ff_hot_rhigh)   82.2 deg (sf_cold)        B
-tia_stability       >= 45 deg   61.0 deg (ss_cold_rlow)   66.5 deg (ff_hot_rhigh)   B
-startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      B
-vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    B
-switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      B
-switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         B
-switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        B
-switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           B
-detector            0           0 in 140 runs                                       B
+s11                 <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        E2
+nf                  <= 11 dB    10.56 dB (ff_hot_rhigh)   7.01 dB (ss_cold_rlow)    E2
+lnta_saturation     >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        E2
+lnta_stability      >= 45 deg   69.9 deg (ff_hot_rhigh)   82.2 deg (sf_cold)        E2
+tia_stability       >= 45 deg   52.0 deg (sf_cold)        58.6 deg (fs_hot)         E2
+startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      E2
+vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    E2
+switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      E2
+switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         E2
+switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        E2
+switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           E2
+detector            0           0 in 140 runs                                       E2
 gain                >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
 power               (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
 ==================  ==========  ========================  ========================  ===
@@ -723,9 +723,23 @@ ff_cold  66.7                          57.8 to 86.1  15.6 dB           58.1
 =======  ============================  ============  ================  ==================
 
 At ff_cold the chain's step falls to 9.5 to 15.3 uV a code, and seed 1's null
-lies at code -17.9, outside the range, so its search ends at code 0. That
-seed's code-independent DC comes mostly from the mismatch of the I TIA and of
+lay at code -17.9, outside the range, so its search ended at code 0. That
+seed's code-independent DC came mostly from the mismatch of the I TIA and of
 the Q mixer (design note N35). The tt row is from eight seeds (run LT5).
+
+The I TIA's share was then cut by a floating 20 pF capacitor across its inputs
+(design note N36). The lines at ss_cold and ff_cold, seeds 1 to 4, were run
+again on that design (run L6, records section 4.4), with the transistor
+figures of the trim below, IIP2 in dBm. Every null now lies inside codes 4 to
+59 by its numerical margin, the nearest by 10.7 codes. tt and ss_hot were not
+run again.
+
+=======  ============================  ============  ================  ==================
+Corner   Worst after sign-only search  At code 32    Mean improvement  Worst at model code
+=======  ============================  ============  ================  ==================
+ss_cold  86.2                          64.5 to 80.9  22.0 dB           63.9
+ff_cold  98.8                          67.4 to 94.1  29.2 dB           66.8
+=======  ============================  ============  ================  ==================
 
 5.4 IIP2 after trim
 -------------------
@@ -762,7 +776,8 @@ The items below are open.
 - The model's IM2 term does not follow the transistor chain. Without
   mismatch at tt its step is 50.9 uV a code against the settled chain's
   45.6 uV at a 5 ps step, and its DC change at code 63 lies 277 uV from the
-  chain's, within the 300 uV of the model_im2 row (run C). Per chip at tt its
+  chain's, within the 300 uV of the model_im2 row (run C), before the TIA's
+  input capacitor. Per chip at tt its
   null lies up to 12.2 codes from the chain's (run LT5, records section 4.2).
   The IIP2 figures of section 5.4 are the model's, with that fault, and
   section 5.3 gives the chain's own.
@@ -771,10 +786,17 @@ The items below are open.
   two windows differ by 3 to 7% of a code step at tt, 3.4 to 20.0% at the
   other corners (runs LF5 and LS5), against the 2% of the settling rows.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
-- At ff_cold a chip's null can fall outside the code range (code -17.9 at
-  seed 1, run LF5), which leaves that chip at 66.7 dBm on the chain after its
-  search. The span is held by the bodies' 0.6 V +-0.15 V. The I TIA's and
-  the Q mixer's shares of the code-independent DC have not been cut.
+- The trim's range is shown on four chips each at ss_cold and ff_cold with
+  the TIA's input capacitor (run L6), not eight, and the rms of the nulls
+  about mid code is 9.93 codes at ff_cold against the 9 of the budget. The
+  Q mixer's share of the code-independent DC stays in the I range until the
+  Q path has its own trim (design note N37).
+- At the 40 MHz blocker offset the I TIA's share is still 1.6 to 1.7 times its
+  104 MHz share before the input capacitor (run TB2), and nf at ss_hot
+  (10.73 dB) holds the capacitor to 20 pF.
+- With the input capacitor the model's DC change at code 63 lies 401 uV from
+  the chain's at tt, against the 300 uV of the model_im2 row (run I6, design
+  note N41).
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

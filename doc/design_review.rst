@@ -425,7 +425,13 @@ per-seed rows, which follow this stage.
      - nulls outside the range at ff_cold
      - Cut the I TIA's and the Q mixer's shares at their cause. Budget three
        times the rms spread inside codes 4 to 59.
-     - tia_beat bench, lines at four corners. Status: {R35}
+     - tia_beat bench, lines at four corners. Status: The I TIA's share is cut
+       3.6 to 3.9 times by a floating input capacitor (design note N36),
+       and the Q mixer's path is recorded (N37). Every null of four chips
+       at ss_cold and ff_cold now lies 10.7 codes or more inside codes 4 to
+       59 by its margins, and the rms about mid code is 9.93 codes at
+       ff_cold and 6.61 at ss_cold (run L6, records section 4.4), so the
+       budget of 9 codes is missed at ff_cold on four chips.
    * - R36
      - At the model's searched code the chain gave 56.5 dBm (ss_cold, seed
        1) and 58.1 dBm (ff_cold, seed 1).
@@ -439,7 +445,10 @@ per-seed rows, which follow this stage.
        last landing took 2582 s.
      - CI misses its 30 minutes
      - Shorten the longest benches, not the rows.
-     - CI time. Status: {R37}
+     - CI time. Status: Met. A clean-clone
+       ``.ci/run`` on a machine running nothing else took 1575 s and 167.6
+       CPU-minutes (run E2). No bench was shortened. Why the earlier runs,
+       made beside other work, took longer was not traced.
    * - R38
      - chain_lines.py, attribution.py and mismatch_scope.py ran the
        transistor chain from model/.
@@ -455,7 +464,10 @@ per-seed rows, which follow this stage.
      - Judge every chip, each null inside codes 4 to 59 less the numerical
        margin, at 8 chips at ss_cold and ff_cold and 4 at tt and ss_hot. The
        rms is printed as a diagnostic.
-     - lines_range row, ``make lines_spread``. Status: {R39}
+     - lines_range row, ``make lines_spread``. Status: Partly met. Four chips each at
+       ss_cold and ff_cold were run, not eight, and tt and ss_hot were not
+       rerun on the mended design (lines_count). Every chip run lies inside
+       the range by its margins (run L6).
    * - R40
      - The six ss_cold nulls spread 11.9 codes rms, and ss_cold seed 1's
        code-independent part (842 uV) is above ff_cold seed 1's.

@@ -307,6 +307,49 @@ windows gave -3984, -1024 and +1845 uV. Without mismatch the final design
 gives -2405 and +1964 uV at codes 0 and 63 at tt, -5850 and +4208 uV at
 ss_hot and -746 and +773 uV at ff_cold, at -10 dBm (run N).
 
+4.4 Range with the TIA's input capacitor
+----------------------------------------
+
+The lines bench was run again after the TIA gained its floating 20 pF input
+capacitor (design note N36), at seeds 1 to 4 at ss_cold and ff_cold (run L6).
+Seed 2 ran under ``signoff sim`` and seeds 1, 3 and 4 directly with
+signoff's header and netlist for the seed, to run more chips side by side.
+The capacitor moves the mismatch draws of the Q TIA and the detector by one
+device, so a seed is the same chip as in runs LF5 and LS5 in every block up to
+the I TIA and another chip in the two blocks after it. The results are
+listed below, steps in uV a code and IIP2 in dBm. Room is the null's distance
+from the nearer of codes 4 and 59, less the chip's own window disagreement
+and the corner's tolerance margin (0.54 code at ss_cold and 2.6 codes at
+ff_cold, design note N39).
+
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+Corner   Seed  Step   Null   Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement  Room
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+ff_cold  1     12.4   21.1   30.8        32.7        21      110.0           71.8        30          73.5                10.9%      14.4
+ff_cold  2     14.6   17.4   33.9        32.8        17      98.8            67.4        33          66.8                11.6%      10.7
+ff_cold  3     8.6    33.2   34.9        27.0        33      110.1           94.1        34          97.4                18.5%      23.0
+ff_cold  4     12.4   22.3   25.3        31.5        22      103.7           72.4        25          83.4                13.7%      15.5
+ss_cold  1     29.5   21.9   30.9        80.5        21      86.4            65.0        30          66.9                93.3%      16.4
+ss_cold  2     46.9   26.3   33.7        78.7        26      90.1            65.3        33          63.9                155.5%     20.2
+ss_cold  3     21.7   34.2   34.4        66.0        34      100.9           80.9        34          100.9               184.3%     22.4
+ss_cold  4     38.3   24.6   26.2        73.1        24      86.2            64.5        26          79.0                215.0%     17.9
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+
+Every null lies inside codes 4 to 59 by its margins, the nearest by 10.7
+codes (ff_cold seed 2). Seed 1's null, at -17.9 at ff_cold and 4.6 at ss_cold
+before the capacitor, now lies at 21.1 and 21.9. The rms of the nulls about
+mid code is 9.93 codes at ff_cold and 6.61 codes at ss_cold, against the 9
+codes of the plan's budget, from four chips each. The sign-only search leaves
+98.8 dBm or more at ff_cold and 86.2 dBm or more at ss_cold, against 67.4 to
+94.1 and 64.5 to 80.9 dBm at code 32, a mean improvement of 29.2 and 22.0 dB.
+At the model's searched code the chain gives 66.8 and 63.9 dBm at the worst
+seed, because the model's null lies up to 16.5 and 9.0 codes from the chain's.
+At ss_cold the capacitor slows the TIA's DC settling, and the last two windows
+still differ by 28 to 82 uV (0.9 to 2.2 codes), so the ss_cold nulls carry
+that much more uncertainty than the margin of run G2, which was taken before
+the capacitor. Seeds 5 to 8 and the tt and ss_hot lines were not run on this
+design (lines_count).
+
 5 Other runs outside CI
 =======================
 
@@ -376,6 +419,18 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E2
+     - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
+       copy of the shared folder, with an empty HOME and CI=true, timed by
+       ``/usr/bin/time -v`` on a machine running nothing else
+     - Every row of the chain on transistors and of the model at the four
+       corners with the TIA's floating input capacitor, the drawn mixer and
+       the short benches at the seven crossings. mikip2 SIGNOFF OPEN (27 of
+       29 rows; model_im2 and chain_settling fail under their listed rows),
+       mixer and crossings SIGNOFF PASS, the four planted faults caught, 166
+       unit tests passed. 1575 s, 167.6 CPU-minutes.
+     - fc7bbf9
+     - 2026-12-24
    * - B
      - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
        copy of the shared lock, with an empty HOME and CI=true: the
@@ -765,9 +820,35 @@ marked so.
        70.08 deg. Gain 28.25 dB at ss_hot.
      - 422c4ba
      - 2026-12-24
+   * - L6
+     - ``signoff sim bench/outside_ci.toml lines --corner ss_cold`` and
+       ``--corner ff_cold``, ``--samples 8 -j 1``, stopped after seed 2
+       (the runs of seed 2 are used), and ``python3 bench/chain_lines.py``
+       run directly with signoff's header and netlist for seeds 1, 3 and 4
+     - Each chip's settled line at ss_cold and ff_cold with the TIA's
+       floating input capacitor (records section 4.4).
+     - 422c4ba
+     - 2026-12-24
+   * - I6
+     - ``python3 model/im2_check.py`` run directly with signoff's tt header
+       and netlist without mismatch, after ``signoff sim signoff/mikip2.toml
+       im2_check --corner tt`` had passed its 45 minutes on a loaded machine
+     - The model's DC change under the blocker against the chain's at codes
+       0 and 63 with the TIA's floating input capacitor: chain -1508.15 and
+       +1269.40 uV, model -1669.79 and +1670.63 uV, errors 161.6 and
+       401.2 uV, window agreement 1.18% and 2.72% (design note N41).
+     - 422c4ba
+     - 2026-12-24
 
 6.2 CI time
 -----------
+
+The clean-clone ``.ci/run`` of run E2 took 1575 s (26.2 minutes) on 8 cores
+and exited 0, with the mikip2 rows at 1184 s, its faults at 62 s and the
+crossings' rows at 266 s. It used 9947 s of user and 106 s of system CPU time,
+167.6 CPU-minutes, which would take about 84 minutes on two cores. The machine
+ran nothing else. No bench was shortened since run E. The earlier runs below
+were made beside other runs, and why they took longer was not traced.
 
 The clean-clone ``.ci/run`` of run E took 2143 s (35.7 minutes) on 8 cores and
 exited 0, with the mikip2 rows at 1614 s. Run C, of nearly the same code, took

@@ -483,7 +483,7 @@ its fix, in the order in which it was met.
        it; the I TIA carries 112.8 and 6.0 uV.
      - The span is not widened, because the bodies are held to 0.6 V
        +-0.15 V. The cause is named but not removed. The shares of the I
-       TIA and the Q mixer are still to be cut (range_ff_cold).
+       TIA and the Q mixer were still to be cut (N36 and N37 follow).
    * - N36
      - tia
      - The I TIA turned the blocker's beat at its inputs into a DC step

@@ -383,7 +383,11 @@ here.
        span is held by the bodies' 0.6 V +-0.15 V, so it is not widened.
        The code-independent DC of that seed comes mostly from the I TIA's
        and the Q mixer's mismatch, about 195 uV each at code 32 (run AF,
-       design note N35). Open: neither share has been cut (range_ff_cold).
+       design note N35). The I TIA's share was then cut by a floating
+       input capacitor (design note N36), and seed 1's null lies at code
+       21.1 at ff_cold and 21.9 at ss_cold on that design, every null of
+       seeds 1 to 4 at both corners 10.7 codes or more inside codes 4 to 59
+       by its margins (run L6, R35 and R39).
 
 5 Review of the settled-trim stage
 ==================================

@@ -847,7 +847,10 @@ The clean-clone ``.ci/run`` of run E2 took 1575 s (26.2 minutes) on 8 cores
 and exited 0, with the mikip2 rows at 1184 s, its faults at 62 s and the
 crossings' rows at 266 s. It used 9947 s of user and 106 s of system CPU time,
 167.6 CPU-minutes, which would take about 84 minutes on two cores. The machine
-ran nothing else. No bench was shortened since run E. The earlier runs below
+ran nothing else. A second clean-clone run of commit f630bb7, which changes only
+documents and the wording of one open item after run E2, took 1783 s (29.7
+minutes) and 186.7 CPU-minutes with the same verdicts, so the time varies by
+minutes between runs and lies close to the aim. No bench was shortened since run E. The earlier runs below
 were made beside other runs, and why they took longer was not traced.
 
 The clean-clone ``.ci/run`` of run E took 2143 s (35.7 minutes) on 8 cores and

@@ -23,8 +23,8 @@ XM1    d1n    INP    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60 a
 XM2    d1p    INN    tail   VSS    sky130_fd_pr__nfet_01v8_lvt w=300 l=1 nf=60 ad=87 as=87 pd=600.58 ps=600.58  $ matched to XM1
 XM3    d1n    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ fixed 10 uA, a third of the keep-alive sink
 XM4    d1p    pb     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ matched to XM3
-XM3c   d1n    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 160 uA under common-mode control, three times XM11
-XM4c   d1p    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matched to XM3c
+XM3c   d1n    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ 160 uA under common-mode control; 72 um2 halves the current mismatch that the blocker's beat rectifies
+XM4c   d1p    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=6 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ matched to XM3c
 
 * The output common mode reaches the input pair through RF, so a low output
 * can cut the pair off. XMkp and XMkn then pull the first stage down, because
@@ -51,11 +51,11 @@ XCsp   OUTP   vcms                 sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 XCsn   OUTN   vcms                 sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 
 * common-mode amplifier
-XMt2   tcm    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=22 l=1 nf=4 ad=6.38 as=6.38 pd=44.58 ps=44.58  $ 110 uA tail
+XMt2   tcm    nb     VSS    VSS    sky130_fd_pr__nfet_01v8     w=44 l=1 nf=8 ad=12.76 as=12.76 pd=88.58 ps=88.58  $ 220 uA tail, so XM11's gm keeps the pcm pole up under XM3c's and XM4c's gates
 XM9    pcm    vcms   tcm    VSS    sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ senses the output common mode
 XM10   pref   VCM    tcm    VSS    sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XM9
-XM11   pcm    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 55 uA diode, pole above 100 MHz
-XM12   pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ balances XM11
+XM11   pcm    pcm    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 110 uA diode at XM3c's length; at 55 uA the common-mode loop kept 44 deg at tt
+XM12   pref   pref   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ balances XM11
 
 * feedback, inverting on each side
 XRfp   OUTN   INP    VSS           sky130_fd_pr__res_high_po   w=1.41 l=13.4

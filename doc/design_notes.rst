@@ -505,8 +505,7 @@ its fix, in the order in which it was met.
        49.6 uV at 104 MHz and to 175 and 328 uV at 40 MHz (run TB2). That
        is still 1.6 to 1.7 times the 104 MHz share before the change. A
        29 pF capacitor took nf to 11.5 dB at ss_hot, so nf sets the size.
-       The loads' matching is the next lever and is not yet changed
-       (tia_share_40mhz).
+       The loads' matching was the next lever (N42).
    * - N37
      - mixer
      - The Q mixer's mismatch adds +303.4 uV at tt seed 1, +230.4 uV at
@@ -588,6 +587,49 @@ its fix, in the order in which it was met.
        the term's block-run inputs moved with the capacitor was not traced.
      - Open. The row is listed (model_im2) until the IM2 term is written
        from the chain's mechanism per seed, which the rx_model item holds.
+   * - N42
+     - tia
+     - With the input capacitor the I TIA's share at 40 MHz was still 175 uV
+       at tt seed 1 and 328 uV at ff_cold seed 1 (run TB2). The common-mode
+       loads XM3c and XM4c carry 160 uA each at 18 um2, the largest current
+       mismatch behind the input pair. At 72 um2 (w=36 l=2, same W/L) the
+       40 MHz share fell to 90.7 and 124.1 uV, at half that area with twice
+       the length to 87.0 and 144.4 uV, and larger fixed loads XM3 and XM4
+       on top gained nothing beyond the windows' scatter (runs LM, 40 MHz
+       only). The larger gates put 1.2 pF on pcm, and the common-mode loop's
+       phase margin fell from 66 to 44 deg at tt and 39 deg at ff_cold
+       (run LM), under the 45 deg of tia_stability.
+     - XM3c and XM4c are drawn at w=36 l=2, and the common-mode amplifier
+       runs at 220 uA instead of 110 uA, its diodes XM11 and XM12 at the
+       loads' length (w=24 l=2), so XM11's gm keeps the pcm pole up. The
+       common-mode loop then keeps 60 deg at tt and 57 deg at ff_cold, and
+       the least TIA margin over 8 seeds at each locked corner is 50.2 deg
+       (RC loop, run LM). The share at 40 MHz is now 90.5 and 43.3 uV at
+       tt seeds 1 and 2 and 142.0 and 83.0 uV at ff_cold (run TB3), below
+       the 104 MHz share before the capacitor at both seed-1 points (111.4
+       and 194.6 uV); at 104 MHz it is 22.3 uV or less and at 160 MHz
+       9.3 uV or less. The two common-mode amplifiers add about 0.4 mW
+       (estimate, 110 uA each at 1.8 V). At ff_cold seed 2 the 40 MHz share
+       hardly moved (85.7 to 83.0 uV), so another device carries it there;
+       it was not traced.
+   * - N43
+     - model
+     - After the TIA change of N42 the tone_node block run stopped at
+       ff_cold seed 2: the blocker product moved by -5.9% over its last
+       beat (run L7). The deck holds the LO drivers' outputs at 0.29 VDD
+       for the transient's operating point (N33). With them held, gmin and
+       source stepping both failed at that chip, and the fallback started
+       the transient with VG falling from 0.80 to 0.64 V in 8 ns, then
+       creeping back over 100 ns, with the product following it. The
+       operating point without the held drivers, and the same chip with
+       the earlier TIA, converge with VG steady at 0.80 V.
+     - The deck sets Newton's start for the two TIAs' common-mode amplifier
+       nodes (pcm at VDD - 1.05 V, tcm at 0.19 V, within 0.1 V of the
+       solutions at tt, ss_cold and ff_cold). The operating point then
+       converges by gmin stepping at ff_cold seed 2, tt seeds 1 and 2 and
+       ss_cold seed 1, with VG steady from the start. A start set on the
+       first stage's drains too failed again, so only these two nodes are
+       set. The deck's 2% check is what caught it, and it stays.
 
 2 Kit and simulator observations
 ================================

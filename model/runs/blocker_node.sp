@@ -61,6 +61,14 @@ Cdet    det_out 0 10f
 * 0.265 VDD the product still crept by 2% a beat at ss_cold at 40 ns.
 .ic v(xmixi.lop2)={0.29*vdd} v(xmixi.lon2)={0.29*vdd}
 .ic v(xmixq.lop2)={0.29*vdd} v(xmixq.lon2)={0.29*vdd}
+
+* With the drivers held there, Newton's start for the two TIAs' common-mode
+* amplifiers decides whether the operating point converges. At ff_cold seed 2
+* gmin and source stepping both failed, the fallback started VG 160 mV low and
+* the product crept 6% over the last beat (design note N43). The guesses lie
+* within 0.1 V of the solutions at tt, ss_cold and ff_cold.
+.nodeset v(xtiai.xcore.pcm)={vdd-1.05} v(xtiaq.xcore.pcm)={vdd-1.05}
+.nodeset v(xtiai.xcore.tcm)=0.19 v(xtiaq.xcore.tcm)=0.19
 .options klu
 .save v(rfop) v(rfon) i(vpo) i(vpn)
 .tran 0.5n 40n 0 10p

@@ -199,136 +199,136 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - Conversion gain
      - gain
      - >= 25 dB
-     - 28.25 dB (ss_hot)
-     - 28.37 dB
+     - 28.22 dB (ss_hot)
+     - 28.36 dB
      - extracted mixer
-     - E2
+     - E3
    * - Power, LO drivers included
      - power
      - <= 18 mW at tt
-     - 16.85 mW (tt)
-     - 16.85 mW
+     - 17.20 mW (tt)
+     - 17.20 mW
      - extracted mixer
-     - E2
+     - E3
    * - Input reflection, 2.40 to 2.48 GHz
      - s11
      - <= -7 dB
-     - -8.17 dB (ss_hot)
+     - -8.16 dB (ss_hot)
      - -8.85 dB
      - extracted mixer
-     - E2
+     - E3
    * - Noise figure at 4 MHz (estimate)
      - nf
      - <= 11 dB
-     - 10.73 dB (ss_hot)
-     - 8.62 dB
+     - 10.79 dB (ss_hot)
+     - 8.61 dB
      - extracted mixer
-     - E2
+     - E3
    * - IM2 detector wrong signs, 20 seeds a corner
      - detector
      - 0
      - 0 in 80 runs
      - 0
      - schematic
-     - E2
+     - E3
    * - I/Q phase at tt
      - iq_phase_typ
      - 85 to 95 deg
-     - 90.94 deg (tt)
-     - 90.94 deg
+     - 90.93 deg (tt)
+     - 90.93 deg
      - extracted mixer
-     - E2
+     - E3
    * - I/Q phase
      - iq_phase
      - 85 to 95 deg
-     - 91.76 deg (ss_cold)
-     - 90.94 deg
+     - 91.77 deg (ss_cold)
+     - 90.93 deg
      - extracted mixer
-     - E2
+     - E3
    * - LNTA loop phase margin
      - lnta_stability
      - >= 45 deg
-     - 70.1 deg (ff_cold)
-     - 73.2 deg
+     - 70.5 deg (ff_cold)
+     - 73.5 deg
      - extracted mixer
-     - E2
+     - E3
    * - TIA loop phase margin
      - tia_stability
      - >= 45 deg
-     - 54.5 deg (ss_cold)
-     - 56.5 deg
+     - 54.5 deg (ff_cold)
+     - 56.4 deg
      - extracted mixer
-     - E2
+     - E3
    * - Reference current after start-up
      - startup
      - >= 1 uA
      - 6.23 uA (ss_cold)
      - 9.99 uA
      - schematic
-     - E2
+     - E3
    * - Threshold span of the tuned pair, each way
      - vth_span
      - >= 25 mV
      - 41.4 mV (ff_cold)
      - 46.8 mV
      - extracted mixer
-     - E2
+     - E3
    * - Model gain against transistors
      - model_agreement
      - <= 1 dB
-     - 0.48 dB (ss_hot)
+     - 0.49 dB (ss_hot)
      - 0.41 dB
      - model
-     - E2
+     - E3
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
      - 80.6 dBm (tt, sample 4)
      - 80.6 dBm
      - model
-     - E2
+     - E3
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
      - 1 LSB
      - 1 LSB
      - model
-     - E2
+     - E3
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - 61.9 to 98.7 dBm
-     - 61.9 to 98.7 dBm
+     - 61.9 to 98.6 dBm
+     - 61.9 to 98.6 dBm
      - model
-     - E2
+     - E3
    * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
      - 11.8 dB (tt), missed
      - 11.8 dB, missed
      - model
-     - E2
+     - E3
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 401 uV at code 63, missed
-     - 162 uV at code 0
+     - 387 uV at code 63, missed
+     - 143 uV at code 0
      - model against schematic with extracted mixer
-     - E2
+     - E3
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
      - 32.0 uV (ff_cold)
-     - 53.0 uV
+     - 53.2 uV
      - model
-     - E2
+     - E3
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
-     - -22.75 dBm (ss_cold)
-     - -18.8 dBm
+     - -22.8 dBm (ss_cold)
+     - -18.85 dBm
      - model
-     - E2
+     - E3
    * - Failed checks of the logic benches
      - logic
      - 0
@@ -360,73 +360,73 @@ extracted parasitics. The runs are described in the records, section 6.1.
    * - LNTA margin beyond saturation
      - lnta_saturation
      - >= 50 mV
-     - 118.8 mV (ss_hot)
-     - 158.1 mV
+     - 119.6 mV (ss_hot)
+     - 158.5 mV
      - extracted mixer
-     - E2
+     - E3
    * - Narrowest switch conduction window
      - switch_window_min
      - >= 23 %
      - 23.97% (ss_cold)
      - 24.71%
      - extracted mixer
-     - E2
+     - E3
    * - Widest switch conduction window
      - switch_window_max
      - <= 27 %
      - 24.75% (tt)
      - 24.75%
      - extracted mixer
-     - E2
+     - E3
    * - Largest switch on-resistance
      - switch_ron
      - <= 110 ohm
      - 65.8 ohm (ss_hot)
      - 49.0 ohm
      - extracted mixer
-     - E2
+     - E3
    * - Input reflection, mismatch
      - s11_mismatch
      - <= -7 dB
      - -8.75 dB (sample 13)
      -
      - extracted mixer
-     - E2
+     - E3
    * - LNTA loop phase margin, mismatch
      - lnta_stability_mismatch
      - >= 45 deg
-     - 71.8 deg (sample 19)
+     - 72.1 deg (sample 19)
      -
      - extracted mixer
-     - E2
+     - E3
    * - TIA loop phase margin, mismatch
      - tia_stability_mismatch
      - >= 45 deg
-     - 53.6 deg (sample 4)
+     - 53.5 deg (sample 4)
      -
      - extracted mixer
-     - E2
+     - E3
    * - Reference current after start-up, mismatch
      - startup_mismatch
      - >= 1 uA
      - 8.90 uA (sample 13)
      -
      - schematic
-     - E2
+     - E3
    * - Switch gate voltage to any terminal, LO start to steady state
      - switch_gate_stress
      - <= 1.95 V
      - 1.90 V (ff_cold)
      - 1.86 V
      - schematic
-     - E2
+     - E3
    * - Chain's last two blocker windows against the step, codes 0 and 63
      - chain_settling
      - <= 2% of the chain's step
-     - 2.72% at code 63, missed
-     - 1.18% at code 0
+     - 3.35% at code 63, missed
+     - 0.04% at code 0
      - schematic with extracted mixer
-     - E2
+     - E3
    * - IIP2 after a sign-only search on each chip's settled line, worst of 8
        seeds
      - printed, no row
@@ -567,7 +567,7 @@ the chain's figures of that time.
 4.4 Crossings
 -------------
 
-Every short-bench row is met at every crossing (run E2). The table below gives
+Every short-bench row is met at every crossing (run E3). The table below gives
 the worst and best crossing of each row, and the whole chain at the two
 crossings that bound its gain (run C, before the LNTA's common-mode loop and
 the LO start were mended).
@@ -575,24 +575,26 @@ the LO start were mended).
 ==================  ==========  ========================  ========================  ===
 Row                 Limit       Worst (crossing)          Best (crossing)           Run
 ==================  ==========  ========================  ========================  ===
-s11                 <= -7 dB    -8.11 dB (fs_hot)         -9.81 dB (sf_cold)        E2
-nf                  <= 11 dB    10.56 dB (ff_hot_rhigh)   7.01 dB (ss_cold_rlow)    E2
-lnta_saturation     >= 50 mV    65.8 mV (fs_hot)          207.2 mV (sf_cold)        E2
-lnta_stability      >= 45 deg   69.9 deg (ff_hot_rhigh)   82.2 deg (sf_cold)        E2
-tia_stability       >= 45 deg   52.0 deg (sf_cold)        58.6 deg (fs_hot)         E2
-startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      E2
-vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    E2
-switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      E2
-switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         E2
-switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        E2
-switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           E2
-detector            0           0 in 140 runs                                       E2
+s11                 <= -7 dB    -8.10 dB (fs_hot)         -9.82 dB (sf_cold)        E3
+nf                  <= 11 dB    10.56 dB (ff_hot_rhigh)   7.02 dB (ss_cold_rlow)    E3
+lnta_saturation     >= 50 mV    65.0 mV (fs_hot)          207.3 mV (sf_cold)        E3
+lnta_stability      >= 45 deg   70.2 deg (ff_hot_rhigh)   82.3 deg (sf_cold)        E3
+tia_stability       >= 45 deg   52.0 deg (sf_cold)        58.7 deg (fs_hot)         E3
+startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      E3
+vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    E3
+switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      E3
+switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         E3
+switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        E3
+switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           E3
+detector            0           0 in 140 runs                                       E3
 gain                >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
 power               (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
 ==================  ==========  ========================  ========================  ===
 
 The vth_span row at the crossings is taken on the mixer schematic. The power
-limit of 18 mW applies at tt only, and at ff_hot_low the chain draws 18.84 mW.
+limit of 18 mW applies at tt only, and at ff_hot_low the chain drew 18.84 mW
+in run C, before the TIA's common-mode amplifiers rose to 220 uA, which add
+about 0.35 mW at tt (runs E2 and E3).
 At the two chain crossings the phase-flip step overshoots by 2.9% and 16.2% and
 settles to 2% within 125 ns (run C). The detector offset after auto-zero stayed
 within 3.6 uV of zero over the 140 runs of run X.
@@ -791,12 +793,9 @@ The items below are open.
   about mid code is 9.93 codes at ff_cold against the 9 of the budget. The
   Q mixer's share of the code-independent DC stays in the I range until the
   Q path has its own trim (design note N37).
-- At the 40 MHz blocker offset the I TIA's share is still 1.6 to 1.7 times its
-  104 MHz share before the input capacitor (run TB2), and nf at ss_hot
-  (10.73 dB) holds the capacitor to 20 pF.
-- With the input capacitor the model's DC change at code 63 lies 401 uV from
-  the chain's at tt, against the 300 uV of the model_im2 row (run I6, design
-  note N41).
+- With the TIA's input capacitor and matched loads the model's DC change at
+  code 63 lies 387 uV from the chain's at tt, against the 300 uV of the
+  model_im2 row (run E3, design note N41).
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

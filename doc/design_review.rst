@@ -504,11 +504,13 @@ per-seed rows, which follow this stage.
        104 MHz, so its share grows about 5.9 times.
      - the per-offset rows of the Q-path work
      - Size the TIA cure for 40 MHz, and rerun nf, tia_loops and lnta_loops.
-     - tia_beat bench at 40, 104 and 160 MHz (runs TB1, TB2). Status: Partly met. A 20 pF
+     - tia_beat bench at 40, 104 and 160 MHz (runs TB1, TB2, TB3). Status: Met. A 20 pF
        floating capacitor across the TIA inputs cuts the share 3.6 to 3.9
-       times (design note N36). At 40 MHz it is 175 uV at tt seed 1 and
-       328 uV at ff_cold seed 1, still 1.6 to 1.7 times the 104 MHz share
-       before the change. nf sets the capacitor's size (10.73 dB at ss_hot,
-       10.56 dB at ff_hot_rhigh, run K). The TIA loop margin is 51.98 deg
-       at worst (sf_cold) and the LNTA's 70.08 deg (ff_cold). The loads'
-       matching is open (tia_share_40mhz).
+       times (design note N36), and nf sets its size (10.73 dB at ss_hot,
+       run K). Common-mode loads of four times the area, with the
+       common-mode amplifier at 220 uA to keep that loop's margin (design
+       note N42), take the 40 MHz share from 175 and 328 uV to 90.5 and
+       142.0 uV at tt and ff_cold seed 1, under the 104 MHz share before
+       the capacitor (111.4 and 194.6 uV); at 104 MHz it is 22.3 uV or less
+       (run TB3). nf, tia_loops and lnta_loops were rerun at the four
+       locked corners (run LM) and at the crossings (run E3).

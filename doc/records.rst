@@ -419,6 +419,66 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E3
+     - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
+       copy of the shared folder, with an empty HOME and CI=true, timed by
+       ``/usr/bin/time -v``, beside the L7 lines runs lowered to the least
+       scheduling priority
+     - Every row of the chain on transistors and of the model at the four
+       corners with the TIA's matched loads and 220 uA common-mode
+       amplifier (design note N42), the drawn mixer and the short benches at
+       the seven crossings. mikip2 SIGNOFF OPEN (27 of 29 rows; model_im2 at
+       386.61 uV and chain_settling at 3.35% fail under their listed rows),
+       mixer and crossings SIGNOFF PASS, the four planted faults caught, 166
+       unit tests passed. Chain at tt without mismatch: -1531.21 and
+       +1288.80 uV at codes 0 and 63, step 44.76 uV a code; model -1674.56
+       and +1675.41 uV. 2498 s and 231.2 CPU-minutes beside the lines runs.
+     - 6f47c7d
+     - 2026-12-24
+   * - L7
+     - ``signoff sim bench/outside_ci.toml lines --corner ss_cold`` and
+       ``--corner ff_cold`` with ``--samples 8 -j 1``, ``--corner tt`` and
+       ``--corner ss_hot`` with ``--samples 4 -j 1``; ff_cold seed 2, whose
+       tone_node run stopped (design note N43), run again directly with
+       signoff's header and netlist for that seed after the deck's change
+     - Each chip's settled line with the TIA's matched loads at the four
+       corners (records section 4.5).
+     - 597613d, 6f47c7d for ff_cold seed 2 and the samples started after it
+     - 2026-12-24
+   * - TO
+     - Diagnostic copies of the tone_node run of L7's ff_cold seed 2, kept
+       outside the repository: 80 ns with the product over two beats read
+       every 10 ns, the operating point with and without the held drivers,
+       the same chip with the earlier TIA, and starts set on the TIAs'
+       common-mode nodes, also at tt seeds 1 and 2 and ss_cold seed 1
+     - Why the tone_node product crept at ff_cold seed 2 and what starts
+       the operating point (design note N43).
+     - 597613d
+     - 2026-12-24
+   * - TB3
+     - ``signoff sim bench/outside_ci.toml tia_beat --corner tt`` and
+       ``--corner ff_cold``, ``--samples 2 -j 2``
+     - The I TIA's own share of the blocker DC at 40, 104 and 160 MHz at
+       seeds 1 and 2 with the matched loads and the 220 uA common-mode
+       amplifier (design note N42).
+     - 597613d
+     - 2026-12-24
+   * - LM
+     - In scratch copies of the repository, each with one TIA variant: the
+       tia_beat deck cut to the 40 MHz pass under ``signoff sim ...
+       --samples 2`` at tt and ff_cold; ``signoff sim signoff/mikip2.toml
+       tia_loops`` without mismatch at tt and ff_cold, and with
+       ``--samples 8`` at the four locked corners for the variant kept;
+       ``nf``, ``lnta_loops``, ``startup`` and ``s11`` with ``--samples 0``
+       at the four locked corners in the repository with that variant
+     - The 40 MHz share and the TIA's loop margins for common-mode loads at
+       18, 36 and 72 um2, with larger fixed loads, and with the
+       common-mode amplifier at 110 and 220 uA (design note N42). With the
+       variant kept: nf 10.79 dB at ss_hot, lnta_stability 70.5 deg at
+       ff_cold, startup 6.23 uA at ss_cold, s11 -8.16 dB at ss_hot,
+       tia_stability 54.5 deg without and 50.2 deg with mismatch.
+     - 8c85834 with the variants, 597613d
+     - 2026-12-24
    * - E2
      - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
        copy of the shared folder, with an empty HOME and CI=true, timed by
@@ -842,6 +902,14 @@ marked so.
 
 6.2 CI time
 -----------
+
+Run E3, of the design with the TIA's matched loads, ran beside the L7 lines
+runs, whose simulators were lowered to the least scheduling priority. It took
+2498 s (41.6 minutes) and 228.9 CPU-minutes of user and 2.3 of system time,
+with the mikip2 rows at 1850 s and the crossings' rows at 467 s. Neither figure
+is a measure of CI on a quiet machine, because the lines runs took the cores
+whenever CI left one idle and shared the caches throughout; the time on a
+quiet machine is given below where it was measured.
 
 The clean-clone ``.ci/run`` of run E2 took 1575 s (26.2 minutes) on 8 cores
 and exited 0, with the mikip2 rows at 1184 s, its faults at 62 s and the

@@ -70,25 +70,25 @@ the typical value beside it.
 
 | Row | Limit | Worst (corner) | Typical | Run |
 |---|---|---|---|---|
-| gain | >= 25 dB | 28.25 dB (ss_hot) | 28.37 dB | E2 |
-| power | <= 18 mW at tt | | 16.85 mW | E2 |
-| s11 | <= -7 dB | -8.17 dB (ss_hot) | -8.85 dB | E2 |
-| nf | <= 11 dB | 10.73 dB (ss_hot) | 8.62 dB | E2 |
-| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | E2 |
-| iq_phase_typ | 85 to 95 deg | | 90.94 deg | E2 |
-| iq_phase | 85 to 95 deg | 91.76 deg (ss_cold) | 90.94 deg | E2 |
-| lnta_stability | >= 45 deg | 70.08 deg (ff_cold) | 73.24 deg | E2 |
-| tia_stability | >= 45 deg | 54.54 deg (ss_cold) | 56.47 deg | E2 |
-| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | E2 |
-| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | E2 |
-| model_agreement | <= 1 dB | 0.48 dB (ss_hot) | 0.41 dB | E2 |
-| iip2, model, 20 seeds at tt | >= 60 dBm | 80.6 dBm | | E2 |
+| gain | >= 25 dB | 28.22 dB (ss_hot) | 28.36 dB | E3 |
+| power | <= 18 mW at tt | | 17.20 mW | E3 |
+| s11 | <= -7 dB | -8.16 dB (ss_hot) | -8.85 dB | E3 |
+| nf | <= 11 dB | 10.79 dB (ss_hot) | 8.61 dB | E3 |
+| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | E3 |
+| iq_phase_typ | 85 to 95 deg | | 90.93 deg | E3 |
+| iq_phase | 85 to 95 deg | 91.77 deg (ss_cold) | 90.93 deg | E3 |
+| lnta_stability | >= 45 deg | 70.52 deg (ff_cold) | 73.49 deg | E3 |
+| tia_stability | >= 45 deg | 54.50 deg (ff_cold) | 56.42 deg | E3 |
+| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | E3 |
+| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | E3 |
+| model_agreement | <= 1 dB | 0.49 dB (ss_hot) | 0.41 dB | E3 |
+| iip2, model, 20 seeds at tt | >= 60 dBm | 80.6 dBm | | E3 |
 | iip2, chain, sign-only search on each chip's line, 8 seeds at tt | printed | 81.8 dBm (seed 2) | | LT5 |
 | iip2, chain at the model's searched code, 8 seeds at tt | printed | 61.9 dBm (seed 1) | | LT5 |
-| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB | | E2 |
-| iip2_untrimmed (stretch) | printed | 61.9 to 98.7 dBm | | E2 |
+| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB | | E3 |
+| iip2_untrimmed (stretch) | printed | 61.9 to 98.6 dBm | | E3 |
 | iip2 at code 32, chain, 8 seeds at tt | printed | 60.5 to 85.6 dBm | | LT5 |
-| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | E2 |
+| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | E3 |
 | iip2 improvement, chain, 8 seeds at tt | printed | 20.1 dB mean | | LT5 |
 | iip2, chain, sign-only search, 4 seeds at ss_cold, ss_hot, ff_cold | printed | 66.7 dBm (ff_cold seed 1, null at code -17.9) | | LF5, LS5 |
 | iip2 at code 32, chain, 4 seeds at those corners | printed | 55.8 to 86.1 dBm | | LF5, LS5 |
@@ -96,23 +96,23 @@ the typical value beside it.
 | iip2, chain, sign-only search, TIA input capacitor, 4 seeds at ss_cold and ff_cold | printed | 86.2 dBm (ss_cold seed 4) | | L6 |
 | null's room inside codes 4 to 59 by its margins, same chips | printed | 10.7 codes (ff_cold seed 2) | | L6 |
 | iip2 improvement, chain, same chips | printed | 22.0 dB mean (ss_cold), 29.2 (ff_cold) | | L6 |
-| p1db (stretch, model) | >= -25 dBm | -22.75 dBm (ss_cold) | -18.8 dBm | E2, chain at -18 dBm in run P2 |
-| logic | 0 failures | 0 | | E2 |
-| setup_slack | >= 0 ns | 21.753 ns (slow library) | | E2 |
-| hold_slack | >= 0 ns | 0.295 ns (fast library) | | E2 |
-| route | 0 violations | 0 | | E2 |
-| lnta_saturation | >= 50 mV | 118.8 mV (ss_hot) | 158.1 mV | E2 |
-| switch_window_min | >= 23% | 23.97% (ss_cold) | 24.71% | E2 |
-| switch_window_max | <= 27% | 24.75% (tt) | 24.75% | E2 |
-| switch_ron | <= 110 ohm | 65.8 ohm (ss_hot) | 49.0 ohm | E2 |
-| switch_gate_stress | <= 1.95 V | 1.90 V (ff_cold) | 1.86 V | E2 |
-| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.75 dB | | E2 |
-| lnta_stability_mismatch, 20 seeds | >= 45 deg | 71.8 deg | | E2 |
-| tia_stability_mismatch, 20 seeds | >= 45 deg | 53.6 deg | | E2 |
-| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | E2 |
-| code_step, model | >= 10 uV a code | 32.0 uV (ff_cold) | 53.0 uV | E2 |
-| model_im2, codes 0 and 63 at tt | <= 300 uV | 401 uV at code 63, missed | 162 uV at code 0 | E2 |
-| chain_settling, codes 0 and 63 at tt | <= 2% of the chain's step | 2.72% at code 63, missed | 1.18% at code 0 | E2 |
+| p1db (stretch, model) | >= -25 dBm | -22.8 dBm (ss_cold) | -18.85 dBm | E3, chain at -18 dBm in run P2 |
+| logic | 0 failures | 0 | | E3 |
+| setup_slack | >= 0 ns | 21.753 ns (slow library) | | E3 |
+| hold_slack | >= 0 ns | 0.295 ns (fast library) | | E3 |
+| route | 0 violations | 0 | | E3 |
+| lnta_saturation | >= 50 mV | 119.6 mV (ss_hot) | 158.5 mV | E3 |
+| switch_window_min | >= 23% | 23.97% (ss_cold) | 24.71% | E3 |
+| switch_window_max | <= 27% | 24.75% (tt) | 24.75% | E3 |
+| switch_ron | <= 110 ohm | 65.8 ohm (ss_hot) | 49.0 ohm | E3 |
+| switch_gate_stress | <= 1.95 V | 1.90 V (ff_cold) | 1.86 V | E3 |
+| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.75 dB | | E3 |
+| lnta_stability_mismatch, 20 seeds | >= 45 deg | 72.1 deg | | E3 |
+| tia_stability_mismatch, 20 seeds | >= 45 deg | 53.5 deg | | E3 |
+| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | E3 |
+| code_step, model | >= 10 uV a code | 32.0 uV (ff_cold) | 53.2 uV | E3 |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 387 uV at code 63, missed | 143 uV at code 0 | E3 |
+| chain_settling, codes 0 and 63 at tt | <= 2% of the chain's step | 3.35% at code 63, missed | 0.04% at code 0 | E3 |
 
 The runs of the last column are listed in the records, section 6.1. The records also
 hold the figures that have no row here, the trim at every corner, the crossings, the

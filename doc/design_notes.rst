@@ -622,12 +622,13 @@ its fix, in the order in which it was met.
        the transient with VG falling from 0.80 to 0.64 V in 8 ns, then
        creeping back over 100 ns, with the product following it. The
        operating point without the held drivers, and the same chip with
-       the earlier TIA, converge with VG steady at 0.80 V.
+       the earlier TIA, converge with VG steady at 0.80 V (run TO).
      - The deck sets Newton's start for the two TIAs' common-mode amplifier
        nodes (pcm at VDD - 1.05 V, tcm at 0.19 V, within 0.1 V of the
        solutions at tt, ss_cold and ff_cold). The operating point then
        converges by gmin stepping at ff_cold seed 2, tt seeds 1 and 2 and
-       ss_cold seed 1, with VG steady from the start. A start set on the
+       ss_cold seed 1, with VG steady from the start (run TO), and the 20
+       trim samples at tt pass the 2% check (run E3). A start set on the
        first stage's drains too failed again, so only these two nodes are
        set. The deck's 2% check is what caught it, and it stays.
 

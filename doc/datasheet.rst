@@ -730,18 +730,21 @@ seed's code-independent DC came mostly from the mismatch of the I TIA and of
 the Q mixer (design note N35). The tt row is from eight seeds (run LT5).
 
 The I TIA's share was then cut by a floating 20 pF capacitor across its inputs
-(design note N36). The lines at ss_cold and ff_cold, seeds 1 to 4, were run
-again on that design (run L6, records section 4.4), with the transistor
-figures of the trim below, IIP2 in dBm. Every null now lies inside codes 4 to
-59 by its numerical margin, the nearest by 10.7 codes. tt and ss_hot were not
-run again.
+and by common-mode loads of four times the area (design notes N36 and N42).
+The lines were run again on that design at seeds 1 to 8 at ss_cold and
+ff_cold and seeds 1 to 4 at tt and ss_hot (run L7, records section 4.5), with
+the transistor figures of the trim below, IIP2 in dBm. Every null lies inside
+codes 4 to 59 by its numerical margin, the nearest by 12.6 codes (least room,
+in codes).
 
-=======  ============================  ============  ================  ==================
-Corner   Worst after sign-only search  At code 32    Mean improvement  Worst at model code
-=======  ============================  ============  ================  ==================
-ss_cold  86.2                          64.5 to 80.9  22.0 dB           63.9
-ff_cold  98.8                          67.4 to 94.1  29.2 dB           66.8
-=======  ============================  ============  ================  ==================
+=======  =====  ============================  ============  ================  ==================  ==========
+Corner   Chips  Worst after sign-only search  At code 32    Mean improvement  Worst at model code  Least room
+=======  =====  ============================  ============  ================  ==================  ==========
+tt       4      86.3                          66.4 to 94.8  14.6 dB           68.6                17.9
+ss_cold  8      83.3                          64.4 to 77.9  19.5 dB           66.2                16.1
+ss_hot   4      85.2                          59.2 to 65.6  24.8 dB           61.6                15.8
+ff_cold  8      91.5                          70.3 to 79.9  23.6 dB           69.5                12.6
+=======  =====  ============================  ============  ================  ==================  ==========
 
 5.4 IIP2 after trim
 -------------------
@@ -788,11 +791,8 @@ The items below are open.
   two windows differ by 3 to 7% of a code step at tt, 3.4 to 20.0% at the
   other corners (runs LF5 and LS5), against the 2% of the settling rows.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
-- The trim's range is shown on four chips each at ss_cold and ff_cold with
-  the TIA's input capacitor (run L6), not eight, and the rms of the nulls
-  about mid code is 9.93 codes at ff_cold against the 9 of the budget. The
-  Q mixer's share of the code-independent DC stays in the I range until the
-  Q path has its own trim (design note N37).
+- The Q mixer's share of the code-independent DC stays in the I range until
+  the Q path has its own trim (design note N37).
 - With the TIA's input capacitor and matched loads the model's DC change at
   code 63 lies 387 uV from the chain's at tt, against the 300 uV of the
   model_im2 row (run E3, design note N41).

@@ -387,7 +387,9 @@ here.
        input capacitor (design note N36), and seed 1's null lies at code
        21.1 at ff_cold and 21.9 at ss_cold on that design, every null of
        seeds 1 to 4 at both corners 10.7 codes or more inside codes 4 to 59
-       by its margins (run L6, R35 and R39).
+       by its margins (run L6). With the TIA's loads matched (design note
+       N42) every null of 8 chips at the cold corners and 4 at tt and
+       ss_hot lies 12.6 codes or more inside (run L7, R35 and R39).
 
 5 Review of the settled-trim stage
 ==================================
@@ -434,8 +436,12 @@ per-seed rows, which follow this stage.
        and the Q mixer's path is recorded (N37). Every null of four chips
        at ss_cold and ff_cold now lies 10.7 codes or more inside codes 4 to
        59 by its margins, and the rms about mid code is 9.93 codes at
-       ff_cold and 6.61 at ss_cold (run L6, records section 4.4), so the
-       budget of 9 codes is missed at ff_cold on four chips.
+       ff_cold and 6.61 at ss_cold (run L6, records section 4.4). With the
+       loads matched (design note N42) every null of 8 chips at ss_cold and
+       ff_cold and 4 at tt and ss_hot lies 12.6 codes or more inside by
+       its margins, and the rms about mid code is 5.35 codes at tt, 5.40
+       at ss_cold, 5.02 at ss_hot and 8.39 at ff_cold (run L7, records
+       section 4.5), within the budget of 9 codes at every corner.
    * - R36
      - At the model's searched code the chain gave 56.5 dBm (ss_cold, seed
        1) and 58.1 dBm (ff_cold, seed 1).
@@ -468,10 +474,10 @@ per-seed rows, which follow this stage.
      - Judge every chip, each null inside codes 4 to 59 less the numerical
        margin, at 8 chips at ss_cold and ff_cold and 4 at tt and ss_hot. The
        rms is printed as a diagnostic.
-     - lines_range row, ``make lines_spread``. Status: Partly met. Four chips each at
-       ss_cold and ff_cold were run, not eight, and tt and ss_hot were not
-       rerun on the mended design (lines_count). Every chip run lies inside
-       the range by its margins (run L6).
+     - lines_range row, ``make lines_spread``. Status: Met. Eight chips each
+       at ss_cold and ff_cold and four each at tt and ss_hot were run on the
+       mended design, and every null lies inside codes 4 to 59 by its
+       margins, the nearest by 12.6 codes (ff_cold seed 8, run L7).
    * - R40
      - The six ss_cold nulls spread 11.9 codes rms, and ss_cold seed 1's
        code-independent part (842 uV) is above ff_cold seed 1's.

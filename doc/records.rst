@@ -350,6 +350,60 @@ that much more uncertainty than the margin of run G2, which was taken before
 the capacitor. Seeds 5 to 8 and the tt and ss_hot lines were not run on this
 design (lines_count).
 
+4.5 Range with the TIA's matched loads
+--------------------------------------
+
+The lines bench was run again after the TIA's common-mode loads were matched
+and its common-mode amplifier raised to 220 uA (design note N42), at seeds 1
+to 8 at ss_cold and ff_cold and seeds 1 to 4 at tt and ss_hot (run L7). Some
+seeds ran directly with signoff's header and netlist for the seed (records,
+section 6.1). The loads' sizes do not change the order of the mismatch draws,
+so each seed is the same chip as in run L6 with other load draws scaled to the
+new areas. The columns are those of section 4.4: steps in uV a code, IIP2 in
+dBm, and Room the null's distance from the nearer of codes 4 and 59 less the
+chip's own window disagreement and the corner's tolerance margin (0.12 code at
+tt, 0.54 at ss_cold, 2.6 at ff_cold and ss_hot, design note N39).
+
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+Corner   Seed  Step   Null   Model null  Model step  Search  IIP2 at search  IIP2 at 32  Model code  IIP2 at model code  Agreement  Room
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+tt       1     39.3   27.4   30.8        54.5        27      90.2            70.1        30          75.1                1.5%       23.3
+tt       2     53.1   32.2   33.6        54.9        32      94.8            94.8        33          82.2                5.5%       26.6
+tt       3     30.6   40.9   34.5        45.9        40      86.3            66.4        34          68.6                5.2%       17.9
+tt       4     45.0   28.4   26.0        53.8        28      89.1            70.8        25          71.1                6.2%       24.2
+ss_cold  1     30.2   21.5   30.9        80.2        21      90.9            64.4        30          66.2                89.8%      16.1
+ss_cold  2     47.6   28.1   33.7        78.3        28      98.8            68.4        33          66.4                148.8%     22.1
+ss_cold  3     22.2   38.5   34.4        65.7        38      93.3            71.3        34          74.5                174.5%     18.2
+ss_cold  4     38.6   26.8   26.2        72.8        26      83.4            67.5        26          83.4                213.1%     20.2
+ss_cold  5     43.0   34.8   33.3        80.0        34      83.9            72.7        33          76.6                200.8%     21.7
+ss_cold  6     52.0   30.7   32.8        84.4        30      83.3            77.9        32          77.9                58.1%      25.6
+ss_cold  7     34.9   28.1   34.0        78.1        28      100.8           72.0        33          70.0                114.2%     22.5
+ss_cold  8     27.9   36.8   30.8        66.2        36      87.5            71.7        30          68.7                321.7%     18.5
+ss_hot   1     93.6   28.2   30.8        80.7        28      92.4            64.3        30          70.6                22.3%      21.3
+ss_hot   2     134.3  34.2   33.6        81.7        34      85.2            65.6        33          70.8                23.9%      21.9
+ss_hot   3     77.5   40.3   34.3        66.4        40      88.9            59.2        34          61.6                29.6%      15.8
+ss_hot   4     116.3  29.2   26.3        80.2        29      87.0            65.0        26          63.7                29.5%      22.3
+ff_cold  1     12.4   19.9   30.8        32.7        19      92.9            70.8        30          72.4                11.9%      13.2
+ff_cold  2     14.7   21.6   33.9        32.8        21      94.4            70.3        33          69.5                10.9%      14.9
+ff_cold  3     8.7    41.1   34.9        27.0        41      113.1           76.3        34          78.4                14.9%      15.1
+ff_cold  4     12.5   26.5   25.3        31.5        26      98.8            77.2        25          88.8                12.8%      19.7
+ff_cold  5     15.1   38.3   33.4        33.5        38      102.6           74.8        33          76.3                11.2%      18.0
+ff_cold  6     16.6   28.8   32.6        33.6        28      91.5            79.9        32          79.9                7.8%       22.2
+ff_cold  7     12.5   27.5   34.4        31.3        27      98.4            79.5        34          76.3                10.4%      20.8
+ff_cold  8     10.1   43.6   30.7        27.5        43      98.8            72.9        30          71.5                17.8%      12.6
+=======  ====  =====  =====  ==========  ==========  ======  ==============  ==========  ==========  ==================  =========  =====
+
+Every null of the 24 chips (4 at tt, 8 at ss_cold, 4 at ss_hot, 8 at ff_cold)
+lies inside codes 4 to 59 by its margins; the nearest lies 12.6 codes inside
+(ff_cold seed 8). The rms of the nulls about mid code is 5.35 codes at tt,
+5.40 codes at ss_cold, 5.02 codes at ss_hot, 8.39 codes at ff_cold, against
+the 9 codes of the plan's budget. The sign-only search leaves 83.3 dBm or more
+on every chip. At the model's searched code the chain gives 61.6 dBm at the
+worst chip, because the model's null lies up to 12.8 codes from the chain's
+(rx_model). The last two windows differ by 58 to 322% of a step at ss_cold,
+7.8 to 17.8% at ff_cold, 22.3 to 29.6% at ss_hot and 1.5 to 6.2% at tt, and
+the room above already takes each chip's own disagreement off.
+
 5 Other runs outside CI
 =======================
 
@@ -438,12 +492,16 @@ marked so.
    * - L7
      - ``signoff sim bench/outside_ci.toml lines --corner ss_cold`` and
        ``--corner ff_cold`` with ``--samples 8 -j 1``, ``--corner tt`` and
-       ``--corner ss_hot`` with ``--samples 4 -j 1``; ff_cold seed 2, whose
-       tone_node run stopped (design note N43), run again directly with
-       signoff's header and netlist for that seed after the deck's change
+       ``--corner ss_hot`` with ``--samples 4 -j 1``; ff_cold seeds 2, 6, 7
+       and 8, ss_cold seed 8 and ss_hot seeds 1, 3 and 4 run directly with
+       signoff's header and netlist for the seed (the corner's header with
+       its seed line set), to run more chips side by side: ff_cold seed 2
+       after its tone_node run had stopped (design note N43), ff_cold seed 6
+       and ss_hot seed 1 after their lanes were stopped early, and the lanes
+       stopped when they reached a seed already running directly
      - Each chip's settled line with the TIA's matched loads at the four
        corners (records section 4.5).
-     - 597613d, 6f47c7d for ff_cold seed 2 and the samples started after it
+     - 597613d, 6f47c7d for the direct runs and the samples started after it
      - 2026-12-24
    * - TO
      - Diagnostic copies of the tone_node run of L7's ff_cold seed 2, kept

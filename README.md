@@ -93,9 +93,9 @@ the typical value beside it.
 | iip2, chain, sign-only search, 4 seeds at ss_cold, ss_hot, ff_cold | printed | 66.7 dBm (ff_cold seed 1, null at code -17.9) | | LF5, LS5 |
 | iip2 at code 32, chain, 4 seeds at those corners | printed | 55.8 to 86.1 dBm | | LF5, LS5 |
 | iip2 improvement, chain, 4 seeds at those corners | printed | 15.6 dB mean (ff_cold), 17.5 (ss_cold), 23.4 (ss_hot) | | LF5, LS5 |
-| iip2, chain, sign-only search, TIA input capacitor, 4 seeds at ss_cold and ff_cold | printed | 86.2 dBm (ss_cold seed 4) | | L6 |
-| null's room inside codes 4 to 59 by its margins, same chips | printed | 10.7 codes (ff_cold seed 2) | | L6 |
-| iip2 improvement, chain, same chips | printed | 22.0 dB mean (ss_cold), 29.2 (ff_cold) | | L6 |
+| iip2, chain, sign-only search, TIA matched loads, 8 seeds at ss_cold and ff_cold, 4 at tt and ss_hot | printed | 83.3 dBm (ss_cold seed 6) | | L7 |
+| null's room inside codes 4 to 59 by its margins, same chips | printed | 12.6 codes (ff_cold seed 8) | | L7 |
+| iip2 improvement, chain, same chips | printed | 14.6 dB mean (tt), 19.5 dB mean (ss_cold), 24.8 dB mean (ss_hot), 23.6 dB mean (ff_cold) | | L7 |
 | p1db (stretch, model) | >= -25 dBm | -22.8 dBm (ss_cold) | -18.85 dBm | E3, chain at -18 dBm in run P2 |
 | logic | 0 failures | 0 | | E3 |
 | setup_slack | >= 0 ns | 21.753 ns (slow library) | | E3 |

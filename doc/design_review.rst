@@ -457,7 +457,8 @@ per-seed rows, which follow this stage.
      - Shorten the longest benches, not the rows.
      - CI time. Status: Met. A clean-clone
        ``.ci/run`` on a machine running nothing else took 1575 s and 167.6
-       CPU-minutes (run E2). No bench was shortened. Why the earlier runs,
+       CPU-minutes (run E2), and with the TIA's matched loads 1710 s and 181.1
+       CPU-minutes (run E4). No bench was shortened. Why the earlier runs,
        made beside other work, took longer was not traced.
    * - R38
      - chain_lines.py, attribution.py and mismatch_scope.py ran the

@@ -473,6 +473,16 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E4
+     - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
+       copy of the shared folder, with an empty HOME and CI=true, timed by
+       ``/usr/bin/time -v`` on a machine running nothing else
+     - The same rows as run E3 on the commit that adds the L7 records; the
+       same verdicts (mikip2 SIGNOFF OPEN, 27 of 29 rows, model_im2 and
+       chain_settling under their listed rows; mixer and crossings SIGNOFF
+       PASS), 166 unit tests passed. 1710 s, 181.1 CPU-minutes.
+     - 4039a23
+     - 2026-12-24
    * - E3
      - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
        copy of the shared folder, with an empty HOME and CI=true, timed by
@@ -966,8 +976,11 @@ runs, whose simulators were lowered to the least scheduling priority. It took
 2498 s (41.6 minutes) and 228.9 CPU-minutes of user and 2.3 of system time,
 with the mikip2 rows at 1850 s and the crossings' rows at 467 s. Neither figure
 is a measure of CI on a quiet machine, because the lines runs took the cores
-whenever CI left one idle and shared the caches throughout; the time on a
-quiet machine is given below where it was measured.
+whenever CI left one idle and shared the caches throughout. Run E4, of the
+same design on a machine running nothing else, took 1710 s (28.5 minutes) and
+exited 0, with the mikip2 rows at 1294 s and its faults at 70 s. It used
+10755 s of user and 113 s of system CPU time, 181.1 CPU-minutes, about 91
+minutes on two cores.
 
 The clean-clone ``.ci/run`` of run E2 took 1575 s (26.2 minutes) on 8 cores
 and exited 0, with the mikip2 rows at 1184 s, its faults at 62 s and the

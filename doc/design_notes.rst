@@ -608,8 +608,8 @@ its fix, in the order in which it was met.
        tt seeds 1 and 2 and 142.0 and 83.0 uV at ff_cold (run TB3), below
        the 104 MHz share before the capacitor at both seed-1 points (111.4
        and 194.6 uV); at 104 MHz it is 22.3 uV or less and at 160 MHz
-       9.3 uV or less. The two common-mode amplifiers add about 0.4 mW
-       (estimate, 110 uA each at 1.8 V). At ff_cold seed 2 the 40 MHz share
+       9.3 uV or less. The two common-mode amplifiers add 0.35 mW at tt,
+       16.85 to 17.20 mW (runs E2 and E3). At ff_cold seed 2 the 40 MHz share
        hardly moved (85.7 to 83.0 uV), so another device carries it there;
        it was not traced.
    * - N43

@@ -10,7 +10,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
-.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin tia_beat mismatch_scope attribution loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
+.PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin tia_beat mismatch_scope attribution mixer_current loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)
 
 all: iq
 
@@ -143,6 +143,11 @@ mismatch_scope: tools
 attribution: tools layout
 	@test -n "$(CORNER)" || { echo "error: set CORNER" >&2; exit 1; }
 	$(SIGNOFF) sim bench/outside_ci.toml attribution --corner $(CORNER) --samples 2 -j 1 --out build/bench/attribution-$(CORNER)
+
+# The mixers' blocker DC current with the baseband held, seeds 1 and 2 of CORNER
+mixer_current: tools layout
+	@test -n "$(CORNER)" || { echo "error: set CORNER" >&2; exit 1; }
+	$(SIGNOFF) sim bench/outside_ci.toml mixer_current --corner $(CORNER) --samples 2 -j 2 --out build/bench/mixer_current-$(CORNER)
 
 # I TIA's own share of the blocker DC at 40, 104 and 160 MHz, seeds 1 and 2
 tia_beat: tools layout

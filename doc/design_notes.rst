@@ -631,6 +631,49 @@ its fix, in the order in which it was met.
        trim samples at tt pass the 2% check (run E3). A start set on the
        first stage's drains too failed again, so only these two nodes are
        set. The deck's 2% check is what caught it, and it stays.
+   * - N44
+     - model
+     - The model's null missed the chain's by up to 12.8 codes (run L7).
+       At ff_cold seed 8, the worst, the attribution bench at code 32 (run
+       AF8) gives -119.5 uV of mismatch DC: the Q mixer carries -115.6 uV,
+       the bias 21.2 uV, the I TIA 16.5 uV, the I mixer 10.4 uV, the LNTA
+       -1.9 uV, the DAC -0.1 uV, and -50 uV is left to the blocks not taken
+       out alone and to interaction. At that chip's step of 10.1 uV a code
+       the Q mixer's share alone moves the null by 11.4 codes, and the
+       model's IM2 term, written from the I switches' thresholds and edges,
+       has no Q term. A copy of the chain deck with zero-volt probes between
+       the I mixer and the I TIA (run CD, same chip) shows the output's
+       settled change, -439 and +167 uV at codes 0 and 63, is the I mixer's
+       differential DC current times the TIA's transimpedance (-408 and
+       +228 uV) within 31 and 61 uV; the common-mode current changes by
+       only -1.06 uA there, the TIA's input common mode by -3.0 mV and the RF
+       nodes' by +1.5 mV. So the IM2 is made in the mixers' currents, I and Q
+       switches together, and the TIA's own share is tens of uV.
+     - A block run was built for that current: the mixer_current deck (rx_top's
+       blocks up to the mixers in its order, the baseband held at VCM, the
+       DC read through a Blackman-Harris window over 40 ns). Held to a
+       2.5 ps step it follows the chain's step where the edge-curvature term
+       did not (run MB): 42.9, 43.4, 51.6 and 28.3 uV a code at tt without
+       mismatch and seeds 1 to 3 against the chain's 44.8, 39.3, 53.1 and
+       30.6; 9.2 and 13.1 at ff_cold seeds 8 and 1 against 10.1 and 12.4;
+       72.5 at ss_hot seed 3 against 77.5; 45.3 at ss_cold seed 1 against
+       30.2, where the chain's last windows still differ by 90% of a step.
+       Its nulls lie 0.7 to 6.9 codes from the chain's on those eight chips,
+       against 1.4 to 12.8 codes for the model. At tt without mismatch the
+       changes are -1553 and +1147 uV against the chain's -1531 and
+       +1289 uV, inside the 300 uV of model_im2. The step size decides it
+       (run MT): at 10 ps the change at code 0 reads -1360 uV, at 5 ps
+       -1865 uV, at 4 ps -1598 uV, at 3.3 ps -1539 uV, at 2.5 and 1.25 ps
+       -1553 and -1554 uV. Two attempts to let the baseband common mode move
+       as in the chain (through the TIA's feedback resistance, and with the
+       TIA's input levels and capacitors) did not settle within 40 ns, and a
+       split of the common-mode current by its differential share did not
+       predict the chain. Not yet carried into the model: four such runs
+       (codes 0 and 63, with and without the blocker, at least 3.3 ps with
+       the blocker and 5 ps without) take about 110 s of one core more than
+       switch_probe, which would put a trim sample near 160 s and CI's trim
+       row about 37 CPU-minutes over the present figure (estimate, not
+       timed). rx_model and model_im2 stay listed.
 
 2 Kit and simulator observations
 ================================

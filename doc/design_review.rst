@@ -369,6 +369,14 @@ here.
        66.7 at ff_cold (seed 1, null outside the range, R32), and the chain
        at the model's searched code 56.5, 62.0 and 58.1 dBm at the worst
        seed.
+       With the TIA's matched loads (run L7) the model's null lies up to
+       12.8 codes from the chain's over 24 chips. At the worst, ff_cold
+       seed 8, the Q mixer's mismatch carries -115.6 of the chip's
+       -119.5 uV of mismatch DC at code 32 (run AF8), 11.4 codes at that
+       chip's step, and the model's term has no Q part. The mixer_current
+       block run follows the chain's step at the four corners and puts the
+       nulls 0.7 to 6.9 codes from the chain's on eight chips (run MB,
+       design note N44); it is not yet the model's term. R25 stays open.
    * - R32
      - At ff_cold the settled step is 11 to 20 uV a code while the seeds'
        code-independent DC does not shrink with it, so seed 1's null fell

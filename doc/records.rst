@@ -473,6 +473,47 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - AF8
+     - ``python3 bench/attribution.py`` run directly with signoff's header
+       for ff_cold sample 8 (from run L7) and the extracted mixer, code 32
+     - Each block's share of the chip's blocker DC at code 32: chip
+       -120.8 uV, without mismatch -1.3 uV; Q mixer -115.6, bias 21.2,
+       I TIA 16.5, I mixer 10.4, LNTA -1.9, DAC -0.1 uV, unexplained
+       -50 uV; windows agree within 1.7 uV (design note N44).
+     - ac114b1
+     - 2026-12-24
+   * - MB
+     - ``python3 bench/mixer_current.py`` run directly with signoff's
+       headers for tt without mismatch, tt samples 1 to 3, ff_cold samples
+       1 and 8, ss_hot sample 3 (run L7) and ss_cold sample 1 (run L6),
+       each with the extracted mixer
+     - The I mixer's blocker DC current at a held baseband, times the TIA's
+       transimpedance, at codes 0 and 63 (design note N44): step and null
+       42.9 / 36.2, 43.4 / 28.1, 51.6 / 34.7, 28.3 / 47.1 at tt (no
+       mismatch, seeds 1 to 3), 9.2 / 50.5 and 13.1 / 23.5 at ff_cold seeds
+       8 and 1, 72.5 / 44.1 at ss_hot seed 3, 45.3 / 15.1 at ss_cold seed 1.
+     - the mixer_current deck of the commit after ac114b1
+     - 2026-12-24
+   * - MT
+     - The mixer_current deck run at tt without mismatch at codes 0 and 63
+       with and without the blocker, at a step of 10, 5, 4, 3.3, 2.5 and
+       1.25 ps (tmax)
+     - The change at code 0 at each step: -1360, -1865, -1598, -1539, -1553
+       and -1554 uV; at code 63 +1147 and +1136 uV at 2.5 and 1.25 ps
+       (design note N44).
+     - as run MB
+     - 2026-12-24
+   * - CD
+     - A copy of the chain_blocker deck with zero-volt probes between the I
+       mixer and the I TIA in its own copy of rx_top (not committed), run
+       with signoff's header for ff_cold sample 8 at codes 0 and 63 with
+       and without the blocker
+     - Settled changes in the fifth window: I output -439 and +167 uV, I
+       mixer's differential current times the TIA's transimpedance -408 and
+       +228 uV, common-mode current -1.06 uA, TIA input common mode
+       -3.0 mV, RF nodes' common mode +1.5 mV (design note N44).
+     - ac114b1
+     - 2026-12-24
    * - E4
      - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
        copy of the shared folder, with an empty HOME and CI=true, timed by

@@ -473,6 +473,16 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E5
+     - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
+       copy of the shared folder, with an empty HOME and CI=true, timed by
+       ``/usr/bin/time -v`` on a machine running nothing else
+     - The commit that adds the mixer_current bench and the attribution at
+       ff_cold seed 8: exit 0 in 1768 s and 185.4 CPU-minutes; mikip2
+       SIGNOFF OPEN with model_im2 (386.61 uV) and chain_settling (3.35%)
+       listed, mixer and crossings SIGNOFF PASS, 170 unit tests passed.
+     - 2729698
+     - 2026-12-24
    * - AF8
      - ``python3 bench/attribution.py`` run directly with signoff's header
        for ff_cold sample 8 (from run L7) and the extracted mixer, code 32
@@ -1011,6 +1021,11 @@ marked so.
 
 6.2 CI time
 -----------
+
+Run E5, of commit 2729698 (the mixer_current bench added outside CI, no
+CI bench changed), took 1768 s (29.5 minutes) on a machine running nothing
+else and exited 0, with 11005 s of user and 120 s of system CPU time,
+185.4 CPU-minutes, about 93 minutes on two cores.
 
 Run E3, of the design with the TIA's matched loads, ran beside the L7 lines
 runs, whose simulators were lowered to the least scheduling priority. It took

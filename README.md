@@ -144,6 +144,8 @@ the reference of the trim, at tt (seeds 1 to 8) and at the other three corners
 prints each chip's room in the range and each corner's spread. `make attribution CORNER=ff_cold` takes the mismatch out of one
 block at a time at seeds 1 and 2 and prints each block's share of the blocker DC,
 and `make mismatch_scope` shows that this removal reaches the kit's device cards.
+`make mixer_current CORNER=tt` holds the baseband at VCM and prints, at seeds 1 and 2, the I mixer's
+blocker DC current at codes 0 and 63 times the TIA's transimpedance, with its step and null (design note N44).
 `make tia_beat CORNER=tt` drives the I TIA with the blocker's beat at 40, 104 and
 160 MHz at seeds 1 and 2 and prints its own share of the blocker DC.
 `make margin CORNER=ff_cold` runs codes 0 and 63 at seeds 1 and 2 for 2 us after the blocker at

@@ -139,6 +139,10 @@ from zero to 25% over at least 60 ns, because an LO that starts at full width
 can drive the mixer switches' gates beyond the kit's 1.95 V rating until the
 coupling capacitors have settled (design note N29).
 
+The receiver can stay powered with the LO pins static for any time, before the
+LO opens and whenever it is stopped. Its switches are then off, and the
+LNTA's loops hold their margin in that state as well (section 4.1).
+
 The transistor and model rows of section 4 are held at the four corners below.
 The passives (res_high_po and MIM) move with the transistors at the slow and fast corners.
 
@@ -483,9 +487,15 @@ detector input after auto-zero, with a 100 MHz tone of 0.21 V pk
 (differential) beneath them as the blocker's residue. The I/Q phase is taken
 with a 2.444 GHz tone at -40 dBm and the LO at 2.44 GHz. Each phase margin is
 the least over the loops of its block, broken in place with the I switches
-conducting. The start-up row is the reference current after a 1 ms supply ramp
-from 0 V. The threshold span is the least move of the tuned pair's
-differential threshold from mid code to code 0 and to code 63.
+conducting. The LNTA's margin with the LO stopped is taken the same way with
+the four LO pins held low through 50 ohm, so every switch gate sits at VG.
+Both LNTA margins are taken with 1 pF on each TIA output. The ripple row is
+the peak-to-peak common mode of the LNTA outputs in the whole receiver with
+the LO pins held low, code 32 and the detector in auto-zero, read 300 to 400
+ns after a 2 mV common-mode step on both RF pins, which comes 1.2 us after a 1
+us supply ramp from 0 V. The start-up row is the reference current after a 1
+ms supply ramp from 0 V. The threshold span is the least move of the tuned
+pair's differential threshold from mid code to code 0 and to code 63.
 
 The switch windows are read at each switch's own threshold (10 nA per square
 at 10 mV drain-source voltage) in percent of the LO period, and the

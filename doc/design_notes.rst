@@ -674,6 +674,48 @@ its fix, in the order in which it was met.
        switch_probe, which would put a trim sample near 160 s and CI's trim
        row about 37 CPU-minutes over the present figure (estimate, not
        timed). rx_model and model_im2 stay listed.
+   * - N45
+     - lnta
+     - With the LO stopped the LNTA's common-mode loop oscillated near
+       72 MHz. Its margin was -31.0 deg at tt, -23.3 to -34.9 deg at the
+       four corners, -15.9 to -33.0 deg at six crossings and -27.4 to
+       -33.9 deg over 20 samples at tt, and the whole receiver from a 1 us
+       supply ramp carried 603 to 829 mV pp of output common mode at the
+       four corners and 18 to 30 mV pp at the RF pins (run S1). Since note
+       N30 the loop took its dominant pole from the outputs' common-mode
+       load, the TIA input shunts behind the conducting switches. With the
+       switches off that load is the devices' own, 6.6 kohm and about
+       2.5 pF against 1.4 kohm and 115 pF at tt, so the loop kept 36 dB of
+       DC gain and 30 dB more at high frequency, and its unity gain moved to
+       116 MHz, past the amplifier's pcm pole near 35 MHz. The loop bench
+       held the I switches on (review item R9), and every chain deck opens
+       the LO at time zero, so no bench saw the state.
+     - A lag on the sense node (3.3 kohm and 18 pF to ground, pole near
+       0.34 MHz, zero near 2.7 MHz) takes 18 dB off the loop above a few
+       MHz, and the amplifier runs at 180 uA with three times its pair and
+       diode widths, so its pcm node stays fast and its DC gain is kept.
+       With the LO running the margin is 73.7 to 75.2 deg at the four
+       corners and the unity gain 1.5 to 2.9 MHz (it was 8 to 17 MHz).
+       With the LO stopped the margin is 61.4 deg (ff_cold) to 78.6 deg,
+       64.1 deg or more at the crossings and 65.2 deg or more over 20
+       samples at tt, and the ripple 0.04 to 0.39 mV pp (run F1). Power
+       rises from 17.20 to 17.40 mW at tt. The slower loop lets the
+       chain's DC change under the blocker settle with a time constant near
+       55 ns, close to the lag's zero, so im2_check's last two windows
+       differ by 24.28% and 24.55% of a step at codes 0 and 63, against
+       0.04% and 3.35% before (run F1 against run E3); the detector decides
+       4 us after the blocker, long after either has settled. The chain's
+       change itself grew to -1905.1 and +1611.0 uV (step 55.81 uV a code,
+       from 44.76), and the model's to -1822.6 and +1823.5 uV, which it
+       follows within 82.6 and 212.5 uV. Three earlier
+       attempts failed (run S2). A Miller capacitor from the sense node
+       to pcm read well at the sense probe, which leaves the local loop it
+       closes unbroken; with the break on the wires to the current
+       sources' gates the stopped margin stayed below 20 deg. A capacitor
+       on pcm left the stopped loop at 12 deg or less and the running one
+       at 29 to 54 deg, two close poles. Cutting the amplifier's gain to a
+       third with extra sinks on its diodes held every margin but let the pair run out of balance at ss_cold,
+       where the output common mode fell by 46 mV.
 
 2 Kit and simulator observations
 ================================

@@ -529,3 +529,8 @@ per-seed rows, which follow this stage.
        the capacitor (111.4 and 194.6 uV); at 104 MHz it is 22.3 uV or less
        (run TB3). nf, tia_loops and lnta_loops were rerun at the four
        locked corners (run LM) and at the crossings (run E3).
+   * - R44
+     - LO stopped, switches off: the LNTA's common-mode loop has -31 deg.
+     - oscillation
+     - Loop stable with switches on and off (note N45).
+     - lnta_stability_lo_stopped, lnta_ripple_lo_stopped. Status: Met (run F1).

@@ -473,6 +473,60 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - F1
+     - In a scratch copy of the repository with the mended LNTA:
+       ``signoff sim signoff/mikip2.toml BENCH --corner
+       tt,ss_cold,ss_hot,ff_cold`` for s11, nf, startup, switches,
+       tia_loops, chain, iq and lo_stopped with ``--samples 0``, and for
+       lnta_loops with signoff's 20 samples at each corner;
+       ``signoff sim signoff/crossings.toml`` for lnta_loops and
+       lo_stopped at the seven crossings; lnta_loops and lo_stopped at
+       ff_cold with ``--at vdd=1.89 --at temp=85``; im2_check at tt
+     - The LNTA with the sense lag and the 180 uA common-mode amplifier
+       (design note N45). lnta_loops with the LO running 73.7 (ff_cold) to
+       75.2 deg, unity gain 1.5 to 2.9 MHz; LO stopped 61.4 (ff_cold) to
+       78.6 deg, 64.1 deg or more at the crossings, 74.2 deg at ff 1.89 V
+       85 C, 65.2 to 71.4 deg over the 20 samples at tt and 59.6 deg least
+       over the 80 samples at the four corners; lo_stopped ripple 0.04 to
+       0.28 mV pp at the four corners and 0.06 to 0.39 mV pp at the
+       crossings. gain 28.22 dB (ss_hot), power 17.40 mW at tt, s11
+       -8.16 dB (ss_hot), nf 10.79 dB (ss_hot), iq_phase 90.87 deg at tt
+       and 91.62 deg (ss_cold), switch_gate_stress 1.90 V (ff_cold),
+       startup 6.23 uA (ss_cold), tia_stability 54.5 deg (ff_cold).
+       im2_check at tt: chain -1905.13 and +1611.00 uV at codes 0 and 63,
+       step 55.81 uV a code, model -1822.57 and +1823.49 uV, errors 82.56
+       and 212.49 uV, window agreement 24.28% and 24.55%.
+     - f020d32 with the LNTA of the next commit
+     - 2026-12-25
+   * - S2
+     - Scratch copies of the lnta_loops decks of run S1 at the four corners
+       with one LNTA variant each, run with signoff's start-up file; for
+       some variants the common-mode probe moved to the wires from pcm to
+       the current sources' gates (not committed)
+     - Margins with the LO running and stopped for a Miller capacitor from
+       the sense node to pcm, with and without a series resistor (read at
+       both probes), a capacitor on pcm, smaller sense resistors, the
+       amplifier at three times its current, extra sinks on its diodes,
+       and sense lags of 0.7 to 5 kohm with 1 to 60 pF (design note N45).
+     - f020d32 with the variants
+     - 2026-12-25
+   * - S1
+     - ``signoff sim signoff/mikip2.toml lnta_loops --corner
+       tt,ss_cold,ss_hot,ff_cold -j 6`` (the ff_cold samples stopped after
+       20 minutes), ``signoff sim signoff/crossings.toml lnta_loops`` at the
+       seven crossings with ``--samples 0`` (sf_cold stopped after 10
+       minutes), and lo_stopped at the four corners and seven crossings
+       with ``--samples 0``
+     - The LNTA before the mend (design note N45). LO running 70.5 to
+       82.3 deg, LO stopped -31.0 deg at tt, -27.7 at ss_cold, -23.3 at
+       ss_hot and -34.9 at ff_cold, -15.9 to -33.0 deg at six crossings,
+       -27.4 to -33.9 deg over the 20 samples at tt; the ff_cold samples
+       and sf_cold fell back to the operating point's transient on the
+       oscillating circuit and did not finish. lo_stopped 751, 603, 612 and
+       829 mV pp at tt, ss_cold, ss_hot and ff_cold, 480 to 730 mV pp at
+       the crossings, 18 to 30 mV pp at the RF pins.
+     - f020d32
+     - 2026-12-25
    * - E5
      - ``make test`` through ``.ci/run`` on a clean clone beside a read-only
        copy of the shared folder, with an empty HOME and CI=true, timed by

@@ -96,21 +96,26 @@ XCgp   GP   VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ==========================================================================
 * Common-mode loop
 * ==========================================================================
+* The outputs' common-mode load moves with the LO. With the switches
+* conducting it is the TIA input shunts behind RF (about 1.4 kohm and 115 pF
+* at tt), with the LO stopped only the devices' own (about 6.6 kohm and
+* 2.5 pF). The lag on the sense node takes 18 dB off above 3 MHz, and the
+* amplifier's fast pcm node keeps the stopped loop's phase, so the loop is
+* stable with the switches on and off.
+
 * sense
-* The outputs' common-mode load (the TIA input shunts behind RF, near 1 MHz)
-* is the loop's dominant pole. A large sense capacitor made a second one
-* near 40 kHz, which held the loop's unity gain at 0.5 MHz and left every
-* blocker step settling for over a microsecond.
-XRcp   OUTP CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=50  $ short, sense pole far above the load's
+XRcp   OUTP CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=50  $ 23 kohm common mode, light on the signal
 XRcn   OUTN CMS  VSS  sky130_fd_pr__res_high_po w=0.35 l=50  $ matched to XRcp
 XCcm   CMS  VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ filters the LO's 4.88 GHz common mode from XMc1
+XRlag  CMS  lag  VSS  sky130_fd_pr__res_high_po w=1 l=10.15  $ 3.3 kohm, lag zero near 2.7 MHz
+XClag  lag  VSS  sky130_fd_pr__cap_mim_m3_1 w=95 l=95  $ 18 pF, lag pole near 0.34 MHz
 
 * amplifier
-XMct   cmt  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 60 uA tail
-XMc1   cmd  CMI  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sense input
-XMc2   pcm  VCM  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to XMc1
-XMc3   cmd  cmd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08  $ balances XMc4
-XMc4   pcm  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=8.75 l=0.35 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08  $ 30 uA diode, XMtp is 28.6 times it
+XMct   cmt  nb   VSS  VSS  sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 180 uA tail
+XMc1   cmd  CMI  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ sense input
+XMc2   pcm  VCM  cmt  VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ matched to XMc1
+XMc3   cmd  cmd  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=26.25 l=0.35 nf=3 ad=7.6125 as=7.6125 pd=53.08 ps=53.08  $ balances XMc4
+XMc4   pcm  pcm  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=26.25 l=0.35 nf=3 ad=7.6125 as=7.6125 pd=53.08 ps=53.08  $ 90 uA diode, XMtp is 9.5 times it
 
 .ends lnta_core
 

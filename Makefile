@@ -7,7 +7,7 @@ VENV    := build/venv
 SIGNOFF := signoff
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-MAIN_BENCHES  := chain iq s11 nf detector lnta_loops tia_loops startup switches model trim im2_check code_law
+MAIN_BENCHES  := chain iq s11 nf detector lnta_loops lo_stopped tia_loops startup switches model trim im2_check code_law
 MIXER_BENCHES := vth_span
 
 .PHONY: all test unit setup tools logic_tools logic model_seeds flow layout model_if plots trim_step trim_step_seed lines lines_corners lines_spread margin tia_beat mismatch_scope attribution mixer_current loop_steps iq_p1db im2_check_corners trim_corners trim_tone chain_crossings crossings $(MAIN_BENCHES) $(MIXER_BENCHES)

@@ -206,133 +206,147 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - 28.22 dB (ss_hot)
      - 28.36 dB
      - extracted mixer
-     - E3
+     - E6
    * - Power, LO drivers included
      - power
      - <= 18 mW at tt
-     - 17.20 mW (tt)
-     - 17.20 mW
+     - 17.40 mW (tt)
+     - 17.40 mW
      - extracted mixer
-     - E3
+     - E6
    * - Input reflection, 2.40 to 2.48 GHz
      - s11
      - <= -7 dB
      - -8.16 dB (ss_hot)
      - -8.85 dB
      - extracted mixer
-     - E3
+     - E6
    * - Noise figure at 4 MHz (estimate)
      - nf
      - <= 11 dB
      - 10.79 dB (ss_hot)
      - 8.61 dB
      - extracted mixer
-     - E3
+     - E6
    * - IM2 detector wrong signs, 20 seeds a corner
      - detector
      - 0
      - 0 in 80 runs
      - 0
      - schematic
-     - E3
+     - E6
    * - I/Q phase at tt
      - iq_phase_typ
      - 85 to 95 deg
-     - 90.93 deg (tt)
-     - 90.93 deg
+     - 90.87 deg (tt)
+     - 90.87 deg
      - extracted mixer
-     - E3
+     - E6
    * - I/Q phase
      - iq_phase
      - 85 to 95 deg
-     - 91.77 deg (ss_cold)
-     - 90.93 deg
+     - 91.62 deg (ss_cold)
+     - 90.87 deg
      - extracted mixer
-     - E3
+     - E6
    * - LNTA loop phase margin
      - lnta_stability
      - >= 45 deg
-     - 70.5 deg (ff_cold)
-     - 73.5 deg
+     - 73.7 deg (ff_cold)
+     - 74.6 deg
      - extracted mixer
-     - E3
+     - E6
+   * - LNTA loop phase margin, LO stopped
+     - lnta_stability_lo_stopped
+     - >= 45 deg
+     - 61.4 deg (ff_cold)
+     - 67.7 deg
+     - extracted mixer
+     - E6
+   * - LNTA output common-mode ripple, LO stopped
+     - lnta_ripple_lo_stopped
+     - <= 1 mV
+     - 0.28 mV (ss_hot)
+     - 0.09 mV
+     - extracted mixer
+     - E6
    * - TIA loop phase margin
      - tia_stability
      - >= 45 deg
      - 54.5 deg (ff_cold)
      - 56.4 deg
      - extracted mixer
-     - E3
+     - E6
    * - Reference current after start-up
      - startup
      - >= 1 uA
      - 6.23 uA (ss_cold)
      - 9.99 uA
      - schematic
-     - E3
+     - E6
    * - Threshold span of the tuned pair, each way
      - vth_span
      - >= 25 mV
      - 41.4 mV (ff_cold)
      - 46.8 mV
      - extracted mixer
-     - E3
+     - E6
    * - Model gain against transistors
      - model_agreement
      - <= 1 dB
-     - 0.49 dB (ss_hot)
-     - 0.41 dB
+     - 0.50 dB (ss_hot)
+     - 0.42 dB
      - model
-     - E3
+     - E6
    * - IIP2 after trim, worst of 20 seeds
      - iip2
      - >= 60 dBm
-     - 80.6 dBm (tt, sample 4)
-     - 80.6 dBm
+     - 80.5 dBm (tt, sample 7)
+     - 80.5 dBm
      - model
-     - E3
+     - E6
    * - Search miss against an exhaustive sweep
      - search
      - <= 1 LSB
      - 1 LSB
      - 1 LSB
      - model
-     - E3
+     - E6
    * - IIP2 before trim (stretch)
      - iip2_untrimmed
      - printed
-     - 61.9 to 98.6 dBm
-     - 61.9 to 98.6 dBm
+     - 60.0 to 118.1 dBm
+     - 60.0 to 118.1 dBm
      - model
-     - E3
+     - E6
    * - IIP2 improvement by the trim (stretch), mean of 20 seeds
      - iip2_improvement
      - >= 20 dB
-     - 11.8 dB (tt), missed
-     - 11.8 dB, missed
+     - 17.5 dB (tt), missed
+     - 17.5 dB, missed
      - model
-     - E3
+     - E6
    * - Model DC under the blocker against the chain, codes 0 and 63
      - model_im2
      - <= 300 uV
-     - 387 uV at code 63, missed
-     - 143 uV at code 0
+     - 212 uV at code 63
+     - 83 uV at code 0
      - model against schematic with extracted mixer
-     - E3
+     - E6
    * - Model DC step per code under the blocker
      - code_step
      - >= 10 uV
-     - 32.0 uV (ff_cold)
-     - 53.2 uV
+     - 33.8 uV (ff_cold)
+     - 57.9 uV
      - model
-     - E3
+     - E6
    * - In-band input P1dB (stretch)
      - p1db
      - >= -25 dBm
      - -22.8 dBm (ss_cold)
      - -18.85 dBm
      - model
-     - E3
+     - E6
    * - Failed checks of the logic benches
      - logic
      - 0
@@ -367,70 +381,77 @@ extracted parasitics. The runs are described in the records, section 6.1.
      - 119.6 mV (ss_hot)
      - 158.5 mV
      - extracted mixer
-     - E3
+     - E6
    * - Narrowest switch conduction window
      - switch_window_min
      - >= 23 %
      - 23.97% (ss_cold)
      - 24.71%
      - extracted mixer
-     - E3
+     - E6
    * - Widest switch conduction window
      - switch_window_max
      - <= 27 %
      - 24.75% (tt)
      - 24.75%
      - extracted mixer
-     - E3
+     - E6
    * - Largest switch on-resistance
      - switch_ron
      - <= 110 ohm
      - 65.8 ohm (ss_hot)
      - 49.0 ohm
      - extracted mixer
-     - E3
+     - E6
    * - Input reflection, mismatch
      - s11_mismatch
      - <= -7 dB
      - -8.75 dB (sample 13)
      -
      - extracted mixer
-     - E3
+     - E6
    * - LNTA loop phase margin, mismatch
      - lnta_stability_mismatch
      - >= 45 deg
-     - 72.1 deg (sample 19)
+     - 73.6 deg (sample 17)
      -
      - extracted mixer
-     - E3
+     - E6
+   * - LNTA loop phase margin, LO stopped, mismatch
+     - lnta_stability_lo_stopped_mismatch
+     - >= 45 deg
+     - 65.2 deg (sample 10)
+     -
+     - extracted mixer
+     - E6
    * - TIA loop phase margin, mismatch
      - tia_stability_mismatch
      - >= 45 deg
      - 53.5 deg (sample 4)
      -
      - extracted mixer
-     - E3
+     - E6
    * - Reference current after start-up, mismatch
      - startup_mismatch
      - >= 1 uA
      - 8.90 uA (sample 13)
      -
      - schematic
-     - E3
+     - E6
    * - Switch gate voltage to any terminal, LO start to steady state
      - switch_gate_stress
      - <= 1.95 V
      - 1.90 V (ff_cold)
      - 1.86 V
      - schematic
-     - E3
+     - E6
    * - Chain's last two blocker windows against the step, codes 0 and 63
      - chain_settling
      - <= 2% of the chain's step
-     - 3.35% at code 63, missed
-     - 0.04% at code 0
+     - 24.55% at code 63, missed
+     - 24.28% at code 0
      - schematic with extracted mixer
-     - E3
+     - E6
    * - IIP2 after a sign-only search on each chip's settled line, worst of 8
        seeds
      - printed, no row
@@ -561,7 +582,11 @@ against the chain's -1545.0 and +1327.3 uV at a 5 ps step, a step of 50.9
 against 45.6 uV a code, so the model_im2 row is met with 59 and 277 uV (run C;
 at a 10 ps step the chain read -1432.4 and +1253.3 uV and the row missed by
 352 uV, run B). The chain's null lies at code 33.9 and the model's between codes 31 and 32, because the
-model carries no blocker DC that is independent of the code. Figure 2 was
+model carries no blocker DC that is independent of the code. With the TIA's matched
+loads and the LNTA mended for the stopped LO the model gives -1822.6 and
++1823.5 uV against the chain's -1905.1 and +1611.0 uV, so the row is met with
+82.6 and 212.5 uV (run E6), while the chain's last two windows still differ by
+about 24% of its 55.8 uV step (chain_settling). Figure 2 was
 drawn from run A and run I2, before the LNTA's common-mode loop was mended
 and before the chain was read settled, and shows the model's code law with
 the chain's figures of that time.
@@ -577,29 +602,31 @@ the chain's figures of that time.
 4.4 Crossings
 -------------
 
-Every short-bench row is met at every crossing (run E3). The table below gives
+Every short-bench row is met at every crossing (run E6). The table below gives
 the worst and best crossing of each row, and the whole chain at the two
 crossings that bound its gain (run C, before the LNTA's common-mode loop and
 the LO start were mended).
 
-==================  ==========  ========================  ========================  ===
-Row                 Limit       Worst (crossing)          Best (crossing)           Run
-==================  ==========  ========================  ========================  ===
-s11                 <= -7 dB    -8.10 dB (fs_hot)         -9.82 dB (sf_cold)        E3
-nf                  <= 11 dB    10.56 dB (ff_hot_rhigh)   7.02 dB (ss_cold_rlow)    E3
-lnta_saturation     >= 50 mV    65.0 mV (fs_hot)          207.3 mV (sf_cold)        E3
-lnta_stability      >= 45 deg   70.2 deg (ff_hot_rhigh)   82.3 deg (sf_cold)        E3
-tia_stability       >= 45 deg   52.0 deg (sf_cold)        58.7 deg (fs_hot)         E3
-startup             >= 1 uA     7.12 uA (sf_cold)         14.8 uA (ff_hot_low)      E3
-vth_span            >= 25 mV    40.3 mV (ff_hot_rhigh)    48.8 mV (ss_cold_rlow)    E3
-switch_window_min   >= 23 %     24.06 % (sf_cold)         25.64 % (ff_hot_low)      E3
-switch_window_max   <= 27 %     25.67 % (ff_hot_low)      24.12 % (sf_cold)         E3
-switch_ron          <= 110 ohm  58.5 ohm (sf_hot)         41.7 ohm (fs_cold)        E3
-switch_gate_stress  <= 1.95 V   1.88 V (fs_cold)          1.72 V (sf_hot)           E3
-detector            0           0 in 140 runs                                       E3
-gain                >= 25 dB    27.24 dB (ff_hot_low)     27.65 dB (ss_cold_rlow)   C
-power               (tt only)   18.84 mW (ff_hot_low)     15.32 mW (ss_cold_rlow)   C
-==================  ==========  ========================  ========================  ===
+=========================  ==========  =======================  =======================  ===
+Row                        Limit       Worst (crossing)         Best (crossing)          Run
+=========================  ==========  =======================  =======================  ===
+s11                        <= -7 dB    -8.10 dB (fs_hot)        -9.82 dB (sf_cold)       E6
+nf                         <= 11 dB    10.56 dB (ff_hot_rhigh)  7.02 dB (ss_cold_rlow)   E6
+lnta_saturation            >= 50 mV    62.3 mV (fs_hot)         207.8 mV (sf_cold)       E6
+lnta_stability             >= 45 deg   73.9 deg (fs_cold)       78.2 deg (fs_hot)        E6
+lnta_stability_lo_stopped  >= 45 deg   64.1 deg (fs_cold)       86.4 deg (ff_hot_low)    E6
+lnta_ripple_lo_stopped     <= 1 mV     0.39 mV (ff_hot_rhigh)   0.06 mV (ss_cold_rlow)   E6
+tia_stability              >= 45 deg   52.0 deg (sf_cold)       58.7 deg (fs_hot)        E6
+startup                    >= 1 uA     7.12 uA (sf_cold)        14.8 uA (ff_hot_low)     E6
+vth_span                   >= 25 mV    40.3 mV (ff_hot_rhigh)   48.8 mV (ss_cold_rlow)   E6
+switch_window_min          >= 23 %     24.06 % (sf_cold)        25.64 % (ff_hot_low)     E6
+switch_window_max          <= 27 %     25.67 % (ff_hot_low)     24.12 % (sf_cold)        E6
+switch_ron                 <= 110 ohm  58.5 ohm (sf_hot)        41.7 ohm (fs_cold)       E6
+switch_gate_stress         <= 1.95 V   1.88 V (fs_cold)         1.72 V (sf_hot)          E6
+detector                   0           0 in 140 runs                                     E6
+gain                       >= 25 dB    27.24 dB (ff_hot_low)    27.65 dB (ss_cold_rlow)  C
+power                      (tt only)   18.84 mW (ff_hot_low)    15.32 mW (ss_cold_rlow)  C
+=========================  ==========  =======================  =======================  ===
 
 The vth_span row at the crossings is taken on the mixer schematic. The power
 limit of 18 mW applies at tt only, and at ff_hot_low the chain drew 18.84 mW
@@ -692,6 +719,10 @@ may be unknown before its first decision.
 
 Each chip's settled DC change at the I output under the -10 dBm blocker is a
 straight line in the code, and it is the transistor reference of the trim.
+Every run of this section was made before the LNTA's common-mode loop was
+mended for the stopped LO (design note N45), which at tt without mismatch
+moved the chain's change at codes 0 and 63 from -1531.2 and +1288.8 uV to
+-1905.1 and +1611.0 uV (runs E3 and F1). The lines are not rerun yet.
 It is read on the whole chain on transistors with the extracted mixer, in
 125 ns windows up to 625 ns after the blocker, each against the same window
 of a run without the blocker (records, section 4.1). The lines of fixed seeds
@@ -800,12 +831,13 @@ The items below are open.
   5 ps and a 2.5 ps step (runs T5 and D17, design note N34), but their last
   two windows differ by 3 to 7% of a code step at tt, 3.4 to 20.0% at the
   other corners (runs LF5 and LS5), against the 2% of the settling rows.
+  Since the LNTA's common-mode loop was mended for the stopped LO, the
+  im2_check windows at tt differ by about 24% of a step (chain_settling,
+  design note N45).
+- The lines of section 5.3 were taken before that mend and are not rerun.
 - One trim sample takes about 56 s on one core, against the 30 s aimed at.
 - The Q mixer's share of the code-independent DC stays in the I range until
   the Q path has its own trim (design note N37).
-- With the TIA's input capacitor and matched loads the model's DC change at
-  code 63 lies 387 uV from the chain's at tt, against the 300 uV of the
-  model_im2 row (run E3, design note N41).
 - The detector's block run in the trim bench is a deck of its own, so it draws
   other mismatch than the detector in rx_top at the same seed.
 - The LNTA's input resistance is 31 to 36 ohm a side, against 40 to 60 ohm in

@@ -473,6 +473,21 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E6
+     - ``make test`` through ``.ci/run`` on a clean clone beside the shared
+       folder, with an empty HOME, CI=true and only PATH, PDK_ROOT, PDK,
+       FLOW_HOME and PYTHON_EXE kept, timed by ``/usr/bin/time`` on a
+       machine running nothing else
+     - The LNTA with the sense lag and the 180 uA common-mode amplifier
+       (design note N45): exit 0 in 2047 s and 221.7 CPU-minutes (13149 s
+       user, 151 s system); mikip2 SIGNOFF OPEN with chain_settling
+       (24.55%) listed, model_im2 met at 212.49 uV, the new rows met
+       (lnta_stability_lo_stopped 61.42 deg at ff_cold, its mismatch row
+       65.18 deg, lnta_ripple_lo_stopped 0.28 mV at ss_hot), mixer and
+       crossings SIGNOFF PASS, the four planted faults caught, 170 unit
+       tests passed.
+     - 77ccefe
+     - 2026-12-25
    * - F1
      - In a scratch copy of the repository with the mended LNTA:
        ``signoff sim signoff/mikip2.toml BENCH --corner
@@ -1076,6 +1091,17 @@ marked so.
 6.2 CI time
 -----------
 
+Run E6, of the commit that mends the LNTA for the stopped LO, took 2047 s
+(34.1 minutes) on a machine running nothing else and exited 0, with 13149 s
+of user and 151 s of system CPU time, 221.7 CPU-minutes, about 111 minutes on
+two cores. That is over the 200 CPU-minutes aimed at. The lnta_loops bench
+now simulates two copies of the loaded LNTA and takes about 20 s a run
+against 7.5 s (31 runs), and the lo_stopped bench about 15 s a corner (11
+runs), which together add about 9 CPU-minutes; the rest of the rise over
+run E5 was not traced to a bench. The first 150 ns of the chain bench at tt
+took 4% more analysis time with the new LNTA than with the old, at the same
+15396 time points (62.7 against 60.2 s, run side by side).
+
 Run E5, of commit 2729698 (the mixer_current bench added outside CI, no
 CI bench changed), took 1768 s (29.5 minutes) on a machine running nothing
 else and exited 0, with 11005 s of user and 120 s of system CPU time,
@@ -1154,7 +1180,8 @@ iq          152 to 165 s
 s11         1 to 4 s
 nf          5 to 31 s (31 s where the fallback transient runs)
 detector    4 to 8 s a seed
-lnta_loops  3 to 19 s
+lnta_loops  14 to 58 s (run E6, two copies of the loaded LNTA)
+lo_stopped  about 15 s (run F1)
 tia_loops   3 to 23 s
 startup     under 1 s
 switches    35 to 67 s

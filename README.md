@@ -60,7 +60,9 @@ im2_check benches, which run their own block decks at the corner and sample and,
 model and im2_check, whole-chain transistor runs to compare with. The chain rows of
 the trim come from each chip's settled blocker line on the whole transistor chain
 (the lines bench), which is the reference of the trim. They gate nothing and are
-printed beside the model's. signoff's tables
+printed beside the model's. They were taken before the LNTA's common-mode loop was
+mended for the stopped LO (design note N45), which moved the chain's blocker DC at
+tt by about 25%, and are not rerun yet. signoff's tables
 say "met on the schematic" for these rows because only the mixer has a layout.
 
 The results are listed below. The specification's rows come first, and the project's
@@ -70,25 +72,27 @@ the typical value beside it.
 
 | Row | Limit | Worst (corner) | Typical | Run |
 |---|---|---|---|---|
-| gain | >= 25 dB | 28.22 dB (ss_hot) | 28.36 dB | E3 |
-| power | <= 18 mW at tt | | 17.20 mW | E3 |
-| s11 | <= -7 dB | -8.16 dB (ss_hot) | -8.85 dB | E3 |
-| nf | <= 11 dB | 10.79 dB (ss_hot) | 8.61 dB | E3 |
-| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | E3 |
-| iq_phase_typ | 85 to 95 deg | | 90.93 deg | E3 |
-| iq_phase | 85 to 95 deg | 91.77 deg (ss_cold) | 90.93 deg | E3 |
-| lnta_stability | >= 45 deg | 70.52 deg (ff_cold) | 73.49 deg | E3 |
-| tia_stability | >= 45 deg | 54.50 deg (ff_cold) | 56.42 deg | E3 |
-| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | E3 |
-| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | E3 |
-| model_agreement | <= 1 dB | 0.49 dB (ss_hot) | 0.41 dB | E3 |
-| iip2, model, 20 seeds at tt | >= 60 dBm | 80.6 dBm | | E3 |
+| gain | >= 25 dB | 28.22 dB (ss_hot) | 28.36 dB | E6 |
+| power | <= 18 mW at tt | | 17.40 mW | E6 |
+| s11 | <= -7 dB | -8.16 dB (ss_hot) | -8.85 dB | E6 |
+| nf | <= 11 dB | 10.79 dB (ss_hot) | 8.61 dB | E6 |
+| detector | 0 wrong signs, 20 seeds | 0 in all 80 runs | 0 | E6 |
+| iq_phase_typ | 85 to 95 deg | | 90.87 deg | E6 |
+| iq_phase | 85 to 95 deg | 91.62 deg (ss_cold) | 90.87 deg | E6 |
+| lnta_stability | >= 45 deg | 73.75 deg (ff_cold) | 74.56 deg | E6 |
+| lnta_stability_lo_stopped | >= 45 deg | 61.42 deg (ff_cold) | 67.70 deg | E6 |
+| lnta_ripple_lo_stopped | <= 1 mV | 0.28 mV (ss_hot) | 0.09 mV | E6 |
+| tia_stability | >= 45 deg | 54.50 deg (ff_cold) | 56.42 deg | E6 |
+| startup | >= 1 uA | 6.23 uA (ss_cold) | 9.99 uA | E6 |
+| vth_span | >= 25 mV each way | 41.4 mV (ff_cold), extracted | 46.8 mV | E6 |
+| model_agreement | <= 1 dB | 0.50 dB (ss_hot) | 0.42 dB | E6 |
+| iip2, model, 20 seeds at tt | >= 60 dBm | 80.5 dBm | | E6 |
 | iip2, chain, sign-only search on each chip's line, 8 seeds at tt | printed | 81.8 dBm (seed 2) | | LT5 |
 | iip2, chain at the model's searched code, 8 seeds at tt | printed | 61.9 dBm (seed 1) | | LT5 |
-| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB | | E3 |
-| iip2_untrimmed (stretch) | printed | 61.9 to 98.6 dBm | | E3 |
+| search, model, 20 seeds at tt | <= 1 LSB | 1 LSB | | E6 |
+| iip2_untrimmed (stretch) | printed | 60.0 to 118.1 dBm | | E6 |
 | iip2 at code 32, chain, 8 seeds at tt | printed | 60.5 to 85.6 dBm | | LT5 |
-| iip2_improvement (stretch) | >= 20 dB mean | 11.8 dB, missed | | E3 |
+| iip2_improvement (stretch) | >= 20 dB mean | 17.5 dB, missed | | E6 |
 | iip2 improvement, chain, 8 seeds at tt | printed | 20.1 dB mean | | LT5 |
 | iip2, chain, sign-only search, 4 seeds at ss_cold, ss_hot, ff_cold | printed | 66.7 dBm (ff_cold seed 1, null at code -17.9) | | LF5, LS5 |
 | iip2 at code 32, chain, 4 seeds at those corners | printed | 55.8 to 86.1 dBm | | LF5, LS5 |
@@ -96,23 +100,24 @@ the typical value beside it.
 | iip2, chain, sign-only search, TIA matched loads, 8 seeds at ss_cold and ff_cold, 4 at tt and ss_hot | printed | 83.3 dBm (ss_cold seed 6) | | L7 |
 | null's room inside codes 4 to 59 by its margins, same chips | printed | 12.6 codes (ff_cold seed 8) | | L7 |
 | iip2 improvement, chain, same chips | printed | 14.6 dB mean (tt), 19.5 dB mean (ss_cold), 24.8 dB mean (ss_hot), 23.6 dB mean (ff_cold) | | L7 |
-| p1db (stretch, model) | >= -25 dBm | -22.8 dBm (ss_cold) | -18.85 dBm | E3, chain at -18 dBm in run P2 |
-| logic | 0 failures | 0 | | E3 |
-| setup_slack | >= 0 ns | 21.753 ns (slow library) | | E3 |
-| hold_slack | >= 0 ns | 0.295 ns (fast library) | | E3 |
-| route | 0 violations | 0 | | E3 |
-| lnta_saturation | >= 50 mV | 119.6 mV (ss_hot) | 158.5 mV | E3 |
-| switch_window_min | >= 23% | 23.97% (ss_cold) | 24.71% | E3 |
-| switch_window_max | <= 27% | 24.75% (tt) | 24.75% | E3 |
-| switch_ron | <= 110 ohm | 65.8 ohm (ss_hot) | 49.0 ohm | E3 |
-| switch_gate_stress | <= 1.95 V | 1.90 V (ff_cold) | 1.86 V | E3 |
-| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.75 dB | | E3 |
-| lnta_stability_mismatch, 20 seeds | >= 45 deg | 72.1 deg | | E3 |
-| tia_stability_mismatch, 20 seeds | >= 45 deg | 53.5 deg | | E3 |
-| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | E3 |
-| code_step, model | >= 10 uV a code | 32.0 uV (ff_cold) | 53.2 uV | E3 |
-| model_im2, codes 0 and 63 at tt | <= 300 uV | 387 uV at code 63, missed | 143 uV at code 0 | E3 |
-| chain_settling, codes 0 and 63 at tt | <= 2% of the chain's step | 3.35% at code 63, missed | 0.04% at code 0 | E3 |
+| p1db (stretch, model) | >= -25 dBm | -22.8 dBm (ss_cold) | -18.85 dBm | E6, chain at -18 dBm in run P2 |
+| logic | 0 failures | 0 | | E6 |
+| setup_slack | >= 0 ns | 21.753 ns (slow library) | | E6 |
+| hold_slack | >= 0 ns | 0.295 ns (fast library) | | E6 |
+| route | 0 violations | 0 | | E6 |
+| lnta_saturation | >= 50 mV | 119.6 mV (ss_hot) | 158.5 mV | E6 |
+| switch_window_min | >= 23% | 23.97% (ss_cold) | 24.71% | E6 |
+| switch_window_max | <= 27% | 24.75% (tt) | 24.75% | E6 |
+| switch_ron | <= 110 ohm | 65.8 ohm (ss_hot) | 49.0 ohm | E6 |
+| switch_gate_stress | <= 1.95 V | 1.90 V (ff_cold) | 1.86 V | E6 |
+| s11_mismatch, 20 seeds at tt | <= -7 dB | -8.75 dB | | E6 |
+| lnta_stability_mismatch, 20 seeds | >= 45 deg | 73.6 deg | | E6 |
+| lnta_stability_lo_stopped_mismatch, 20 seeds | >= 45 deg | 65.2 deg | | E6 |
+| tia_stability_mismatch, 20 seeds | >= 45 deg | 53.5 deg | | E6 |
+| startup_mismatch, 20 seeds | >= 1 uA | 8.90 uA | | E6 |
+| code_step, model | >= 10 uV a code | 33.8 uV (ff_cold) | 57.9 uV | E6 |
+| model_im2, codes 0 and 63 at tt | <= 300 uV | 212 uV at code 63 | 83 uV at code 0 | E6 |
+| chain_settling, codes 0 and 63 at tt | <= 2% of the chain's step | 24.55% at code 63, missed | 24.28% at code 0 | E6 |
 
 The runs of the last column are listed in the records, section 6.1. The records also
 hold the figures that have no row here, the trim at every corner, the crossings, the
@@ -133,7 +138,7 @@ make test    # unit tests, the three sign-off runs, then the open items
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: chain, iq, s11,
-nf, detector, lnta_loops, tia_loops, startup, switches, model, vth_span), and
+nf, detector, lnta_loops, lo_stopped, tia_loops, startup, switches, model, vth_span), and
 `make logic` and `make flow` run the calibration logic's bench and its flow. `make
 model_seeds TRIM_RUN=<run>/spec/trim` copies the 20 tt parameter files of a trim run into
 `tests/cases/model_seeds`, where the logic bench searches them as well as the hand-made sets. `make layout` draws
@@ -161,14 +166,13 @@ and 6.3.
 
 ## 4 Open items
 
-`signoff/pending` lists every row not met and every finding left open: the model's
-IM2 term, which no longer meets the model_im2 row at tt after the TIA gained its
-input capacitor and does not follow each chip's settled line, the chain's settled
-windows, which agree only to 1 to 3% of a code step at tt and worse at the cold
-corners (chain_settling), the detector's block run drawn apart from rx_top, the
-trim sample's time, the CI time, the I TIA's share at the 40 MHz offset, the
-lines run on four chips at the cold corners instead of eight, and the LNTA's
-input resistance. `make test` prints it last.
+`signoff/pending` lists every row not met and every finding left open: the chain's
+settled windows, which differ by about 24% of a code step at tt since the LNTA's
+common-mode loop was mended for the stopped LO (chain_settling), the model's IM2
+term, which does not follow each chip's settled line, with the detector's block run
+drawn apart from rx_top, the trim sample's time, the CI time, the runs outside CI, made before
+that mend and short of their own settling rows, and the LNTA's input resistance.
+`make test` prints it last.
 
 ## 5 Documents
 

@@ -473,6 +473,22 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - R5
+     - As run E6, on a clean clone of the commit before this work, right
+       after run E7
+     - Reference of the machine's speed that day: exit 0 in 2045 s and
+       216.8 CPU-minutes (12876 s user, 130 s system), against 185.4 in run
+       E5 of the same commit; the same verdicts as run E5.
+     - f2b5ea5
+     - 2026-12-25
+   * - E7
+     - As run E6
+     - The commit that carries run E6's figures into the documents, no
+       bench changed: exit 0 in 2143 s and 235.1 CPU-minutes (13951 s user,
+       154 s system), the same verdicts and figures as run E6, 170 unit
+       tests passed.
+     - 26587ca
+     - 2026-12-25
    * - E6
      - ``make test`` through ``.ci/run`` on a clean clone beside the shared
        folder, with an empty HOME, CI=true and only PATH, PDK_ROOT, PDK,
@@ -1091,14 +1107,22 @@ marked so.
 6.2 CI time
 -----------
 
+Run E7, of the commit after it, which changes only documents, the open items
+and one make target, took 2143 s and 235.1 CPU-minutes with the same verdicts
+and figures, each bench 3 to 15% slower than in run E6. Run R5, of the commit
+before the mend (that of run E5), took 2045 s and 216.8 CPU-minutes on the
+same day against 185.4 in run E5, so the machine ran about 17% slower than on
+the day of run E5. Against run R5 the mend and its benches add 4.9 (E6) to
+18.3 (E7) CPU-minutes.
+
 Run E6, of the commit that mends the LNTA for the stopped LO, took 2047 s
 (34.1 minutes) on a machine running nothing else and exited 0, with 13149 s
 of user and 151 s of system CPU time, 221.7 CPU-minutes, about 111 minutes on
 two cores. That is over the 200 CPU-minutes aimed at. The lnta_loops bench
 now simulates two copies of the loaded LNTA and takes about 20 s a run
 against 7.5 s (31 runs), and the lo_stopped bench about 15 s a corner (11
-runs), which together add about 9 CPU-minutes; the rest of the rise over
-run E5 was not traced to a bench. The first 150 ns of the chain bench at tt
+runs), which together add about 9 CPU-minutes; most of the rest of the rise
+over run E5 is the machine's speed that day (run R5). The first 150 ns of the chain bench at tt
 took 4% more analysis time with the new LNTA than with the old, at the same
 15396 time points (62.7 against 60.2 s, run side by side).
 

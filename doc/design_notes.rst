@@ -748,4 +748,5 @@ handled.
      - The vth_span sweep uses 5 mV steps and interpolates on ln(I).
    * - Latches in im2_det have no defined operating point.
      - Every deck that contains the detector sets its latch nodes with
-       .nodeset.
+       .nodeset, except lo_stopped, which starts every node at 0 V (uic)
+       and ramps the supply.

@@ -62,7 +62,7 @@ the trim come from each chip's settled blocker line on the whole transistor chai
 (the lines bench), which is the reference of the trim. They gate nothing and are
 printed beside the model's. They were taken before the LNTA's common-mode loop was
 mended for the stopped LO (design note N45), which moved the chain's blocker DC at
-tt by about 25%, and are not rerun yet. signoff's tables
+tt by about 25% (runs E3 and E6), and are not rerun yet. signoff's tables
 say "met on the schematic" for these rows because only the mixer has a layout.
 
 The results are listed below. The specification's rows come first, and the project's
@@ -167,8 +167,8 @@ and 6.3.
 ## 4 Open items
 
 `signoff/pending` lists every row not met and every finding left open: the chain's
-settled windows, which differ by about 24% of a code step at tt since the LNTA's
-common-mode loop was mended for the stopped LO (chain_settling), the model's IM2
+settled windows, which differ by about 24% of a code step at tt (run E6) since the
+LNTA's common-mode loop was mended for the stopped LO (chain_settling), the model's IM2
 term, which does not follow each chip's settled line, with the detector's block run
 drawn apart from rx_top, the trim sample's time, the CI time, the runs outside CI, made before
 that mend and short of their own settling rows, and the LNTA's input resistance.

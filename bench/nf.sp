@@ -5,8 +5,9 @@ nf: noise of the LNTA at the RF and of the TIA at the IF
 * ngspice has no periodic noise analysis. The LNTA is taken at 2.44 GHz into
 * its mixer and TIA load, with the I mixer's VG held at von so its switches
 * conduct. The TIA is taken at 4 MHz from the switch resistance of one
-* conducting pair and the LNTA's output resistance, which is noiseless here
-* because the LNTA's own noise is counted in the first run.
+* conducting switch a side and, across the pair, a resistor equal to the
+* magnitude of the LNTA's differential output impedance at 2.44 GHz, which is
+* noiseless here because the LNTA's own noise is counted in the first run.
 .include spice/rx_top.spice
 .include bench/rx_controls.spice
 
@@ -49,7 +50,8 @@ XLsp2   ib_spare2 ib_spare2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16
 * operating point from a transient; it then runs for 200 us, twenty times its
 * default, so that slow bias nodes have settled.
 optran 1 1 1 0.5u 200u 0
-* LNTA transconductance and output resistance at 2.44 GHz
+* LNTA transconductance, and the magnitude of its differential output
+* impedance, at 2.44 GHz
 ac lin 1 2.44e9 2.44e9
 let lnta_gm_s = abs((i(vpo) - i(vpn))/2)
 echo "lnta_gm_s = $&lnta_gm_s"

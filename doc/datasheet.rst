@@ -499,9 +499,13 @@ Because ngspice has no periodic noise analysis and its devices are silent in
 transient, the figure is an estimate from .noise of the LNTA at 2.44 GHz and
 of the TIA at 4 MHz with the switch resistance. It is combined as
 F = (pi^2/8) F_lnta + F_tia, where pi^2/8 folds the LNTA's white noise from
-the LO harmonics and F_tia is the TIA's input noise current, with the switch
-resistance and the LNTA's output resistance as its source, over the source's
-own noise current at that node.
+the LO harmonics and F_tia is the TIA's input noise current over the source's
+own noise current at that node. The TIA's input noise current is taken with
+one conducting switch a side and, across the pair, a noiseless resistor equal
+to the magnitude of the LNTA's differential output impedance at 2.44 GHz as
+its source; at tt that magnitude is 2026 ohm (run E8). The signal current it
+is compared with is the source's EMF times the LNTA's transconductance at
+2.44 GHz with the I switches held on, times sqrt(2)/pi.
 
 The detector row counts wrong decisions for steps of +0.4 and -0.4 mV at the
 detector input after auto-zero, with a 100 MHz tone of 0.21 V pk

@@ -473,6 +473,19 @@ marked so.
      - Contents
      - Commit
      - Date
+   * - E8
+     - As run E6, with ``git clone -q . ../ci-check`` and
+       ``HOME=$(mktemp -d) CI=true /usr/bin/time -f '%U %S' bash .ci/run``
+     - The commit that names the runs of the settling figures, no bench
+       changed: exit 0 in about 38 minutes by the run folder's file times
+       and 236.6 CPU-minutes (14037 s user, 159 s system), the same
+       verdicts as run E6 and, where compared, the same figures
+       (chain_settling 24.55%, the three LO-stopped rows, nf 8.61 dB at tt
+       and 10.79 dB at ss_hot), 170 unit tests passed. The nf run at tt printed the
+       magnitude of the LNTA's differential output impedance at 2.44 GHz,
+       lnta_rout_ohm = 2026.39.
+     - 8254c1d
+     - 2026-12-25
    * - R5
      - As run E6, on a clean clone of the commit before this work, right
        after run E7
@@ -1109,7 +1122,8 @@ marked so.
 
 Run E7, of the commit after it, which changes only documents, the open items
 and one make target, took 2143 s and 235.1 CPU-minutes with the same verdicts
-and figures, each bench 3 to 15% slower than in run E6. Run R5, of the commit
+and figures, each bench 3 to 15% slower than in run E6. Run E8, two commits
+later and again with no bench changed, took 236.6 CPU-minutes. Run R5, of the commit
 before the mend (that of run E5), took 2045 s and 216.8 CPU-minutes on the
 same day against 185.4 in run E5, so the machine ran about 17% slower than on
 the day of run E5. Against run R5 the mend and its benches add 4.9 (E6) to

@@ -7,10 +7,13 @@ F = (pi^2 / 8) F_lnta + F_tia. F_lnta is the LNTA's noise factor at the RF,
 from the output noise contributions of the source, the LNTA and its bias over
 those of the source alone, with the source taken at 290 K. The mixer and TIA
 that load the LNTA in that run are left out of F_lnta, because their noise is
-in F_tia: the TIA's input-referred noise current at the IF, with the switch
-resistance and the LNTA's output resistance as its source, over the source's
-own noise current at that node, counted in both sidebands. ngspice's
-transient is noiseless, so this is an estimate.
+in F_tia: the TIA's input-referred noise current at the IF, with one
+conducting switch a side and, across the pair, a noiseless resistor equal to
+the magnitude of the LNTA's differential output impedance at 2.44 GHz as its
+source, over the source's own noise current at that node: its EMF through the
+LNTA's transconductance with the I switches held on, times sqrt(2)/pi,
+counted in both sidebands. ngspice's transient is noiseless, so this is an
+estimate.
 
 Every poly resistor must make thermal noise in at least one of the two runs
 (noise_lnta.txt and noise_tia.txt, ngspice's noise summaries), or the figure
